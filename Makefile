@@ -1,0 +1,25 @@
+PYTHON ?= python3
+CONFIG := signoff/cahtune.toml
+
+.PHONY: all layout netlists test pytest signoff clean
+
+all: layout netlists
+
+layout:
+	$(PYTHON) -m cahtune.layout --build build
+
+netlists: layout
+	signoff extract $(CONFIG)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: layout
+	signoff run $(CONFIG)
+
+test: layout pytest
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+"""Run set-up shared by the benches, under signoff or on their own."""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from cahtune import spice
+
+
+@dataclass(frozen=True)
+class Run:
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+def add_arguments(parser):
+    parser.add_argument("--corner", choices=sorted(spice.CORNERS),
+                        help="run outside signoff at this corner (default: signoff's)")
+    parser.add_argument("--netlist", help="netlist of the cell (default: $SIGNOFF_NETLIST)")
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--cell", help="subcircuit name of the cell")
+
+
+def setup(args):
+    """Take signoff's folder, header and netlist, or make a header for --corner."""
+    if args.corner:
+        if not (args.dir and args.netlist):
+            raise spice.SimulationError("--corner needs --dir and --netlist")
+        folder = Path(args.dir)
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(spice.header(spice.CORNERS[args.corner]))
+        netlist = Path(args.netlist)
+    else:
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+        if missing:
+            raise spice.SimulationError(f"{', '.join(missing)} not set and no --corner given")
+        folder = Path(args.dir or os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(args.netlist or os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise spice.SimulationError(f"{path} does not exist")
+    return Run(folder.resolve(), header.resolve(), netlist.resolve())

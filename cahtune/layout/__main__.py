@@ -1,0 +1,34 @@
+"""Draw every cell of the library at its signed-off size: python3 -m cahtune.layout [CELL ...]."""
+
+import argparse
+import sys
+
+from . import cmim_array, cmim_unit, magic, nsw, rbias
+
+CELLS = {
+    "nsw": lambda: [nsw.build("nsw", fingers=20, width=5.0)],
+    "cmim_unit": lambda: [cmim_unit.build(10.0)],
+    "cmim_array": lambda: cmim_array.build(10.0, lsb_units=1),
+    "rbias": lambda: [rbias.build(5000.0, width=0.5)],
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="draw the cahtune cells with Magic")
+    parser.add_argument("cells", nargs="*", help=f"cells to draw (default: all of {', '.join(CELLS)})")
+    parser.add_argument("--build", default="build")
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.cells if name not in CELLS]
+    if unknown:
+        parser.error(f"no generator for {', '.join(unknown)}")
+    for name in args.cells or CELLS:
+        try:
+            print(magic.run(CELLS[name](), args.build))
+        except magic.LayoutError as error:
+            print(f"layout of {name} failed: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,163 @@
+"""Magic Tcl writing for the cahtune cells, and a batch Magic runner."""
+
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+GRID = 0.005
+RCFILE = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def snap(value):
+    """Return value in um on the 5 nm grid, refusing anything off it."""
+    steps = round(value / GRID)
+    if abs(steps * GRID - value) > 1e-6:
+        raise LayoutError(f"{value} um is off the {GRID} um grid")
+    return steps * GRID
+
+
+def um(value):
+    return f"{snap(value):.3f}um"
+
+
+@dataclass(frozen=True)
+class Rect:
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+
+    def __post_init__(self):
+        if not (self.x2 > self.x1 and self.y2 > self.y1):
+            raise LayoutError(f"empty or inverted rectangle {self}")
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Rect(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+    def tcl_box(self):
+        return f"box {um(self.x1)} {um(self.y1)} {um(self.x2)} {um(self.y2)}"
+
+
+@dataclass
+class Cell:
+    name: str
+    shapes: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    uses: list = field(default_factory=list)
+    hints: dict = field(default_factory=dict)
+
+    def paint(self, layer, x1, y1, x2, y2):
+        rect = Rect(x1, y1, x2, y2)
+        self.shapes.append((layer, rect))
+        return rect
+
+    def ring(self, layer, outer, width):
+        """Paint a closed ring of the given width inside the outer rectangle."""
+        if 2 * width >= min(outer.width, outer.height):
+            raise LayoutError(f"ring of {width} um does not fit {outer}")
+        o = outer
+        self.paint(layer, o.x1, o.y1, o.x2, o.y1 + width)
+        self.paint(layer, o.x1, o.y2 - width, o.x2, o.y2)
+        self.paint(layer, o.x1, o.y1, o.x1 + width, o.y2)
+        self.paint(layer, o.x2 - width, o.y1, o.x2, o.y2)
+
+    def port(self, name, layer, rect, direction="inout"):
+        if any(label[0] == name for label in self.labels):
+            raise LayoutError(f"port {name} is labelled twice in {self.name}")
+        self.labels.append((name, layer, rect, direction))
+
+    def hint(self, layer, x1, y1, x2, y2):
+        """A GDS layer that Magic writes only as a mask hint, such as EXTBLOCK over rppd."""
+        rect = Rect(x1, y1, x2, y2)
+        self.hints.setdefault(layer, []).append(rect)
+        return rect
+
+    def place(self, child, x, y, name=None):
+        """Place child with its own origin at (x, y); Magic's getcell puts the lower-left corner there."""
+        corner = child.bbox()
+        self.uses.append((child.name, snap(x + corner.x1), snap(y + corner.y1),
+                          name or f"{child.name}_{len(self.uses)}"))
+
+    def bbox(self):
+        rects = [rect for _, rect in self.shapes]
+        if not rects:
+            raise LayoutError(f"{self.name} has no shapes")
+        return Rect(min(r.x1 for r in rects), min(r.y1 for r in rects),
+                    max(r.x2 for r in rects), max(r.y2 for r in rects))
+
+    def tcl(self):
+        lines = [f"load {self.name} -silent"]
+        for layer, rect in self.shapes:
+            lines += [rect.tcl_box(), f"paint {layer}"]
+        for child, x, y, instance in self.uses:
+            lines += [f"box {um(x)} {um(y)} {um(x)} {um(y)}", f"getcell {child}",
+                      f"identify {instance}"]
+        for index, (name, layer, rect, direction) in enumerate(self.labels, start=1):
+            lines += [rect.tcl_box(), f"label {name} c {layer}",
+                      f"port make {index}", f"port class {direction}"]
+        for layer, rects in self.hints.items():
+            values = " ".join(f"{snap(v):.3f}" for rect in rects for v in (rect.x1, rect.y1, rect.x2, rect.y2))
+            lines.append(f"property MASKHINTS_{layer} {{{values}}}")
+        lines += ["select clear", f"save {self.name}"]
+        return "\n".join(lines) + "\n"
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / RCFILE).is_file():
+        raise LayoutError(f"no Magic set-up for ihp-sg13g2 under PDK_ROOT={root!r}")
+    return Path(root)
+
+
+def script(cells, mag_dir, gds_path):
+    """Tcl that draws the cells in order (children first) and writes the last one to GDS."""
+    top = cells[-1].name
+    lines = ["drc off", "snap internal", "gds readonly false",
+             f"addpath {Path(mag_dir).resolve()}", f"cd {Path(mag_dir).resolve()}"]
+    for cell in cells:
+        lines.append(cell.tcl())
+    lines += [f"load {top}", "select top cell", "expand",
+              f"gds write {Path(gds_path).resolve()}", "quit -noprompt"]
+    return "\n".join(lines) + "\n"
+
+
+def run(cells, build, tcl_name=None):
+    """Write build/tcl/NAME.tcl, run Magic in batch, and return build/gds/NAME.gds."""
+    if shutil.which("magic") is None:
+        raise LayoutError("magic is not on PATH")
+    build = Path(build)
+    top = cells[-1].name
+    tcl_dir, mag_dir, gds_dir = build / "tcl", build / "mag", build / "gds"
+    for folder in (tcl_dir, mag_dir, gds_dir):
+        folder.mkdir(parents=True, exist_ok=True)
+    gds = gds_dir / f"{top}.gds"
+    for stale in [gds] + [mag_dir / f"{cell.name}.mag" for cell in cells]:
+        if stale.exists():
+            stale.unlink()
+    tcl = tcl_dir / f"{tcl_name or top}.tcl"
+    tcl.write_text(script(cells, mag_dir, gds))
+    rcfile = pdk_root() / RCFILE
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(tcl.resolve())],
+                          capture_output=True, text=True, timeout=600, cwd=mag_dir)
+    (build / "log").mkdir(exist_ok=True)
+    (build / "log" / f"{top}.magic.log").write_text(done.stdout + done.stderr)
+    problems = [line for line in (done.stdout + done.stderr).splitlines()
+                if line.startswith(("Error", "Unknown", "Bad", "Cannot", "Couldn't"))]
+    if done.returncode != 0 or problems or not gds.is_file():
+        raise LayoutError(f"magic failed on {top}: {problems[:3] or done.returncode}")
+    return gds

@@ -1,0 +1,125 @@
+"""nsw: multi-finger sg13_lv_nmos switch with end dummies and a p+ guard ring."""
+
+import argparse
+
+from . import magic
+from . import rules as r
+
+
+
+def stripes(fingers, gate_space=r.CONT_GATE_SPACE):
+    """Diffusion stripes left to right as (x1, x2, role), with the gate x of each finger and dummy."""
+    if fingers < 2 or fingers % 2:
+        raise magic.LayoutError(f"nsw needs an even finger count of 2 or more, not {fingers}")
+    INNER = gate_space + r.CONT + gate_space
+    OUTER = r.CONT_ACTIVE_ENC + r.CONT + gate_space
+    layout = [(0.0, OUTER, "S")]
+    gates, dummies = [], [OUTER]
+    x = OUTER + r.GATE_LENGTH
+    for index in range(fingers + 1):
+        layout.append((x, x + INNER, "S" if index % 2 == 0 else "D"))
+        x += INNER
+        if index < fingers:
+            gates.append(x)
+            x += r.GATE_LENGTH
+    dummies.append(x)
+    x += r.GATE_LENGTH
+    layout.append((x, x + OUTER, "S"))
+    return layout, gates, dummies
+
+
+def contact_x(stripe, total):
+    x1, x2, _ = stripe
+    if x1 == 0.0:
+        return r.CONT_ACTIVE_ENC
+    if abs(x2 - total) < 1e-9:
+        return total - r.CONT_ACTIVE_ENC - r.CONT
+    return (x1 + x2 - r.CONT) / 2
+
+
+def build(name="nsw", fingers=20, width=5.0, guard_ring=True, gate_space=r.CONT_GATE_SPACE, side=0.0):
+    cell = magic.Cell(name)
+    layout, gates, dummies = stripes(fingers, gate_space)
+    total = layout[-1][1]
+    length = r.GATE_LENGTH
+    enc = r.M1_CONT_ENC
+
+    # diffusion, channels and contacts
+    cell.paint("ndiff", 0, 0, total, width)
+    for x in gates + dummies:
+        cell.paint("nmos", x, 0, x + length, width)
+    contact_top = width - r.CONT_ACTIVE_ENC
+    for stripe in layout:
+        cx = contact_x(stripe, total)
+        cell.paint("ndiffc", cx, r.CONT_ACTIVE_ENC, cx + r.CONT, contact_top)
+
+    # gates joined by a poly bar below the active, contacted under each drain stripe
+    bar_top = -(r.GATE_ENDCAP + 0.03)
+    bar_bottom = bar_top - (r.CONT + 2 * r.CONT_POLY_ENC)
+    for x in gates:
+        cell.paint("poly", x, bar_top, x + length, 0)
+        cell.paint("poly", x, width, x + length, width + r.GATE_ENDCAP)
+    cell.paint("poly", gates[0], bar_bottom, gates[-1] + length, bar_top)
+    island_top = -(r.CONT_ACTIVE_ENC - enc) - r.M1_SPACE - 0.02
+    drains = [contact_x(stripe, total) + r.CONT / 2 for stripe in layout if stripe[2] == "D"]
+    for centre in drains:
+        cont_y = bar_bottom + r.CONT_POLY_ENC
+        cell.paint("polycont", centre - r.CONT / 2, cont_y, centre + r.CONT / 2, cont_y + r.CONT)
+        cell.paint("metal1", centre - r.CONT / 2 - enc, island_top - 0.38, centre + r.CONT / 2 + enc, island_top)
+        via_y = cont_y + r.CONT / 2 - r.VIA1 / 2
+        cell.paint("via1", centre - r.VIA1 / 2, via_y, centre + r.VIA1 / 2, via_y + r.VIA1)
+    gate_strap = cell.paint("metal2", drains[0] - 0.15, via_y - 0.05, drains[-1] + 0.15, via_y + r.VIA1 + 0.05)
+
+    # source comb to a bus below, drain comb to a bus above
+    bus_height = 1.0
+    source_top = island_top - 0.38 - r.M1_WIDE_SPACE
+    source_bus = cell.paint("metal1", 0, source_top - bus_height, total, source_top)
+    drain_bottom = contact_top + enc + r.M1_WIDE_SPACE + 0.03
+    drain_bus = cell.paint("metal1", 0, drain_bottom, total, drain_bottom + bus_height)
+    for stripe in layout:
+        cx = contact_x(stripe, total)
+        if stripe[2] == "S":
+            cell.paint("metal1", cx - side, source_top - 0.1, cx + r.CONT + side, contact_top + enc)
+        else:
+            cell.paint("metal1", cx - side, r.CONT_ACTIVE_ENC - enc, cx + r.CONT + side, drain_bottom + 0.1)
+
+    # dummies: poly run down beside the bar to a contact under the source bus
+    head = r.CONT + 2 * r.CONT_POLY_ENC
+    head_middle = (source_bus.y1 + source_bus.y2) / 2
+    for x in dummies:
+        centre = x + length / 2
+        cell.paint("poly", x, head_middle, x + length, width + r.GATE_ENDCAP)
+        cell.paint("poly", centre - head / 2, head_middle - head / 2, centre + head / 2, head_middle + head / 2)
+        cell.paint("polycont", centre - r.CONT / 2, head_middle - r.CONT / 2,
+                   centre + r.CONT / 2, head_middle + r.CONT / 2)
+
+    # guard ring
+    inner = magic.Rect(0, source_bus.y1, total, drain_bus.y2).grown(r.TAP_GAP)
+    outer = inner.grown(r.TAP_WIDTH)
+    if guard_ring:
+        cell.ring("psubdiff", outer, r.TAP_WIDTH)
+        inset = (r.TAP_WIDTH - r.CONT) / 2
+        cell.ring("psubdiffcont", outer.grown(-inset), r.CONT)
+        cell.ring("metal1", outer, r.TAP_WIDTH)
+
+    middle = total / 2
+    cell.port("D", "metal1", magic.Rect(middle - 0.2, drain_bus.y1, middle + 0.2, drain_bus.y2))
+    cell.port("G", "metal2", magic.Rect(middle - 0.2, gate_strap.y1, middle + 0.2, gate_strap.y2))
+    cell.port("S", "metal1", magic.Rect(middle - 0.2, source_bus.y1, middle + 0.2, source_bus.y2))
+    if guard_ring:
+        cell.port("B", "metal1", magic.Rect(middle - 0.2, outer.y1, middle + 0.2, outer.y1 + r.TAP_WIDTH))
+    return cell
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="draw the nsw switch")
+    parser.add_argument("--fingers", type=int, default=20)
+    parser.add_argument("--width", type=float, default=5.0)
+    parser.add_argument("--name", default="nsw")
+    parser.add_argument("--build", default="build")
+    args = parser.parse_args(argv)
+    print(magic.run([build(args.name, args.fingers, args.width)], args.build))
+
+
+if __name__ == "__main__":
+    main()

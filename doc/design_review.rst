@@ -1,0 +1,160 @@
+Review of the plan
+==================
+
+The plan of cahtune was reviewed twice before design work began. The first
+review worked concrete cases through the plan with hand calculation, a numpy
+model of the lumped network and small ngspice runs, one reviewer for each kind
+of failure (operation at tt, limits and mode changes, budgets). The second
+review read the plan and the specification only and simulated nothing. No
+limit of the specification was changed by either.
+
+Each row gives the failing case, its severity, the fix taken into the plan,
+and the test or run that covers it. Where that test does not exist yet, the
+row says so and names the part that will bring it; every such part stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 12 30 26
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 1
+     - The sleep bench measured an undecided latch.
+     - An operating point with LD low cannot load the code. One static latch
+       bit settled near its midpoint (0.62 V at tt, 0.68 V at ff and 1.32 V)
+       and drew 20 to 37 uA, about 120 to 220 uA for six bits.
+     - blocks sleep and sleep_mc
+     - The sleep and wake benches load the code with LD high and EN low, then
+       drop LD. Sleep averages the VDD current over the last 50 ns of a
+       200 ns hold, reads back the six bits and exits non-zero unless they
+       equal the code.
+     - None yet. The latch6 bench (with its case in which LD never rises)
+       comes with latch6, and the sleep bench with tunebank.
+   * - 2
+     - Switches were sized at the wrong gate voltage for ss.
+     - Ron times W is 866 ohm um at ss, 85 C and 1.08 V, not 731. With cap
+       wcs and the loss from the off capacitance, a 3.0 mm Cvar bank gives a
+       bit Q of 14.0 and a bank Q of 13.6 at ss before wiring.
+     - Switches are sized at each corner's own VDD, with C times 1.1 and the
+       factor (1 - Coff/Con). Cvar needs 3.6 to 4 mm with 20 to 40 mOhm of
+       wiring.
+     - None yet. The sizing test (bit Q of at least 18 at ss from an ngspice
+       operating point) comes with the TPMN sizing code, and sparam at ss
+       with tunebank. The switch bench already runs the nsw cell at ss with
+       VDD of 1.08 V.
+   * - 3
+     - The transient benches did not fit the CI time.
+     - A stand-in of 846 fingers took 0.76 s per simulated ns at 20 ps steps.
+       Three 300 ns wake transients and a compress transient for each of 13
+       to 17 real codes, over 43 runs, came to over 1,100 core-minutes
+       against 240.
+     - Bench cost is held by counts. Compress runs the two AC-ranked codes
+       in transients of at most 30 ns, with the ranking confirmed outside CI
+       over every real code. Wake runs two transients that stop once the 5 %
+       band has held 20 ns.
+     - CI prints the seconds of ``make test``. The whole ``signoff run`` of
+       the four primitives, faults included, took 18 s on 8 cores. The
+       measure that matters comes with the extracted tunebank, whose bench
+       seconds at ss CI will print.
+   * - 4
+     - A broken bank could crash the compress bench instead of failing its
+       row.
+     - With Cbias shorted every gate is tied to its drain, no code is within
+       8 degrees, and p1db had no value, so the run failed, which signoff
+       does not count as a catch. A first power step already past 1 dB had
+       no value either.
+     - With no real code, il_db, compress and wake take the code of least
+       worst-case phase and say so. Small-signal gain comes from AC, and a
+       first step already compressed is printed as an upper bound.
+     - None yet. The cbias_shorted fault and the unit cases for an empty
+       code set and a compressed first step come with the compress bench.
+   * - 5
+     - The tuning ratio had no margin.
+     - With Cpar from 1.5 to 6 pF on a uniform grid, Cvar codes 0 and 1 found
+       no Cpar code within 8 degrees over the band, so the real set ran from
+       16.8 to 5.6 ohm, a ratio of 3.0 at tt. A Cvar of 4 to 18 pF caps the
+       ratio at 4.4 even with continuous tuning, and gives 3.24 at cap bcs.
+     - Both ranges come from the sizing code on the 3-bit grid with lossy
+       banks at all three cap corners and 0.1 pF of wiring either way at
+       RFP, with a 20 % margin: about 2.2 to 22 pF for Cvar and 0.7 to
+       6.6 pF for Cpar.
+     - None yet. The sizing test on the grid comes with the TPMN sizing code,
+       and tuning_ratio at tt, ss and ff with tunebank.
+   * - 6
+     - Cbias lifts the gate of an off switch.
+     - At 10 dBm the highest real Re(Zin) puts about 0.69 V on X of an off
+       Cpar branch. At ff and 85 C a gate 0.35 V above VSS conducts
+       4.5 uA/um, against 5.5 uA/um of displacement current.
+     - X is biased through Rx from the complementary driver output, with a
+       gate-follow ratio k of at most 0.25 and Vx of at least
+       (1 - k) Vpk - 0.2 V. X is at 0 V in sleep. Peak terminal voltages
+       are printed.
+     - None yet. Compress at the ff, 85 C, 1.08 V crossing on the highest
+       real Re(Zin) code comes with the compress bench; the bounds on k and
+       Vx come with branch.
+   * - 7
+     - The insertion-loss stretch row needs more switch.
+     - With L3 of 440 pH the lowest real Re(Zin) code loses 3.18 dB at a
+       Cvar Q of 15 and 3.01 dB at 20, at cap wcs.
+     - Cvar Q near 21 at ss, about 4.5 mm of switch, traded in the sizing
+       code against the tuning ratio and recorded.
+     - None yet. The trade comes with the sizing code, and il_db at ss with
+       tunebank.
+
+Checked and found to hold in the first review: the wake budget (gate charging
+settles in about 1.5 time constants, about 50 ns), the sleep budget of a
+decided latch and the drivers (20 to 40 nA at ff and 27 C), the area (about
+30,000 um2), and the catch of lsb_switch_half (bit Q 21 falls to 11.4 at tt)
+and of msb_finger_open (a step error of 1.0 LSB).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 12 30 26
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 1
+     - An off switch biased at full VDD sees a drain peak near 2 V on a
+       1.2 V device.
+     - At ff, 1.32 V and 10 dBm with code 0/6, Re(Zin) is about 27 ohm, so
+       RFP swings 0.73 V peak. X of the off Cpar LSB sits at VDD through Rx,
+       and about 0.9 of the swing reaches it, so Vds peaks near 2.0 V (1.9 V
+       at tt). The plan's lower bound on Vx is only about 0.3 V there, and
+       stress_v has no row.
+     - Holds for the plan as written. The bias of an off X must keep Vx plus
+       its peak swing within the lv rating, for example with an equal
+       resistor from X to VSS so that X sits near VDD/2 while on and sleeping
+       branches still draw nothing, and the compress bench must fail when
+       stress_v exceeds the rating. The switch bench already takes Coff with
+       the drain at VDD/2.
+     - None yet: open:case:off_drain_bias, which comes with branch and the
+       compress bench.
+   * - 2
+     - The wake bench takes its final value from its own early stop, so a
+       slow bank passes.
+     - At ss with Rbias times the gate capacitance at 100 ns, the gates are
+       at 0.20 V 20 ns after enable, every switch is still off, and Zin has
+       not moved. The 5 % band has held for 20 ns, the transient ends, and
+       wake_ns is near 0 although the gates need 300 ns to reach 95 % of
+       VDD. Without the early stop, the value at 250 ns counts as final while
+       the gates are at 92 %.
+     - Holds for the plan as written. Zin_final comes from an AC run at the
+       operating point with EN high. The transient stops early only after
+       20 ns within 5 % of that value, and prints a failing figure when
+       250 ns pass first.
+     - None yet: open:case:wake_final_value, which comes with the wake bench.

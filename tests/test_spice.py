@@ -1,0 +1,50 @@
+import pytest
+
+from cahtune import spice
+
+
+def test_values_take_the_last_of_each_name():
+    assert spice.values("a = 1\nb = 2e-3\na = 3\n", ["a", "b"]) == {"a": 3.0, "b": 2e-3}
+
+
+def test_values_missing_name_fails():
+    with pytest.raises(spice.SimulationError, match="no value of b"):
+        spice.values("a = 1\n", ["a", "b"])
+
+
+@pytest.mark.parametrize("text", ["a = nan\n", "a = 1.2.3\n", "a = \n", "a = 4,5\n"])
+def test_values_garbled_number_fails(text):
+    with pytest.raises(spice.SimulationError):
+        spice.values(text, ["a"])
+
+
+def test_header_names_the_corner_models():
+    text = spice.header(spice.CORNERS["ss"])
+    assert "cornerMOSlv.lib mos_ss" in text and "res_wcs" in text and "cap_wcs" in text
+    assert ".temp 85" in text and ".param vdd=1.08" in text
+
+
+def test_header_without_pdk_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent/nokit")
+    with pytest.raises(spice.SimulationError):
+        spice.header(spice.CORNERS["tt"])
+
+
+def test_render_refuses_an_undefined_value(tmp_path):
+    with pytest.raises(Exception, match="header"):
+        spice.render("switch.sp.j2", tmp_path / "x.sp", netlist="n", cell="nsw", freq=2e9)
+
+
+def test_run_fails_on_a_broken_deck(tools, tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* broken\nx1 a b nokit_cell\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck)
+
+
+def test_run_without_ngspice_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice.shutil, "which", lambda name: None)
+    deck = tmp_path / "any.sp"
+    deck.write_text("* any\n.end\n")
+    with pytest.raises(spice.SimulationError, match="not on PATH"):
+        spice.run(deck)

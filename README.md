@@ -1,0 +1,44 @@
+# cahtune
+
+cahtune is a library of IHP SG13G2 layout primitives and the tunable Pi-match capacitor bank built from them, for the output match of 2 GHz burst-mode transmitters that sleep most of the time. The bank (`tunebank`) tunes the PA load with two 3-bit shunt banks, must present its tuned impedance within 200 ns of enable, and must draw under 100 nA asleep. The specification is `signoff/cahtune.limits.toml`, an exact copy of the locked table.
+
+Each cell is drawn by a Python generator that writes Magic Tcl, and each has a SPICE schematic in `cells/`, written apart from the layout. Benches are Jinja2 SPICE templates in `decks/`, run by batch ngspice from the commands in `cahtune/benches/`.
+
+## Commands
+
+On a fresh machine, from the project's root:
+
+| command | what it does |
+|---|---|
+| `make` | draws every layout from source (build/gds/CELL.gds) and extracts every netlist (build/extracted/CELL.spice) |
+| `make test` | runs pytest, draws every layout, runs `signoff run signoff/cahtune.toml` whole and prints signoff/pending |
+| `make layout` | the layouts alone |
+| `bash .ci/run` | installs the Python dependencies and runs `make test`, as CI does |
+
+## Tools
+
+The project needs these on PATH, and none of them is installed by the project:
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC and LVS with the kit's KLayout decks, extraction, the specification rows and the planted faults |
+| Magic 8.3 | drawing the cells from the generated Tcl |
+| ngspice 45 | every bench, in batch with one thread |
+| KLayout | run by `signoff` for DRC |
+
+The kit is ihp-sg13g2 under `$PDK_ROOT` (default /opt/pdk). The Python dependencies (jinja2, numpy, scipy, scikit-rf, and pytest for the tests) are all served by PyPI under their own names and are installed by `.ci/run`.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed off. Until then the run ends in `SIGNOFF OPEN`, and every item still open is listed with its reason in `signoff/pending`, which `make test` prints.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `cahtune/layout/` | one generator a cell, the Magic Tcl writer and the drawing values |
+| `cahtune/benches/` | one command a bench, printing `name = value` |
+| `cahtune/spice.py` | deck rendering and batch ngspice runs |
+| `cells/` | schematics, one .spice a cell |
+| `decks/` | Jinja2 SPICE templates of the benches |
+| `signoff/` | the configuration, the locked specification and the open items |
+| `tests/` | pytest, with `cases/` (inputs the project writes) and `faults/` (planted bugs) |
+| `doc/` | the primitives, and the review of the plan |
