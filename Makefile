@@ -18,7 +18,7 @@ signoff: layout
 	signoff run $(CONFIG)
 
 test: layout pytest
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; signoff run -v $(CONFIG) || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

@@ -38,6 +38,11 @@ CORNERS = {
     "tt": Corner("tt", "tt", 1.2, 27),
     "ss": Corner("ss", "ss", 1.08, 85, "wcs", "wcs"),
     "ff": Corner("ff", "ff", 1.32, -40, "bcs", "bcs"),
+    # crossings of the ranges, run outside CI before the corners count as closed
+    "ss_cold": Corner("ss_cold", "ss", 1.08, -40, "wcs", "wcs"),
+    "ff_hot_low": Corner("ff_hot_low", "ff", 1.08, 85, "bcs", "bcs"),
+    "ss_passive_bcs": Corner("ss_passive_bcs", "ss", 1.08, 85, "bcs", "bcs"),
+    "ff_passive_wcs": Corner("ff_passive_wcs", "ff", 1.32, -40, "wcs", "wcs"),
 }
 
 

@@ -1,8 +1,8 @@
 Review of the plan
 ==================
 
-The plan of cahtune was reviewed twice before design work began. The first
-review worked concrete cases through the plan with hand calculation, a numpy
+Two reviews of the plan of cahtune are recorded here. The first, made before
+design work began, worked concrete cases through the plan with hand calculation, a numpy
 model of the lumped network and small ngspice runs, one reviewer for each kind
 of failure (operation at tt, limits and mode changes, budgets). The second
 review read the plan and the specification only and simulated nothing. No
@@ -60,10 +60,10 @@ First review
        in transients of at most 30 ns, with the ranking confirmed outside CI
        over every real code. Wake runs two transients that stop once the 5 %
        band has held 20 ns.
-     - CI prints the seconds of ``make test``. The whole ``signoff run`` of
-       the four primitives, faults included, took 18 s on 8 cores. The
-       measure that matters comes with the extracted tunebank, whose bench
-       seconds at ss CI will print.
+     - CI prints the seconds of ``make test``, which took 18 s on 8 cores in
+       a run of ``.ci/run`` on a clean clone on 2026-12-22, with the four
+       primitives and their two faults. The measure that matters comes with
+       the extracted tunebank, whose bench seconds at ss CI will print.
    * - 4
      - A broken bank could crash the compress bench instead of failing its
        row.
@@ -142,8 +142,13 @@ Second review
        branches still draw nothing, and the compress bench must fail when
        stress_v exceeds the rating. The switch bench already takes Coff with
        the drain at VDD/2.
-     - None yet: open:case:off_drain_bias, which comes with branch and the
-       compress bench.
+     - Shown on the extracted nsw by ``doc/studies/off_drain_bias.sp.j2``
+       (0.7 pF from a 0.73 V peak source at 2 GHz, Rx of 20 kOhm, gate at
+       0 V), run on 2026-12-22 with the project's ngspice runner: the drain
+       peaked at 1.98 V at ff and 1.86 V at tt with X at VDD, and at 1.32 V
+       at ff with X at VDD/2, where its low point stayed at 0.00 V. The case
+       stays open as open:case:off_drain_bias until branch and the compress
+       bench bring its test.
    * - 2
      - The wake bench takes its final value from its own early stop, so a
        slow bank passes.

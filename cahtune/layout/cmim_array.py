@@ -1,7 +1,5 @@
 """cmim_array: binary array of cmim_unit, bits of 1, 2 and 4 LSBs on a common bottom plate."""
 
-import argparse
-
 from . import cmim_unit, magic
 from . import rules as r
 
@@ -56,16 +54,3 @@ def build(side=10.0, lsb_units=1, name="cmim_array"):
     cell.port("C", "metal5", magic.Rect(plate.x1, plate.y2 - 1.0, plate.x1 + 0.5, plate.y2 - 0.5))
     return [unit, cell]
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="draw a binary cap_cmim array")
-    parser.add_argument("--side", type=float, default=10.0)
-    parser.add_argument("--lsb-units", type=int, default=1)
-    parser.add_argument("--name", default="cmim_array")
-    parser.add_argument("--build", default="build")
-    args = parser.parse_args(argv)
-    print(magic.run(build(args.side, args.lsb_units, args.name), args.build))
-
-
-if __name__ == "__main__":
-    main()

@@ -1,7 +1,5 @@
 """cmim_unit: one cap_cmim, top plate on TopMetal1 and bottom plate on Metal5."""
 
-import argparse
-
 from . import magic
 from . import rules as r
 
@@ -25,14 +23,3 @@ def build(side=10.0, name=None):
     cell.port("B", "metal5", magic.Rect(bottom.x1, middle - 0.25, bottom.x1 + 0.5, middle + 0.25))
     return cell
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="draw one cap_cmim unit")
-    parser.add_argument("--side", type=float, default=10.0)
-    parser.add_argument("--build", default="build")
-    args = parser.parse_args(argv)
-    print(magic.run([build(args.side)], args.build))
-
-
-if __name__ == "__main__":
-    main()

@@ -1,30 +1,27 @@
 """nsw: multi-finger sg13_lv_nmos switch with end dummies and a p+ guard ring."""
 
-import argparse
-
-from . import magic
+from . import magic, parts
 from . import rules as r
-
 
 
 def stripes(fingers, gate_space=r.CONT_GATE_SPACE):
     """Diffusion stripes left to right as (x1, x2, role), with the gate x of each finger and dummy."""
     if fingers < 2 or fingers % 2:
         raise magic.LayoutError(f"nsw needs an even finger count of 2 or more, not {fingers}")
-    INNER = gate_space + r.CONT + gate_space
-    OUTER = r.CONT_ACTIVE_ENC + r.CONT + gate_space
-    layout = [(0.0, OUTER, "S")]
-    gates, dummies = [], [OUTER]
-    x = OUTER + r.GATE_LENGTH
+    inner = gate_space + r.CONT + gate_space
+    outer = r.CONT_ACTIVE_ENC + r.CONT + gate_space
+    layout = [(0.0, outer, "S")]
+    gates, dummies = [], [outer]
+    x = outer + r.GATE_LENGTH
     for index in range(fingers + 1):
-        layout.append((x, x + INNER, "S" if index % 2 == 0 else "D"))
-        x += INNER
+        layout.append((x, x + inner, "S" if index % 2 == 0 else "D"))
+        x += inner
         if index < fingers:
             gates.append(x)
             x += r.GATE_LENGTH
     dummies.append(x)
     x += r.GATE_LENGTH
-    layout.append((x, x + OUTER, "S"))
+    layout.append((x, x + outer, "S"))
     return layout, gates, dummies
 
 
@@ -37,7 +34,7 @@ def contact_x(stripe, total):
     return (x1 + x2 - r.CONT) / 2
 
 
-def build(name="nsw", fingers=20, width=5.0, guard_ring=True, gate_space=r.CONT_GATE_SPACE, side=0.0):
+def build(name="nsw", fingers=20, width=5.0, guard_ring=True, gate_space=r.CONT_GATE_SPACE, overhang=0.0):
     cell = magic.Cell(name)
     layout, gates, dummies = stripes(fingers, gate_space)
     total = layout[-1][1]
@@ -79,9 +76,9 @@ def build(name="nsw", fingers=20, width=5.0, guard_ring=True, gate_space=r.CONT_
     for stripe in layout:
         cx = contact_x(stripe, total)
         if stripe[2] == "S":
-            cell.paint("metal1", cx - side, source_top - 0.1, cx + r.CONT + side, contact_top + enc)
+            cell.paint("metal1", cx - overhang, source_top - 0.1, cx + r.CONT + overhang, contact_top + enc)
         else:
-            cell.paint("metal1", cx - side, r.CONT_ACTIVE_ENC - enc, cx + r.CONT + side, drain_bottom + 0.1)
+            cell.paint("metal1", cx - overhang, r.CONT_ACTIVE_ENC - enc, cx + r.CONT + overhang, drain_bottom + 0.1)
 
     # dummies: poly run down beside the bar to a contact under the source bus
     head = r.CONT + 2 * r.CONT_POLY_ENC
@@ -93,33 +90,13 @@ def build(name="nsw", fingers=20, width=5.0, guard_ring=True, gate_space=r.CONT_
         cell.paint("polycont", centre - r.CONT / 2, head_middle - r.CONT / 2,
                    centre + r.CONT / 2, head_middle + r.CONT / 2)
 
-    # guard ring
-    inner = magic.Rect(0, source_bus.y1, total, drain_bus.y2).grown(r.TAP_GAP)
-    outer = inner.grown(r.TAP_WIDTH)
-    if guard_ring:
-        cell.ring("psubdiff", outer, r.TAP_WIDTH)
-        inset = (r.TAP_WIDTH - r.CONT) / 2
-        cell.ring("psubdiffcont", outer.grown(-inset), r.CONT)
-        cell.ring("metal1", outer, r.TAP_WIDTH)
-
+    # ports, and the guard ring around both buses
     middle = total / 2
     cell.port("D", "metal1", magic.Rect(middle - 0.2, drain_bus.y1, middle + 0.2, drain_bus.y2))
     cell.port("G", "metal2", magic.Rect(middle - 0.2, gate_strap.y1, middle + 0.2, gate_strap.y2))
     cell.port("S", "metal1", magic.Rect(middle - 0.2, source_bus.y1, middle + 0.2, source_bus.y2))
     if guard_ring:
-        cell.port("B", "metal1", magic.Rect(middle - 0.2, outer.y1, middle + 0.2, outer.y1 + r.TAP_WIDTH))
+        outer = magic.Rect(0, source_bus.y1, total, drain_bus.y2).grown(r.TAP_GAP + r.TAP_WIDTH)
+        parts.guard_ring(cell, outer)
     return cell
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="draw the nsw switch")
-    parser.add_argument("--fingers", type=int, default=20)
-    parser.add_argument("--width", type=float, default=5.0)
-    parser.add_argument("--name", default="nsw")
-    parser.add_argument("--build", default="build")
-    args = parser.parse_args(argv)
-    print(magic.run([build(args.name, args.fingers, args.width)], args.build))
-
-
-if __name__ == "__main__":
-    main()

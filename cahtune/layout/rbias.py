@@ -1,8 +1,6 @@
 """rbias: straight rppd bias resistor in a p+ guard ring."""
 
-import argparse
-
-from . import magic
+from . import magic, parts
 from . import rules as r
 
 SHEET = 260.0        # ohm/sq of rppd at typ
@@ -38,28 +36,9 @@ def build(ohms=5000.0, width=0.5, name="rbias", guard_ring=True):
     cell.hint("EXTBLOCK", -0.2, -head - 0.18, width + 0.2, length + head + 0.18)
 
     outer = magic.Rect(0, -head, width, length + head).grown(r.TAP_GAP + r.TAP_WIDTH)
-    if guard_ring:
-        cell.ring("psubdiff", outer, r.TAP_WIDTH)
-        inset = (r.TAP_WIDTH - r.CONT) / 2
-        cell.ring("psubdiffcont", outer.grown(-inset), r.CONT)
-        cell.ring("metal1", outer, r.TAP_WIDTH)
-
     cell.port("R1", "metal1", end_high)
     cell.port("R2", "metal1", end_low)
     if guard_ring:
-        middle = width / 2
-        cell.port("B", "metal1", magic.Rect(middle - 0.2, outer.y1, middle + 0.2, outer.y1 + r.TAP_WIDTH))
+        parts.guard_ring(cell, outer)
     return cell
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="draw an rppd bias resistor")
-    parser.add_argument("--ohms", type=float, default=5000.0)
-    parser.add_argument("--width", type=float, default=0.5)
-    parser.add_argument("--build", default="build")
-    args = parser.parse_args(argv)
-    print(magic.run([build(args.ohms, args.width)], args.build))
-
-
-if __name__ == "__main__":
-    main()

@@ -21,7 +21,16 @@ The switch bench drives D with a 1 V AC source at 2 GHz and takes Ron as Re(Z) w
 | ss | 9.26 | 78.4 | 726.5 | 800 |
 | ff | 5.70 | 75.5 | 430.7 | 800 |
 
-These figures are from `signoff run signoff/cahtune.toml` on the extracted netlist, run on 2026-12-22 on the tree of this commit (build/signoff/cahtune/spec/switch/). With the drain at 0 V in the off state the same layout gives 578 fs at tt and 789 fs at ss, so the margin at ss rests on the drain bias.
+These figures are from a local `signoff run signoff/cahtune.toml` of 2026-12-22 on the extracted netlist (build/signoff/cahtune/spec/switch/), and `.ci/run` on a clean clone printed the same range (430.69 to 726.53 fs). With the drain at 0 V in the off state the same layout gives 578 fs at tt and 789 fs at ss, so the margin at ss rests on the drain bias.
+
+The bench was also run outside CI at the crossings of the ranges, with `python3 -m cahtune.benches.switch --corner NAME --dir DIR --netlist build/extracted/nsw.spice` on 2026-12-22. The passive corners do not reach the switch, so the last two repeat ss and ff. None of the crossings is worse than ss.
+
+| crossing | MOS | VDD (V) | temperature (C) | Ron (ohm) | Coff (fF) | Ron x Coff (fs) |
+|---|---|---|---|---|---|---|
+| ss_cold | ss | 1.08 | -40 | 7.83 | 78.1 | 611.6 |
+| ff_hot_low | ff | 1.08 | 85 | 8.54 | 76.9 | 656.8 |
+| ss_passive_bcs | ss | 1.08 | 85 | 9.26 | 78.4 | 726.5 |
+| ff_passive_wcs | ff | 1.32 | -40 | 5.70 | 75.5 | 430.7 |
 
 Magic extracts every finger as its own device with pre_layout=0, while the kit's model of one 20-finger device with pre_layout=1 shares the finger fringe capacitance among the fingers. The schematic alone therefore gives a lower Coff (55.8 fF at tt with D at VDD/2) than the extracted cell without its wiring capacitance, and the extracted cell is the one that is signed off. Metal1 coupling between neighbouring drain and source stripes adds about 12 fF.
 
