@@ -160,4 +160,24 @@ def run(cells, build, tcl_name=None):
                 if line.startswith(("Error", "Unknown", "Bad", "Cannot", "Couldn't"))]
     if done.returncode != 0 or problems or not gds.is_file():
         raise LayoutError(f"magic failed on {top}: {problems[:3] or done.returncode}")
+    for cell in cells:
+        if cell.hints:
+            keep_hints(mag_dir / f"{cell.name}.mag", cell)
     return gds
+
+
+def keep_hints(mag, cell):
+    """Write the mask hints into a saved .mag in internal units.
+
+    Magic 8.3.629 takes a hint set by the property command in microns and
+    writes it to GDS, but saves it to the .mag without its value, so a parent
+    cell drawn later from the .mag would lose the layer.
+    """
+    text = Path(mag).read_text()
+    for layer, rects in cell.hints.items():
+        key = f"string MASKHINTS_{layer}"
+        if text.count(f"{key}\n") != 1:
+            raise LayoutError(f"{mag} has no single empty {key} line to fill")
+        values = " ".join(str(round(snap(v) / GRID)) for rect in rects for v in (rect.x1, rect.y1, rect.x2, rect.y2))
+        text = text.replace(f"{key}\n", f"{key} {values}\n")
+    Path(mag).write_text(text)
