@@ -18,7 +18,8 @@ signoff: layout
 	signoff run $(CONFIG)
 
 test: layout pytest
-	@status=0; signoff run -v $(CONFIG) || status=$$?; \
+	@status=0; start=$$(date +%s); signoff run -v $(CONFIG) || status=$$?; \
+	echo "signoff run took $$(( $$(date +%s) - start )) s"; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
