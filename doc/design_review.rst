@@ -60,10 +60,11 @@ First review
        in transients of at most 30 ns, with the ranking confirmed outside CI
        over every real code. Wake runs two transients that stop once the 5 %
        band has held 20 ns.
-     - CI prints the seconds of ``make test``, which took 18 s on 8 cores in
-       a run of ``.ci/run`` on a clean clone on 2026-12-22, with the four
-       primitives and their two faults. The measure that matters comes with
-       the extracted tunebank, whose bench seconds at ss CI will print.
+     - CI prints the seconds of ``signoff run`` and of ``make test``. In a
+       run of ``.ci/run`` on a clean clone on 2026-12-22, with the four
+       primitives, the switch bench and two faults, they took 13 s and 17 s
+       on 8 cores. The measure that matters comes with the extracted
+       tunebank, whose bench seconds at ss CI will print.
    * - 4
      - A broken bank could crash the compress bench instead of failing its
        row.
