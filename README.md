@@ -41,4 +41,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed
 | `decks/` | Jinja2 SPICE templates of the benches |
 | `signoff/` | the configuration, the locked specification and the open items |
 | `tests/` | pytest, with `cases/` (inputs the project writes) and `faults/` (planted bugs) |
-| `doc/` | the primitives, and the review of the plan |
+| `doc/` | the primitives, the review of the plan, and `studies/` (decks of one-off runs named in the review) |
