@@ -4,7 +4,8 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+import tomllib
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import jinja2
@@ -34,16 +35,28 @@ class Corner:
     cap: str = "typ"
 
 
-CORNERS = {
-    "tt": Corner("tt", "tt", 1.2, 27),
-    "ss": Corner("ss", "ss", 1.08, 85, "wcs", "wcs"),
-    "ff": Corner("ff", "ff", 1.32, -40, "bcs", "bcs"),
+LIMITS = ROOT / "signoff" / "cahtune.limits.toml"
+
+
+def corners(limits=LIMITS):
+    """The corners of the specification table, and the crossings of its ranges built from them."""
+    try:
+        table = tomllib.loads(Path(limits).read_text())["corner"]
+        found = {row["name"]: Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]),
+                                     row.get("res", "typ"), row.get("cap", "typ")) for row in table}
+        tt, ss, ff = found["tt"], found["ss"], found["ff"]
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"no tt, ss and ff corners in {limits}: {error!r}") from None
+
     # crossings of the ranges, run outside CI before the corners count as closed
-    "ss_cold": Corner("ss_cold", "ss", 1.08, -40, "wcs", "wcs"),
-    "ff_hot_low": Corner("ff_hot_low", "ff", 1.08, 85, "bcs", "bcs"),
-    "ss_passive_bcs": Corner("ss_passive_bcs", "ss", 1.08, 85, "bcs", "bcs"),
-    "ff_passive_wcs": Corner("ff_passive_wcs", "ff", 1.32, -40, "wcs", "wcs"),
-}
+    found["ss_cold"] = replace(ss, name="ss_cold", temp=ff.temp)
+    found["ff_hot_low"] = replace(ff, name="ff_hot_low", temp=ss.temp, vdd=ss.vdd)
+    found["ss_passive_bcs"] = replace(ss, name="ss_passive_bcs", res=ff.res, cap=ff.cap)
+    found["ff_passive_wcs"] = replace(ff, name="ff_passive_wcs", res=ss.res, cap=ss.cap)
+    return found
+
+
+CORNERS = corners()
 
 
 def pdk_root():

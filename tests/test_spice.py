@@ -48,3 +48,21 @@ def test_run_without_ngspice_fails(monkeypatch, tmp_path):
     deck.write_text("* any\n.end\n")
     with pytest.raises(spice.SimulationError, match="not on PATH"):
         spice.run(deck)
+
+
+def test_corners_follow_the_specification_table():
+    found = spice.corners()
+    assert found["ss"] == spice.Corner("ss", "ss", 1.08, 85.0, "wcs", "wcs")
+    assert found["ff"] == spice.Corner("ff", "ff", 1.32, -40.0, "bcs", "bcs")
+    assert found["ss_cold"].temp == -40 and found["ff_hot_low"].vdd == 1.08
+    assert (found["ss_passive_bcs"].res, found["ff_passive_wcs"].cap) == ("bcs", "wcs")
+
+
+@pytest.mark.parametrize("text", ["", "[[corner]]\nname = 'tt'\n", "[[corner\nname = 'tt'\n"])
+def test_corners_missing_or_garbled_fail(tmp_path, text):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        spice.corners(limits)
+    with pytest.raises(spice.SimulationError):
+        spice.corners(tmp_path / "absent.toml")
