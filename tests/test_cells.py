@@ -79,15 +79,3 @@ def test_rbias_keeps_extblock_when_read_back_from_its_mag(tools, tmp_path):
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic.pdk_root() / magic.RCFILE), str(script)],
                    cwd=tmp_path / "mag", capture_output=True, timeout=120, check=True)
     assert (111, 0) in gds.layers(tmp_path / "reread.gds")
-
-
-def test_keep_hints_fails_without_the_saved_line(tmp_path):
-    cell = magic.Cell("t")
-    cell.hint("EXTBLOCK", 0, 0, 1, 1)
-    mag = tmp_path / "t.mag"
-    mag.write_text("magic\n<< properties >>\n<< end >>\n")
-    with pytest.raises(magic.LayoutError):
-        magic.keep_hints(mag, cell)
-    mag.write_text("<< properties >>\nstring MASKHINTS_EXTBLOCK\n")
-    magic.keep_hints(mag, cell)
-    assert "string MASKHINTS_EXTBLOCK 0 0 200 200\n" in mag.read_text()

@@ -64,20 +64,44 @@ def test_place_puts_the_child_origin_at_the_point():
     assert "box 19.400um -0.600um 19.400um -0.600um\ngetcell c\nidentify u0" in parent.tcl()
 
 
-def test_hint_is_written_in_microns():
+def test_hint_stays_out_of_the_tcl():
     cell = magic.Cell("t")
     cell.paint("metal1", 0, 0, 1, 1)
     cell.hint("EXTBLOCK", -0.2, -0.61, 0.7, 9.955)
-    assert "property MASKHINTS_EXTBLOCK {-0.200 -0.610 0.700 9.955}" in cell.tcl()
+    assert "MASKHINTS" not in cell.tcl()
 
 
-def test_script_draws_children_first_and_writes_the_last(tmp_path):
+def test_scripts_draw_children_first_and_write_the_top_from_mag(tmp_path):
     child, top = magic.Cell("child"), magic.Cell("top")
     child.paint("metal1", 0, 0, 1, 1)
     top.paint("metal1", 0, 0, 2, 2)
-    text = magic.script([child, top], tmp_path, tmp_path / "top.gds")
-    assert text.index("load child") < text.index("load top -silent")
-    assert f"gds write {(tmp_path / 'top.gds').resolve()}" in text
+    draw = magic.draw_script([child, top], tmp_path)
+    assert draw.index("load child") < draw.index("load top -silent")
+    assert "gds write" not in draw
+    write = magic.write_script("top", tmp_path, tmp_path / "top.gds")
+    assert write.index("load top") < write.index(f"gds write {(tmp_path / 'top.gds').resolve()}")
+
+
+def test_hints_go_into_the_mag_in_internal_units(tmp_path):
+    cell = magic.Cell("t")
+    cell.hint("EXTBLOCK", -0.2, -0.61, 0.7, 9.955)
+    bare, with_section = tmp_path / "bare.mag", tmp_path / "section.mag"
+    bare.write_text("magic\n<< metal1 >>\nrect 0 0 10 10\n<< end >>\n")
+    with_section.write_text("magic\n<< properties >>\nstring FIXED_BBOX 0 0 1 1\n<< end >>\n")
+    for mag in (bare, with_section):
+        magic.add_hints(mag, cell)
+        text = mag.read_text()
+        assert "<< properties >>\nstring MASKHINTS_EXTBLOCK -40 -122 140 1991\n" in text
+        assert text.count("<< properties >>") == 1 and text.endswith("<< end >>\n")
+
+
+def test_hints_into_a_cut_mag_fail(tmp_path):
+    cell = magic.Cell("t")
+    cell.hint("EXTBLOCK", 0, 0, 1, 1)
+    mag = tmp_path / "cut.mag"
+    mag.write_text("magic\n<< metal1 >>\nrect 0 0\n")
+    with pytest.raises(magic.LayoutError):
+        magic.add_hints(mag, cell)
 
 
 def test_run_without_magic_fails(monkeypatch, tmp_path):

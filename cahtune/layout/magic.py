@@ -110,9 +110,6 @@ class Cell:
         for index, (name, layer, rect, direction) in enumerate(self.labels, start=1):
             lines += [rect.tcl_box(), f"label {name} c {layer}",
                       f"port make {index}", f"port class {direction}"]
-        for layer, rects in self.hints.items():
-            values = " ".join(f"{snap(v):.3f}" for rect in rects for v in (rect.x1, rect.y1, rect.x2, rect.y2))
-            lines.append(f"property MASKHINTS_{layer} {{{values}}}")
         lines += ["select clear", f"save {self.name}"]
         return "\n".join(lines) + "\n"
 
@@ -124,60 +121,79 @@ def pdk_root():
     return Path(root)
 
 
-def script(cells, mag_dir, gds_path):
-    """Tcl that draws the cells in order (children first) and writes the last one to GDS."""
-    top = cells[-1].name
-    lines = ["drc off", "snap internal", "gds readonly false",
-             f"addpath {Path(mag_dir).resolve()}", f"cd {Path(mag_dir).resolve()}"]
-    for cell in cells:
-        lines.append(cell.tcl())
-    lines += [f"load {top}", "select top cell", "expand",
-              f"gds write {Path(gds_path).resolve()}", "quit -noprompt"]
+def draw_script(cells, mag_dir):
+    """Tcl that draws the cells in order, children first, and saves each as a .mag."""
+    mag_dir = Path(mag_dir).resolve()
+    lines = ["drc off", "snap internal", f"addpath {mag_dir}", f"cd {mag_dir}"]
+    lines += [cell.tcl() for cell in cells]
+    lines.append("quit -noprompt")
     return "\n".join(lines) + "\n"
 
 
-def run(cells, build, tcl_name=None):
-    """Write build/tcl/NAME.tcl, run Magic in batch, and return build/gds/NAME.gds."""
+def write_script(top, mag_dir, gds_path):
+    """Tcl that reads the saved .mag files and writes the top cell to GDS."""
+    mag_dir = Path(mag_dir).resolve()
+    return "\n".join(["drc off", "gds readonly false", f"addpath {mag_dir}", f"cd {mag_dir}",
+                      f"load {top}", "select top cell", "expand",
+                      f"gds write {Path(gds_path).resolve()}", "quit -noprompt"]) + "\n"
+
+
+def add_hints(mag, cell):
+    """Put the cell's mask hints into its saved .mag, in Magic's internal units.
+
+    The GDS is written from the .mag files, so a hint reaches it from here
+    and reaches every parent cell that reads the .mag. Magic 8.3.629 saves a
+    hint set by its property command without the value.
+    """
+    text = Path(mag).read_text()
+    if not text.rstrip().endswith("<< end >>"):
+        raise LayoutError(f"{mag} does not end in << end >>")
+    lines = [f"string MASKHINTS_{layer} " + " ".join(str(round(snap(v) / GRID))
+             for rect in rects for v in (rect.x1, rect.y1, rect.x2, rect.y2))
+             for layer, rects in cell.hints.items()]
+    if "<< properties >>\n" not in text:
+        text = text.replace("<< end >>", "<< properties >>\n<< end >>")
+    text = text.replace("<< properties >>\n", "<< properties >>\n" + "".join(line + "\n" for line in lines), 1)
+    Path(mag).write_text(text)
+
+
+def _magic(tcl, cwd, log):
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk_root() / RCFILE), str(tcl.resolve())],
+                          capture_output=True, text=True, timeout=600, cwd=cwd)
+    text = done.stdout + done.stderr
+    with open(log, "a") as handle:
+        handle.write(text)
+    problems = [line for line in text.splitlines()
+                if line.startswith(("Error", "Unknown", "Bad", "Cannot", "Couldn't"))]
+    if done.returncode != 0 or problems:
+        raise LayoutError(f"magic failed on {tcl.name}: {problems[:3] or done.returncode}")
+
+
+def run(cells, build):
+    """Draw the cells with Magic in batch, then write build/gds/TOP.gds from the saved .mag files."""
     if shutil.which("magic") is None:
         raise LayoutError("magic is not on PATH")
     build = Path(build)
     top = cells[-1].name
-    tcl_dir, mag_dir, gds_dir = build / "tcl", build / "mag", build / "gds"
-    for folder in (tcl_dir, mag_dir, gds_dir):
+    tcl_dir, mag_dir, gds_dir, log_dir = build / "tcl", build / "mag", build / "gds", build / "log"
+    for folder in (tcl_dir, mag_dir, gds_dir, log_dir):
         folder.mkdir(parents=True, exist_ok=True)
     gds = gds_dir / f"{top}.gds"
-    for stale in [gds] + [mag_dir / f"{cell.name}.mag" for cell in cells]:
+    log = log_dir / f"{top}.magic.log"
+    for stale in [gds, log] + [mag_dir / f"{cell.name}.mag" for cell in cells]:
         if stale.exists():
             stale.unlink()
-    tcl = tcl_dir / f"{tcl_name or top}.tcl"
-    tcl.write_text(script(cells, mag_dir, gds))
-    rcfile = pdk_root() / RCFILE
-    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(tcl.resolve())],
-                          capture_output=True, text=True, timeout=600, cwd=mag_dir)
-    (build / "log").mkdir(exist_ok=True)
-    (build / "log" / f"{top}.magic.log").write_text(done.stdout + done.stderr)
-    problems = [line for line in (done.stdout + done.stderr).splitlines()
-                if line.startswith(("Error", "Unknown", "Bad", "Cannot", "Couldn't"))]
-    if done.returncode != 0 or problems or not gds.is_file():
-        raise LayoutError(f"magic failed on {top}: {problems[:3] or done.returncode}")
+
+    draw = tcl_dir / f"{top}.draw.tcl"
+    draw.write_text(draw_script(cells, mag_dir))
+    _magic(draw, mag_dir, log)
     for cell in cells:
         if cell.hints:
-            keep_hints(mag_dir / f"{cell.name}.mag", cell)
+            add_hints(mag_dir / f"{cell.name}.mag", cell)
+
+    write = tcl_dir / f"{top}.gds.tcl"
+    write.write_text(write_script(top, mag_dir, gds))
+    _magic(write, mag_dir, log)
+    if not gds.is_file():
+        raise LayoutError(f"magic wrote no {gds}")
     return gds
-
-
-def keep_hints(mag, cell):
-    """Write the mask hints into a saved .mag in internal units.
-
-    Magic 8.3.629 takes a hint set by the property command in microns and
-    writes it to GDS, but saves it to the .mag without its value, so a parent
-    cell drawn later from the .mag would lose the layer.
-    """
-    text = Path(mag).read_text()
-    for layer, rects in cell.hints.items():
-        key = f"string MASKHINTS_{layer}"
-        if text.count(f"{key}\n") != 1:
-            raise LayoutError(f"{mag} has no single empty {key} line to fill")
-        values = " ".join(str(round(snap(v) / GRID)) for rect in rects for v in (rect.x1, rect.y1, rect.x2, rect.y2))
-        text = text.replace(f"{key}\n", f"{key} {values}\n")
-    Path(mag).write_text(text)
