@@ -2,11 +2,11 @@ Review of the plan
 ==================
 
 Two reviews of the plan of cahtune are recorded here. The first, made before
-design work began, worked concrete cases through the plan with hand calculation, a numpy
-model of the lumped network and small ngspice runs, one reviewer for each kind
-of failure (operation at tt, limits and mode changes, budgets). The second
-review read the plan and the specification only and simulated nothing. No
-limit of the specification was changed by either.
+design work began, worked concrete cases through the plan with hand
+calculation, a numpy model of the lumped network and small ngspice runs, one
+reviewer for each kind of failure (operation at tt, limits and mode changes,
+budgets). The second read the plan and the specification only and simulated
+nothing. No limit of the specification was changed by either.
 
 Each row gives the failing case, its severity, the fix taken into the plan,
 and the test or run that covers it. Where that test does not exist yet, the
