@@ -46,10 +46,14 @@ First review
      - Switches are sized at each corner's own VDD, with C times 1.1 and the
        factor (1 - Coff/Con). Cvar needs 3.6 to 4 mm with 20 to 40 mOhm of
        wiring.
-     - None yet. The sizing test (bit Q of at least 18 at ss from an ngspice
-       operating point) comes with the TPMN sizing code, and sparam at ss
-       with tunebank. The switch bench already runs the nsw cell at ss with
-       VDD of 1.08 V.
+     - ``tests/test_sizing.py::test_committed_plan_holds_its_margins`` takes
+       Ron times W from an ngspice operating point of the extracted nsw at
+       each corner's own VDD (934 ohm um at ss, 1.08 V and 85 C) and fails
+       unless the least bit Q and the code-7 Q of each bank reach 18 at ss
+       with cap wcs, the off capacitance and the wiring budget. The plan of
+       ``make sizing`` gives a bit Q of 21.0 for Cvar and 18.5 for Cpar at
+       ss, with 10.1 mm of Cvar switch (``doc/sizing.md``). The sparam run
+       at ss on the extracted bank comes with tunebank.
    * - 3
      - The transient benches did not fit the CI time.
      - A stand-in of 846 fingers took 0.76 s per simulated ns at 20 ps steps.
@@ -87,8 +91,17 @@ First review
        banks at all three cap corners and 0.1 pF of wiring either way at
        RFP, with a 20 % margin: about 2.2 to 22 pF for Cvar and 0.7 to
        6.6 pF for Cpar.
-     - None yet. The sizing test on the grid comes with the TPMN sizing code,
-       and tuning_ratio at tt, ss and ff with tunebank.
+     - The same test checks the plan on the 3-bit grid with the lossy banks
+       at tt, ss and ff and with 0.1 pF of wiring either way at RFP, and
+       fails under 5 real codes or a tuning ratio of 3.6. The plan of
+       ``make sizing`` keeps at least 11 real codes and a tuning ratio of
+       4.16 there. Its ranges differ from the first estimate: Cvar runs from
+       5.9 to 23.0 pF and Cpar from 1.0 to 4.6 pF at tt, because the
+       extracted nsw has 0.77 fF/um of off capacitance and the wiring budget
+       widens the switches. ``tests/test_tpmn.py`` checks the network model
+       against ngspice, and ``test_grid_agrees_with_ngspice`` one code of the
+       grid. Tuning_ratio at tt, ss and ff on the extracted bank comes with
+       tunebank.
    * - 6
      - Cbias lifts the gate of an off switch.
      - At 10 dBm the highest real Re(Zin) puts about 0.69 V on X of an off
@@ -107,8 +120,11 @@ First review
        Cvar Q of 15 and 3.01 dB at 20, at cap wcs.
      - Cvar Q near 21 at ss, about 4.5 mm of switch, traded in the sizing
        code against the tuning ratio and recorded.
-     - None yet. The trade comes with the sizing code, and il_db at ss with
-       tunebank.
+     - The trade is recorded in ``doc/sizing.md`` by ``make sizing`` for a
+       Cvar bit Q of 18.5 to 22.5 at ss. The chosen plan aims at 21 and
+       loses at most 2.81 dB at its real code of lowest Re(Zin), at ss, in
+       the lumped model with the wiring budget. The il_db row at ss on the
+       extracted bank comes with tunebank.
 
 Checked and found to hold in the first review: the wake budget (gate charging
 settles in about 1.5 time constants, about 50 ns), the sleep budget of a

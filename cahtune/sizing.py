@@ -1,0 +1,775 @@
+"""Sizing of the two 3-bit banks of tunebank from the TPMN model.
+
+Every bit is a group of LSB branches, each a cap_cmim group from the RF node
+to X in series with an nsw switch from X to VSS. Switch figures per
+micrometre come from ngspice on the extracted nsw at each corner.
+"""
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from cahtune import sizing_doc, spice, tpmn, yparams
+
+ROOT = Path(__file__).resolve().parent.parent
+PLAN_FILE = ROOT / "cahtune" / "plan.toml"
+DOC = ROOT / "doc" / "sizing.md"
+NSW_SCHEMATIC = ROOT / "cells" / "nsw.spice"
+NSW_EXTRACTED = ROOT / "build" / "extracted" / "nsw.spice"
+
+FREQ = tpmn.FREQ
+BAND = np.linspace(1.95e9, 2.05e9, 11)
+PHASE_LIMIT_DEG = 8.0
+WEIGHTS = (1, 2, 4)
+CODES = 8
+SIZING_CORNERS = ("tt", "ss", "ff")
+
+# cap_cmim of the kit: area capacitance scaled by the cap corner, perimeter not
+CMIM_AREA = 1.5e-15       # F/um2
+CMIM_PERIMETER = 40e-18   # F/um
+CMIM_SERIES = 0.055       # ohm per device
+CMIM_AREA_MAX = 5625.0    # um2, MIM.g
+CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+# Metal5 bottom plate to substrate, from Magic's extraction rules of the kit
+PLATE_AREA = 7.136e-18    # F/um2
+
+FINGER = 5.0              # um
+# wiring from the RF port through the Cvar MSB and back to VSS; every other bit
+# gets the resistance that costs it the same Q, so inverse to its capacitance
+WIRE_VAR_MSB = 0.040      # ohm
+WIRING_AT_RFP = (-0.1e-12, 0.0, 0.1e-12)
+
+# binding rows of the specification with a 20 % margin
+MARGIN = 1.2
+REAL_CODES_MIN = math.ceil(4 * MARGIN)
+TUNING_RATIO_MIN = 3 * MARGIN
+BIT_Q_MIN = 15 * MARGIN
+BANK_Q_MIN = 15 * MARGIN
+# stretch rows aimed at where the trade allows
+TUNING_RATIO_AIM = 5.0
+LOSS_AIM_DB = 3.0
+
+# search grid
+L3_GRID = np.round(np.arange(360e-12, 600.1e-12, 10e-12), 15)
+SIDES = (12.0, 14.0, 16.0, 18.0, 20.0)
+VAR_LSB_RANGE = (2.4e-12, 4.2e-12)
+PAR_LSB_RANGE = (0.35e-12, 1.3e-12)
+Q_VAR_TARGETS = (18.5, 19.5, 21.0, 22.5)
+Q_PAR_TARGETS = (18.5, 21.0)
+
+
+class SizingError(ValueError):
+    pass
+
+
+def _positive(owner, name, value):
+    if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise SizingError(f"{owner}: {name} must be a positive number, not {value!r}")
+
+
+@dataclass(frozen=True)
+class Device:
+    """Switch and capacitor figures at one corner."""
+    corner: str
+    ron_w: float        # ohm um at Vgs = VDD of the corner
+    coff_w: float       # F/um with the gate at 0 V and the drain at VDD/2
+    cap_scale: float    # cap_cmim area capacitance against typ
+    cgate_w: float = math.nan   # F/um with the gate at VDD, for the wake estimate
+
+    def __post_init__(self):
+        for name in ("ron_w", "coff_w", "cap_scale"):
+            _positive(self.corner, name, getattr(self, name))
+
+
+@dataclass(frozen=True)
+class Bank:
+    name: str
+    units: int          # cmim units of the LSB branch
+    width: float        # um of switch in the LSB branch
+
+    def __post_init__(self):
+        if isinstance(self.units, bool) or not (isinstance(self.units, int) and self.units >= 1):
+            raise SizingError(f"{self.name}: units must be a whole number of at least 1, not {self.units!r}")
+        _positive(self.name, "width", self.width)
+
+
+@dataclass(frozen=True)
+class Plan:
+    l3: float
+    side: float         # um, side of the square cmim unit
+    var: Bank
+    par: Bank
+    c2: float
+    q3: float = tpmn.L3_Q
+    transformer: tpmn.Transformer = tpmn.PLAN_TRANSFORMER
+    rl: float = tpmn.RL
+
+    def __post_init__(self):
+        for name in ("l3", "side", "c2", "q3", "rl"):
+            _positive("plan", name, getattr(self, name))
+        if self.side ** 2 > CMIM_AREA_MAX:
+            raise SizingError(f"cmim unit of {self.side} um is over the MIM.g area")
+
+    def unit_c(self, device):
+        return CMIM_AREA * device.cap_scale * self.side ** 2 + CMIM_PERIMETER * 4 * self.side
+
+    def bank(self, name):
+        return {"var": self.var, "par": self.par}[name]
+
+
+def wire_r(plan, bank):
+    """Wiring resistance of the LSB of a bank; a bit of weight w gets 1/w of it."""
+    msb = WEIGHTS[-1] * plan.var.units
+    return WIRE_VAR_MSB * msb / bank.units
+
+
+def bit_impedances(plan, bank, device, freq=FREQ):
+    """On and off impedance of each bit, arrays of shape (bits, freq)."""
+    w = 2 * math.pi * np.atleast_1d(np.asarray(freq, dtype=float))
+    unit = plan.unit_c(device)
+    on, off = [], []
+    for weight in WEIGHTS:
+        c = weight * bank.units * unit
+        width = weight * bank.width
+        series = (wire_r(plan, bank) + CMIM_SERIES / bank.units) / weight + 1 / (1j * w * c)
+        on.append(series + device.ron_w / width)
+        off.append(series + 1 / (1j * w * device.coff_w * width))
+    return np.array(on), np.array(off)
+
+
+def bank_admittance(plan, name, device, freq=FREQ):
+    """Admittance of every code of a bank, shape (8, freq)."""
+    bank = plan.bank(name)
+    on, off = bit_impedances(plan, bank, device, freq)
+    w = 2 * math.pi * np.atleast_1d(np.asarray(freq, dtype=float))
+    plate = PLATE_AREA * sum(WEIGHTS) * bank.units * plan.side ** 2
+    rows = []
+    for code in range(CODES):
+        y = 1j * w * plate
+        for bit in range(len(WEIGHTS)):
+            y = y + 1 / (on[bit] if code >> bit & 1 else off[bit])
+        rows.append(y)
+    return np.array(rows)
+
+
+def capacitance(y):
+    return yparams.capacitor_at(FREQ, y)[0]
+
+
+def quality(y):
+    return yparams.capacitor_at(FREQ, y)[1]
+
+
+def bit_q(y_codes):
+    """Im(dY)/Re(dY) of each bit alone against code 0, at one frequency."""
+    y = np.asarray(y_codes)
+    if y.shape != (CODES,) or not np.all(np.isfinite(y)):
+        raise SizingError(f"bit Q needs 8 finite code admittances, not shape {y.shape}")
+    return [float((y[1 << bit] - y[0]).imag / (y[1 << bit] - y[0]).real) for bit in range(len(WEIGHTS))]
+
+
+def least(values):
+    """(index, value) of the least value; refuses an empty or non-finite list."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise SizingError(f"no least of {values!r}")
+    index = min(range(len(values)), key=values.__getitem__)
+    return index, values[index]
+
+
+def width_for_q(plan, name, device, target):
+    """The least LSB switch width, in whole fingers, whose least bit Q at the device reaches target."""
+    bank = plan.bank(name)
+
+    def least_q(width):
+        trial = replace(plan, **{name: replace(bank, width=width)})
+        return least(bit_q(bank_admittance(trial, name, device)[:, 0]))[1]
+
+    high = FINGER
+    while least_q(high) < target:
+        high *= 2
+        if high > 1e5:
+            raise SizingError(f"{name}: no switch width reaches a bit Q of {target}")
+    low = high / 2 if high > FINGER else 0.0
+    while high - low > FINGER / 4:
+        middle = (low + high) / 2
+        if least_q(middle) >= target:
+            high = middle
+        else:
+            low = middle
+    return math.ceil(high / FINGER - 1e-9) * FINGER
+
+
+# grid of codes
+
+@dataclass
+class Condition:
+    """The 64 codes at one corner and one wiring capacitance at RFP."""
+    corner: str
+    wiring: float
+    l3: float
+    real: list = field(default_factory=list)       # (var, par, re_zin, il_db), by code
+
+    @property
+    def real_codes(self):
+        return len(self.real)
+
+    @property
+    def tuning_ratio(self):
+        return tuning_ratio([row[2] for row in self.real])
+
+    @property
+    def lowest(self):
+        """The real code of lowest Re(Zin), or None."""
+        return min(self.real, key=lambda row: row[2]) if self.real else None
+
+    @property
+    def il_lowest(self):
+        return self.lowest[3] if self.real else math.inf
+
+
+def tuning_ratio(re_zin):
+    """Greatest over least Re(Zin) of the real codes, 1 when fewer than two are real."""
+    values = list(re_zin)
+    if any(not (math.isfinite(value) and value > 0) for value in values):
+        raise SizingError(f"Re(Zin) must be positive and finite: {values!r}")
+    return max(values) / min(values) if len(values) >= 2 else 1.0
+
+
+def grid(plan, device, wiring, l3_values):
+    """Zin over the band and at 2 GHz, and the loss at 2 GHz, for every L3 and code.
+
+    Returns worst |phase| over the band (L, 8, 8), Re(Zin) at 2 GHz and loss at 2 GHz.
+    """
+    freq = np.append(BAND, FREQ)
+    y_var = bank_admittance(plan, "var", device, freq)
+    y_par = bank_admittance(plan, "par", device, freq) + 1j * 2 * math.pi * freq * wiring
+    l3 = np.asarray(l3_values, dtype=float)[:, None, None, None]
+    zin, loss = tpmn.network(plan.transformer, plan.c2, plan.rl, freq, l3, plan.q3,
+                             y_var[None, :, None, :], y_par[None, None, :, :])
+    worst = np.degrees(np.abs(np.angle(zin[..., :-1]))).max(axis=-1)
+    return worst, zin[..., -1].real, loss[..., -1]
+
+
+def evaluate(plan, device, wiring=0.0):
+    """Real codes of the 3-bit grid at one corner and wiring capacitance."""
+    worst, re_zin, loss = grid(plan, device, wiring, [plan.l3])
+    condition = Condition(device.corner, wiring, plan.l3)
+    for var in range(CODES):
+        for par in range(CODES):
+            if worst[0, var, par] <= PHASE_LIMIT_DEG:
+                condition.real.append((var, par, float(re_zin[0, var, par]), float(loss[0, var, par])))
+    return condition
+
+
+# margins
+
+@dataclass
+class Report:
+    plan: Plan
+    conditions: list
+    bit_q: dict        # bank -> least bit Q at ss
+    bank_q: dict       # bank -> Q of code 7 at ss
+    failures: list
+
+    @property
+    def worst(self):
+        """The least real-code count and tuning ratio, and the greatest loss at the lowest real Re(Zin)."""
+        return (min(c.real_codes for c in self.conditions), min(c.tuning_ratio for c in self.conditions),
+                max(c.il_lowest for c in self.conditions))
+
+
+def margin_failures(conditions, bits, banks):
+    """Each binding margin lost, in words; empty when all hold."""
+    failures = []
+    for c in conditions:
+        where = f"{c.corner} with {c.wiring * 1e12:+.1f} pF at RFP"
+        if c.real_codes < REAL_CODES_MIN:
+            failures.append(f"{c.real_codes} real codes at {where}, under {REAL_CODES_MIN}")
+        if c.tuning_ratio < TUNING_RATIO_MIN:
+            failures.append(f"tuning ratio {c.tuning_ratio:.3f} at {where}, under {TUNING_RATIO_MIN:g}")
+    for name in ("var", "par"):
+        if not bits[name] >= BIT_Q_MIN:
+            failures.append(f"{name} bit Q {bits[name]:.2f} at ss, under {BIT_Q_MIN:g}")
+        if not banks[name] >= BANK_Q_MIN:
+            failures.append(f"{name} bank Q {banks[name]:.2f} at ss, under {BANK_Q_MIN:g}")
+    return failures
+
+
+def check(plan, devices):
+    """Every margin of the plan over the corners and the wiring at RFP."""
+    missing = [name for name in SIZING_CORNERS if name not in devices]
+    if missing:
+        raise SizingError(f"no device figures at {', '.join(missing)}")
+    conditions = [evaluate(plan, devices[name], wiring) for name in SIZING_CORNERS for wiring in WIRING_AT_RFP]
+    bits, banks = {}, {}
+    for name in ("var", "par"):
+        y = bank_admittance(plan, name, devices["ss"])[:, 0]
+        bits[name] = least(bit_q(y))[1]
+        banks[name] = float(quality(y[CODES - 1]))
+    return Report(plan, conditions, bits, banks, margin_failures(conditions, bits, banks))
+
+
+# search grid
+L3_GRID = np.round(np.arange(360e-12, 600.1e-12, 10e-12), 15)
+SIDES = (12.0, 14.0, 16.0, 18.0, 20.0)
+VAR_LSB_RANGE = (2.4e-12, 4.2e-12)
+PAR_LSB_RANGE = (0.35e-12, 1.3e-12)
+Q_VAR_TARGETS = (18.5, 19.5, 21.0, 22.5)
+Q_PAR_TARGETS = (18.5, 21.0)
+
+
+class SizingError(ValueError):
+    pass
+
+
+def _positive(owner, name, value):
+    if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise SizingError(f"{owner}: {name} must be a positive number, not {value!r}")
+
+
+@dataclass(frozen=True)
+class Device:
+    """Switch and capacitor figures at one corner."""
+    corner: str
+    ron_w: float        # ohm um at Vgs = VDD of the corner
+    coff_w: float       # F/um with the gate at 0 V and the drain at VDD/2
+    cap_scale: float    # cap_cmim area capacitance against typ
+    cgate_w: float = math.nan   # F/um with the gate at VDD, for the wake estimate
+
+    def __post_init__(self):
+        for name in ("ron_w", "coff_w", "cap_scale"):
+            _positive(self.corner, name, getattr(self, name))
+
+
+@dataclass(frozen=True)
+class Bank:
+    name: str
+    units: int          # cmim units of the LSB branch
+    width: float        # um of switch in the LSB branch
+
+    def __post_init__(self):
+        if isinstance(self.units, bool) or not (isinstance(self.units, int) and self.units >= 1):
+            raise SizingError(f"{self.name}: units must be a whole number of at least 1, not {self.units!r}")
+        _positive(self.name, "width", self.width)
+
+
+@dataclass(frozen=True)
+class Plan:
+    l3: float
+    side: float         # um, side of the square cmim unit
+    var: Bank
+    par: Bank
+    c2: float
+    q3: float = tpmn.L3_Q
+    transformer: tpmn.Transformer = tpmn.PLAN_TRANSFORMER
+    rl: float = tpmn.RL
+
+    def __post_init__(self):
+        for name in ("l3", "side", "c2", "q3", "rl"):
+            _positive("plan", name, getattr(self, name))
+        if self.side ** 2 > CMIM_AREA_MAX:
+            raise SizingError(f"cmim unit of {self.side} um is over the MIM.g area")
+
+    def unit_c(self, device):
+        return CMIM_AREA * device.cap_scale * self.side ** 2 + CMIM_PERIMETER * 4 * self.side
+
+    def bank(self, name):
+        return {"var": self.var, "par": self.par}[name]
+
+
+def wire_r(plan, bank):
+    """Wiring resistance of the LSB of a bank; a bit of weight w gets 1/w of it."""
+    msb = WEIGHTS[-1] * plan.var.units
+    return WIRE_VAR_MSB * msb / bank.units
+
+
+def bit_impedances(plan, bank, device, freq=FREQ):
+    """On and off impedance of each bit, arrays of shape (bits, freq)."""
+    w = 2 * math.pi * np.atleast_1d(np.asarray(freq, dtype=float))
+    unit = plan.unit_c(device)
+    on, off = [], []
+    for weight in WEIGHTS:
+        c = weight * bank.units * unit
+        width = weight * bank.width
+        series = (wire_r(plan, bank) + CMIM_SERIES / bank.units) / weight + 1 / (1j * w * c)
+        on.append(series + device.ron_w / width)
+        off.append(series + 1 / (1j * w * device.coff_w * width))
+    return np.array(on), np.array(off)
+
+
+def bank_admittance(plan, name, device, freq=FREQ):
+    """Admittance of every code of a bank, shape (8, freq)."""
+    bank = plan.bank(name)
+    on, off = bit_impedances(plan, bank, device, freq)
+    w = 2 * math.pi * np.atleast_1d(np.asarray(freq, dtype=float))
+    plate = PLATE_AREA * sum(WEIGHTS) * bank.units * plan.side ** 2
+    rows = []
+    for code in range(CODES):
+        y = 1j * w * plate
+        for bit in range(len(WEIGHTS)):
+            y = y + 1 / (on[bit] if code >> bit & 1 else off[bit])
+        rows.append(y)
+    return np.array(rows)
+
+
+def capacitance(y):
+    return yparams.capacitor_at(FREQ, y)[0]
+
+
+def quality(y):
+    return yparams.capacitor_at(FREQ, y)[1]
+
+
+def bit_q(y_codes):
+    """Im(dY)/Re(dY) of each bit alone against code 0, at one frequency."""
+    y = np.asarray(y_codes)
+    if y.shape != (CODES,) or not np.all(np.isfinite(y)):
+        raise SizingError(f"bit Q needs 8 finite code admittances, not shape {y.shape}")
+    return [float((y[1 << bit] - y[0]).imag / (y[1 << bit] - y[0]).real) for bit in range(len(WEIGHTS))]
+
+
+def least(values):
+    """(index, value) of the least value; refuses an empty or non-finite list."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise SizingError(f"no least of {values!r}")
+    index = min(range(len(values)), key=values.__getitem__)
+    return index, values[index]
+
+
+def width_for_q(plan, name, device, target):
+    """The least LSB switch width, in whole fingers, whose least bit Q at the device reaches target."""
+    bank = plan.bank(name)
+
+    def least_q(width):
+        trial = replace(plan, **{name: replace(bank, width=width)})
+        return least(bit_q(bank_admittance(trial, name, device)[:, 0]))[1]
+
+    high = FINGER
+    while least_q(high) < target:
+        high *= 2
+        if high > 1e5:
+            raise SizingError(f"{name}: no switch width reaches a bit Q of {target}")
+    low = high / 2 if high > FINGER else 0.0
+    while high - low > FINGER / 4:
+        middle = (low + high) / 2
+        if least_q(middle) >= target:
+            high = middle
+        else:
+            low = middle
+    return math.ceil(high / FINGER - 1e-9) * FINGER
+
+
+# grid of codes
+
+@dataclass
+class Condition:
+    """The 64 codes at one corner and one wiring capacitance at RFP."""
+    corner: str
+    wiring: float
+    l3: float
+    real: list = field(default_factory=list)       # (var, par, re_zin, il_db), by code
+
+    @property
+    def real_codes(self):
+        return len(self.real)
+
+    @property
+    def tuning_ratio(self):
+        return tuning_ratio([row[2] for row in self.real])
+
+    @property
+    def lowest(self):
+        """The real code of lowest Re(Zin), or None."""
+        return min(self.real, key=lambda row: row[2]) if self.real else None
+
+    @property
+    def il_lowest(self):
+        return self.lowest[3] if self.real else math.inf
+
+
+def tuning_ratio(re_zin):
+    """Greatest over least Re(Zin) of the real codes, 1 when fewer than two are real."""
+    values = list(re_zin)
+    if any(not (math.isfinite(value) and value > 0) for value in values):
+        raise SizingError(f"Re(Zin) must be positive and finite: {values!r}")
+    return max(values) / min(values) if len(values) >= 2 else 1.0
+
+
+def grid(plan, device, wiring, l3_values):
+    """Zin over the band and at 2 GHz, and the loss at 2 GHz, for every L3 and code.
+
+    Returns worst |phase| over the band (L, 8, 8), Re(Zin) at 2 GHz and loss at 2 GHz.
+    """
+    freq = np.append(BAND, FREQ)
+    y_var = bank_admittance(plan, "var", device, freq)
+    y_par = bank_admittance(plan, "par", device, freq) + 1j * 2 * math.pi * freq * wiring
+    l3 = np.asarray(l3_values, dtype=float)[:, None, None, None]
+    zin, loss = tpmn.network(plan.transformer, plan.c2, plan.rl, freq, l3, plan.q3,
+                             y_var[None, :, None, :], y_par[None, None, :, :])
+    worst = np.degrees(np.abs(np.angle(zin[..., :-1]))).max(axis=-1)
+    return worst, zin[..., -1].real, loss[..., -1]
+
+
+def evaluate(plan, device, wiring=0.0):
+    """Real codes of the 3-bit grid at one corner and wiring capacitance."""
+    worst, re_zin, loss = grid(plan, device, wiring, [plan.l3])
+    condition = Condition(device.corner, wiring, plan.l3)
+    for var in range(CODES):
+        for par in range(CODES):
+            if worst[0, var, par] <= PHASE_LIMIT_DEG:
+                condition.real.append((var, par, float(re_zin[0, var, par]), float(loss[0, var, par])))
+    return condition
+
+
+# margins
+
+@dataclass
+class Report:
+    plan: Plan
+    conditions: list
+    bit_q: dict        # bank -> least bit Q at ss
+    bank_q: dict       # bank -> Q of code 7 at ss
+    failures: list
+
+    @property
+    def worst(self):
+        """The least real-code count and tuning ratio, and the greatest loss at the lowest real Re(Zin)."""
+        return (min(c.real_codes for c in self.conditions), min(c.tuning_ratio for c in self.conditions),
+                max(c.il_lowest for c in self.conditions))
+
+
+def check(plan, devices):
+    """Every margin of the plan over the corners and the wiring at RFP; failures listed, not raised."""
+    missing = [name for name in SIZING_CORNERS if name not in devices]
+    if missing:
+        raise SizingError(f"no device figures at {', '.join(missing)}")
+    conditions = [evaluate(plan, devices[name], wiring) for name in SIZING_CORNERS for wiring in WIRING_AT_RFP]
+    failures = []
+    for c in conditions:
+        where = f"{c.corner} with {c.wiring * 1e12:+.1f} pF at RFP"
+        if c.real_codes < REAL_CODES_MIN:
+            failures.append(f"{c.real_codes} real codes at {where}, under {REAL_CODES_MIN}")
+        if c.tuning_ratio < TUNING_RATIO_MIN:
+            failures.append(f"tuning ratio {c.tuning_ratio:.3f} at {where}, under {TUNING_RATIO_MIN:g}")
+
+    slow = devices["ss"]
+    bits, banks = {}, {}
+    for name in ("var", "par"):
+        y = bank_admittance(plan, name, slow)[:, 0]
+        bits[name] = least(bit_q(y))[1]
+        banks[name] = float(quality(y[CODES - 1]))
+        if bits[name] < BIT_Q_MIN:
+            failures.append(f"{name} bit Q {bits[name]:.2f} at ss, under {BIT_Q_MIN:g}")
+        if banks[name] < BANK_Q_MIN:
+            failures.append(f"{name} bank Q {banks[name]:.2f} at ss, under {BANK_Q_MIN:g}")
+    return Report(plan, conditions, bits, banks, failures)
+
+
+# search
+
+@dataclass(frozen=True)
+class Candidate:
+    plan: Plan
+    q_var: float
+    q_par: float
+    real_codes: int
+    tuning_ratio: float
+    il_lowest: float
+
+    @property
+    def meets(self):
+        return self.real_codes >= REAL_CODES_MIN and self.tuning_ratio >= TUNING_RATIO_MIN
+
+    @property
+    def switch(self):
+        return sum(WEIGHTS) * (self.plan.var.width + self.plan.par.width)
+
+
+def rank(candidate):
+    """Sort key, best first: margins met, the loss aim met, greatest tuning ratio, least switch."""
+    return (not candidate.meets, candidate.il_lowest > LOSS_AIM_DB, -candidate.tuning_ratio, candidate.switch)
+
+
+def candidates(devices, c2):
+    """Every sized design of the search grid at every L3, each judged at its worst condition.
+
+    The worst condition also takes in both neighbours of L3 on the grid, so a
+    design that is met only at one exact inductance is not chosen.
+    """
+    slow = devices["ss"]
+    found = []
+    for side in SIDES:
+        probe = Plan(L3_GRID[0], side, Bank("var", 1, FINGER), Bank("par", 1, FINGER), c2)
+        unit = probe.unit_c(Device("typ", 1.0, 1.0, 1.0))
+        var_counts = range(math.ceil(VAR_LSB_RANGE[0] / unit), math.floor(VAR_LSB_RANGE[1] / unit) + 1)
+        par_counts = range(max(1, math.ceil(PAR_LSB_RANGE[0] / unit)), math.floor(PAR_LSB_RANGE[1] / unit) + 1)
+        for var_units in var_counts:
+            for par_units in par_counts:
+                for q_var in Q_VAR_TARGETS:
+                    for q_par in Q_PAR_TARGETS:
+                        plan = replace(probe, var=Bank("var", var_units, FINGER), par=Bank("par", par_units, FINGER))
+                        plan = replace(plan, var=replace(plan.var, width=width_for_q(plan, "var", slow, q_var)),
+                                       par=replace(plan.par, width=width_for_q(plan, "par", slow, q_par)))
+                        found += _judge(plan, devices, q_var, q_par)
+    return found
+
+
+def _judge(plan, devices, q_var, q_par):
+    counts, ratios, losses = [], [], []
+    for name in SIZING_CORNERS:
+        for wiring in WIRING_AT_RFP:
+            worst, re_zin, loss = grid(plan, devices[name], wiring, L3_GRID)
+            real = worst <= PHASE_LIMIT_DEG
+            count = real.sum(axis=(1, 2))
+            high = np.where(real, re_zin, -np.inf).max(axis=(1, 2))
+            low = np.where(real, re_zin, np.inf).min(axis=(1, 2))
+            ratio = np.where(count >= 2, high / np.where(count >= 2, low, 1.0), 1.0)
+            at_low = np.where(real & (re_zin == low[:, None, None]), loss, -np.inf).max(axis=(1, 2))
+            counts.append(count)
+            ratios.append(ratio)
+            losses.append(np.where(count >= 1, at_low, np.inf))
+    counts, ratios, losses = np.min(counts, axis=0), np.min(ratios, axis=0), np.max(losses, axis=0)
+
+    # each L3 is judged with its neighbours
+    judged = []
+    for index, l3 in enumerate(L3_GRID):
+        near = slice(max(index - 1, 0), min(index + 2, len(L3_GRID)))
+        judged.append(Candidate(replace(plan, l3=float(l3)), q_var, q_par, int(counts[near].min()),
+                                float(ratios[near].min()), float(losses[near].max())))
+    return judged
+
+
+def choose(found):
+    """The best candidate by rank(); fails when none meets the margins."""
+    if not found:
+        raise SizingError("the search found no design")
+    best = min(found, key=rank)
+    if not best.meets:
+        raise SizingError(f"no design meets the margins; best has {best.real_codes} real codes and "
+                          f"a tuning ratio of {best.tuning_ratio:.3f}")
+    return best
+
+
+def trade(found):
+    """For each Cvar Q target: the best design's tuning ratio and loss at the lowest real Re(Zin)."""
+    rows = []
+    for q_var in sorted({c.q_var for c in found}):
+        group = [c for c in found if c.q_var == q_var and c.meets]
+        if not group:
+            rows.append((q_var, None))
+            continue
+        rows.append((q_var, min(group, key=lambda c: (-c.tuning_ratio, c.il_lowest))))
+    return rows
+
+
+# device figures
+
+def nsw_width(schematic=NSW_SCHEMATIC):
+    """Switch width of the nsw cell, from its schematic's active device."""
+    try:
+        text = Path(schematic).read_text()
+    except OSError as error:
+        raise SizingError(f"cannot read {schematic}: {error}") from None
+    widths = re.findall(r"(?im)^X\S*\s+D\s+G\s+S\s+B\s+sg13_lv_nmos\s+w=([\d.]+)u\b", text)
+    if len(widths) != 1:
+        raise SizingError(f"{schematic}: expected one switch device from D to S, found {len(widths)}")
+    return float(widths[0])
+
+
+def device_figures(corner, folder, netlist=NSW_EXTRACTED):
+    """Device figures at a corner from ngspice on the nsw netlist."""
+    if not Path(netlist).is_file():
+        raise SizingError(f"{netlist} does not exist; run make netlists")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(spice.header(corner))
+    deck = spice.render("device.sp.j2", folder / "device.sp", header=header, netlist=Path(netlist).resolve(),
+                        cell="nsw", freq=FREQ)
+    return device_from_output(corner, spice.run(deck), nsw_width())
+
+
+def device_from_output(corner, text, width):
+    found = spice.values(text, ["ron_dc", "coff", "cgate_on"])
+    if corner.cap not in CAP_SCALE:
+        raise SizingError(f"no cap_cmim scale for cap corner {corner.cap!r}")
+    return Device(corner.name, found["ron_dc"] * width, found["coff"] / width, CAP_SCALE[corner.cap],
+                  found["cgate_on"] / width)
+
+
+def measure(folder, netlist=NSW_EXTRACTED):
+    return {name: device_figures(spice.CORNERS[name], Path(folder) / name, netlist) for name in SIZING_CORNERS}
+
+
+# plan file
+
+def write_plan(plan, path=PLAN_FILE):
+    text = "\n".join([
+        "# generated by make sizing (python3 -m cahtune.sizing); edit cahtune/sizing.py, not this file",
+        f"l3 = {plan.l3!r}",
+        f"c2 = {plan.c2!r}",
+        f"q3 = {plan.q3!r}",
+        f"side = {plan.side!r}",
+        "",
+        "[var]",
+        f"units = {plan.var.units}",
+        f"width = {plan.var.width!r}",
+        "",
+        "[par]",
+        f"units = {plan.par.units}",
+        f"width = {plan.par.width!r}",
+    ]) + "\n"
+    Path(path).write_text(text)
+
+
+def read_plan(path=PLAN_FILE):
+    try:
+        table = tomllib.loads(Path(path).read_text())
+        return Plan(l3=table["l3"], side=table["side"], c2=table["c2"], q3=table["q3"],
+                    var=Bank("var", table["var"]["units"], table["var"]["width"]),
+                    par=Bank("par", table["par"]["units"], table["par"]["width"]))
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"no plan in {path}: {error!r}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="size the banks of tunebank and write the plan and doc/sizing.md")
+    parser.add_argument("--check", action="store_true", help="check the committed plan only")
+    parser.add_argument("--dir", default="build/sizing", help="run folder of the device simulations")
+    parser.add_argument("--netlist", default=str(NSW_EXTRACTED))
+    parser.add_argument("--plan", default=str(PLAN_FILE), help="plan file to check or write")
+    parser.add_argument("--doc", default=str(DOC), help="document to write")
+    args = parser.parse_args(argv)
+    try:
+        devices = measure(args.dir, args.netlist)
+        if args.check:
+            report = check(read_plan(args.plan), devices)
+        else:
+            c2, _ = tpmn.optimum_c2(tpmn.PLAN_TRANSFORMER, tpmn.RL, FREQ)
+            found = candidates(devices, c2)
+            best = choose(found)
+            report = check(best.plan, devices)
+            if not report.failures:
+                write_plan(best.plan, args.plan)
+                Path(args.doc).write_text(sizing_doc.render(report, devices, best, trade(found)))
+    except (SizingError, spice.SimulationError, tpmn.NetworkError) as error:
+        print(f"sizing failed: {error}", file=sys.stderr)
+        return 1
+    for line in report.failures:
+        print(f"margin lost: {line}", file=sys.stderr)
+    real, ratio, loss = report.worst
+    print(f"real codes >= {real}, tuning ratio >= {ratio:.3f}, loss at the lowest real Re(Zin) <= {loss:.2f} dB, "
+          f"bit Q at ss {report.bit_q['var']:.2f} (var) {report.bit_q['par']:.2f} (par)")
+    return 1 if report.failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -11,7 +11,8 @@ On a fresh machine, from the project's root:
 | command | what it does |
 |---|---|
 | `make` | draws every layout from source (build/gds/CELL.gds) and extracts every netlist (build/extracted/CELL.spice) |
-| `make test` | runs pytest, draws every layout, runs `signoff run signoff/cahtune.toml` whole and prints signoff/pending |
+| `make sizing` | sizes the banks from ngspice runs of the extracted nsw and writes cahtune/plan.toml and doc/sizing.md |
+| `make test` | draws every layout and extracts every netlist, runs pytest, runs `signoff run signoff/cahtune.toml` whole and prints signoff/pending |
 | `make layout` | the layouts alone |
 | `bash .ci/run` | installs the Python dependencies and runs `make test`, as CI does |
 
@@ -37,8 +38,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed
 | `cahtune/layout/` | one generator a cell, the Magic Tcl writer and the drawing values |
 | `cahtune/benches/` | one command a bench, printing `name = value` |
 | `cahtune/spice.py` | deck rendering and batch ngspice runs |
+| `cahtune/tpmn.py` | the transformer reduction, the C2 of least loss and the Pi sweep (`python3 -m cahtune.tpmn`) |
+| `cahtune/yparams.py` | equivalent L, C and Q from Y11 |
+| `cahtune/sizing.py` | the bank sizing search and its margin check, writing `cahtune/plan.toml` (generated, committed) |
 | `cells/` | schematics, one .spice a cell |
 | `decks/` | Jinja2 SPICE templates of the benches |
 | `signoff/` | the configuration, the locked specification and the open items |
 | `tests/` | pytest, with `cases/` (inputs the project writes) and `faults/` (planted bugs) |
-| `doc/` | the primitives, the review of the plan, and `studies/` (decks of one-off runs named in the review) |
+| `doc/` | the primitives, the sizing (`sizing.md`, generated), the review of the plan, and `studies/` (decks of one-off runs named in the review) |
