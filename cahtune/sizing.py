@@ -40,6 +40,8 @@ CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 PLATE_AREA = 7.136e-18    # F/um2
 
 FINGER = 5.0              # um
+# nsw fingers come in pairs, so that both outer diffusion stripes are source
+WIDTH_STEP = 2 * FINGER
 # wiring from the RF port through the Cvar MSB and back to VSS; every other bit
 # gets the resistance that costs it the same Q, so inverse to its capacitance
 WIRE_VAR_MSB = 0.040      # ohm
@@ -184,26 +186,26 @@ def least(values):
 
 
 def width_for_q(plan, name, device, target):
-    """The least LSB switch width, in whole fingers, whose least bit Q at the device reaches target."""
+    """The least LSB switch width, in whole finger pairs, whose least bit Q at the device reaches target."""
     bank = plan.bank(name)
 
     def least_q(width):
         trial = replace(plan, **{name: replace(bank, width=width)})
         return least(bit_q(bank_admittance(trial, name, device)[:, 0]))[1]
 
-    high = FINGER
+    high = WIDTH_STEP
     while least_q(high) < target:
         high *= 2
         if high > 1e5:
             raise SizingError(f"{name}: no switch width reaches a bit Q of {target}")
-    low = high / 2 if high > FINGER else 0.0
+    low = high / 2 if high > WIDTH_STEP else 0.0
     while high - low > FINGER / 4:
         middle = (low + high) / 2
         if least_q(middle) >= target:
             high = middle
         else:
             low = middle
-    return math.ceil(high / FINGER - 1e-9) * FINGER
+    return math.ceil(high / WIDTH_STEP - 1e-9) * WIDTH_STEP
 
 
 # grid of codes
@@ -314,263 +316,6 @@ def check(plan, devices):
         bits[name] = least(bit_q(y))[1]
         banks[name] = float(quality(y[CODES - 1]))
     return Report(plan, conditions, bits, banks, margin_failures(conditions, bits, banks))
-
-
-# search grid
-L3_GRID = np.round(np.arange(360e-12, 600.1e-12, 10e-12), 15)
-SIDES = (12.0, 14.0, 16.0, 18.0, 20.0)
-VAR_LSB_RANGE = (2.4e-12, 4.2e-12)
-PAR_LSB_RANGE = (0.35e-12, 1.3e-12)
-Q_VAR_TARGETS = (18.5, 19.5, 21.0, 22.5)
-Q_PAR_TARGETS = (18.5, 21.0)
-
-
-class SizingError(ValueError):
-    pass
-
-
-def _positive(owner, name, value):
-    if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-        raise SizingError(f"{owner}: {name} must be a positive number, not {value!r}")
-
-
-@dataclass(frozen=True)
-class Device:
-    """Switch and capacitor figures at one corner."""
-    corner: str
-    ron_w: float        # ohm um at Vgs = VDD of the corner
-    coff_w: float       # F/um with the gate at 0 V and the drain at VDD/2
-    cap_scale: float    # cap_cmim area capacitance against typ
-    cgate_w: float = math.nan   # F/um with the gate at VDD, for the wake estimate
-
-    def __post_init__(self):
-        for name in ("ron_w", "coff_w", "cap_scale"):
-            _positive(self.corner, name, getattr(self, name))
-
-
-@dataclass(frozen=True)
-class Bank:
-    name: str
-    units: int          # cmim units of the LSB branch
-    width: float        # um of switch in the LSB branch
-
-    def __post_init__(self):
-        if isinstance(self.units, bool) or not (isinstance(self.units, int) and self.units >= 1):
-            raise SizingError(f"{self.name}: units must be a whole number of at least 1, not {self.units!r}")
-        _positive(self.name, "width", self.width)
-
-
-@dataclass(frozen=True)
-class Plan:
-    l3: float
-    side: float         # um, side of the square cmim unit
-    var: Bank
-    par: Bank
-    c2: float
-    q3: float = tpmn.L3_Q
-    transformer: tpmn.Transformer = tpmn.PLAN_TRANSFORMER
-    rl: float = tpmn.RL
-
-    def __post_init__(self):
-        for name in ("l3", "side", "c2", "q3", "rl"):
-            _positive("plan", name, getattr(self, name))
-        if self.side ** 2 > CMIM_AREA_MAX:
-            raise SizingError(f"cmim unit of {self.side} um is over the MIM.g area")
-
-    def unit_c(self, device):
-        return CMIM_AREA * device.cap_scale * self.side ** 2 + CMIM_PERIMETER * 4 * self.side
-
-    def bank(self, name):
-        return {"var": self.var, "par": self.par}[name]
-
-
-def wire_r(plan, bank):
-    """Wiring resistance of the LSB of a bank; a bit of weight w gets 1/w of it."""
-    msb = WEIGHTS[-1] * plan.var.units
-    return WIRE_VAR_MSB * msb / bank.units
-
-
-def bit_impedances(plan, bank, device, freq=FREQ):
-    """On and off impedance of each bit, arrays of shape (bits, freq)."""
-    w = 2 * math.pi * np.atleast_1d(np.asarray(freq, dtype=float))
-    unit = plan.unit_c(device)
-    on, off = [], []
-    for weight in WEIGHTS:
-        c = weight * bank.units * unit
-        width = weight * bank.width
-        series = (wire_r(plan, bank) + CMIM_SERIES / bank.units) / weight + 1 / (1j * w * c)
-        on.append(series + device.ron_w / width)
-        off.append(series + 1 / (1j * w * device.coff_w * width))
-    return np.array(on), np.array(off)
-
-
-def bank_admittance(plan, name, device, freq=FREQ):
-    """Admittance of every code of a bank, shape (8, freq)."""
-    bank = plan.bank(name)
-    on, off = bit_impedances(plan, bank, device, freq)
-    w = 2 * math.pi * np.atleast_1d(np.asarray(freq, dtype=float))
-    plate = PLATE_AREA * sum(WEIGHTS) * bank.units * plan.side ** 2
-    rows = []
-    for code in range(CODES):
-        y = 1j * w * plate
-        for bit in range(len(WEIGHTS)):
-            y = y + 1 / (on[bit] if code >> bit & 1 else off[bit])
-        rows.append(y)
-    return np.array(rows)
-
-
-def capacitance(y):
-    return yparams.capacitor_at(FREQ, y)[0]
-
-
-def quality(y):
-    return yparams.capacitor_at(FREQ, y)[1]
-
-
-def bit_q(y_codes):
-    """Im(dY)/Re(dY) of each bit alone against code 0, at one frequency."""
-    y = np.asarray(y_codes)
-    if y.shape != (CODES,) or not np.all(np.isfinite(y)):
-        raise SizingError(f"bit Q needs 8 finite code admittances, not shape {y.shape}")
-    return [float((y[1 << bit] - y[0]).imag / (y[1 << bit] - y[0]).real) for bit in range(len(WEIGHTS))]
-
-
-def least(values):
-    """(index, value) of the least value; refuses an empty or non-finite list."""
-    values = list(values)
-    if not values or not all(math.isfinite(value) for value in values):
-        raise SizingError(f"no least of {values!r}")
-    index = min(range(len(values)), key=values.__getitem__)
-    return index, values[index]
-
-
-def width_for_q(plan, name, device, target):
-    """The least LSB switch width, in whole fingers, whose least bit Q at the device reaches target."""
-    bank = plan.bank(name)
-
-    def least_q(width):
-        trial = replace(plan, **{name: replace(bank, width=width)})
-        return least(bit_q(bank_admittance(trial, name, device)[:, 0]))[1]
-
-    high = FINGER
-    while least_q(high) < target:
-        high *= 2
-        if high > 1e5:
-            raise SizingError(f"{name}: no switch width reaches a bit Q of {target}")
-    low = high / 2 if high > FINGER else 0.0
-    while high - low > FINGER / 4:
-        middle = (low + high) / 2
-        if least_q(middle) >= target:
-            high = middle
-        else:
-            low = middle
-    return math.ceil(high / FINGER - 1e-9) * FINGER
-
-
-# grid of codes
-
-@dataclass
-class Condition:
-    """The 64 codes at one corner and one wiring capacitance at RFP."""
-    corner: str
-    wiring: float
-    l3: float
-    real: list = field(default_factory=list)       # (var, par, re_zin, il_db), by code
-
-    @property
-    def real_codes(self):
-        return len(self.real)
-
-    @property
-    def tuning_ratio(self):
-        return tuning_ratio([row[2] for row in self.real])
-
-    @property
-    def lowest(self):
-        """The real code of lowest Re(Zin), or None."""
-        return min(self.real, key=lambda row: row[2]) if self.real else None
-
-    @property
-    def il_lowest(self):
-        return self.lowest[3] if self.real else math.inf
-
-
-def tuning_ratio(re_zin):
-    """Greatest over least Re(Zin) of the real codes, 1 when fewer than two are real."""
-    values = list(re_zin)
-    if any(not (math.isfinite(value) and value > 0) for value in values):
-        raise SizingError(f"Re(Zin) must be positive and finite: {values!r}")
-    return max(values) / min(values) if len(values) >= 2 else 1.0
-
-
-def grid(plan, device, wiring, l3_values):
-    """Zin over the band and at 2 GHz, and the loss at 2 GHz, for every L3 and code.
-
-    Returns worst |phase| over the band (L, 8, 8), Re(Zin) at 2 GHz and loss at 2 GHz.
-    """
-    freq = np.append(BAND, FREQ)
-    y_var = bank_admittance(plan, "var", device, freq)
-    y_par = bank_admittance(plan, "par", device, freq) + 1j * 2 * math.pi * freq * wiring
-    l3 = np.asarray(l3_values, dtype=float)[:, None, None, None]
-    zin, loss = tpmn.network(plan.transformer, plan.c2, plan.rl, freq, l3, plan.q3,
-                             y_var[None, :, None, :], y_par[None, None, :, :])
-    worst = np.degrees(np.abs(np.angle(zin[..., :-1]))).max(axis=-1)
-    return worst, zin[..., -1].real, loss[..., -1]
-
-
-def evaluate(plan, device, wiring=0.0):
-    """Real codes of the 3-bit grid at one corner and wiring capacitance."""
-    worst, re_zin, loss = grid(plan, device, wiring, [plan.l3])
-    condition = Condition(device.corner, wiring, plan.l3)
-    for var in range(CODES):
-        for par in range(CODES):
-            if worst[0, var, par] <= PHASE_LIMIT_DEG:
-                condition.real.append((var, par, float(re_zin[0, var, par]), float(loss[0, var, par])))
-    return condition
-
-
-# margins
-
-@dataclass
-class Report:
-    plan: Plan
-    conditions: list
-    bit_q: dict        # bank -> least bit Q at ss
-    bank_q: dict       # bank -> Q of code 7 at ss
-    failures: list
-
-    @property
-    def worst(self):
-        """The least real-code count and tuning ratio, and the greatest loss at the lowest real Re(Zin)."""
-        return (min(c.real_codes for c in self.conditions), min(c.tuning_ratio for c in self.conditions),
-                max(c.il_lowest for c in self.conditions))
-
-
-def check(plan, devices):
-    """Every margin of the plan over the corners and the wiring at RFP; failures listed, not raised."""
-    missing = [name for name in SIZING_CORNERS if name not in devices]
-    if missing:
-        raise SizingError(f"no device figures at {', '.join(missing)}")
-    conditions = [evaluate(plan, devices[name], wiring) for name in SIZING_CORNERS for wiring in WIRING_AT_RFP]
-    failures = []
-    for c in conditions:
-        where = f"{c.corner} with {c.wiring * 1e12:+.1f} pF at RFP"
-        if c.real_codes < REAL_CODES_MIN:
-            failures.append(f"{c.real_codes} real codes at {where}, under {REAL_CODES_MIN}")
-        if c.tuning_ratio < TUNING_RATIO_MIN:
-            failures.append(f"tuning ratio {c.tuning_ratio:.3f} at {where}, under {TUNING_RATIO_MIN:g}")
-
-    slow = devices["ss"]
-    bits, banks = {}, {}
-    for name in ("var", "par"):
-        y = bank_admittance(plan, name, slow)[:, 0]
-        bits[name] = least(bit_q(y))[1]
-        banks[name] = float(quality(y[CODES - 1]))
-        if bits[name] < BIT_Q_MIN:
-            failures.append(f"{name} bit Q {bits[name]:.2f} at ss, under {BIT_Q_MIN:g}")
-        if banks[name] < BANK_Q_MIN:
-            failures.append(f"{name} bank Q {banks[name]:.2f} at ss, under {BANK_Q_MIN:g}")
-    return Report(plan, conditions, bits, banks, failures)
 
 
 # search

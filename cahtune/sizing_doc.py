@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from cahtune import sizing, spice, tpmn
+from cahtune.layout import cmim_unit, nsw
 
 SWEEP_L3 = (200e-12, 400e-12, 800e-12, 1500e-12)
 SWEEP_CVAR = np.array([0.1, 1, 2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 22, 24, 26, 28, 30]) * 1e-12
@@ -18,6 +19,16 @@ def _table(header, rows):
 
 def _pf(value):
     return f"{value * 1e12:.2f}"
+
+
+def drawn_area(plan):
+    """MIM units and LSB switches as the generators draw them alone, in um2."""
+    unit = cmim_unit.build(plan.side).bbox()
+    area = 0.0
+    for bank in (plan.var, plan.par):
+        switch = nsw.build("nsw_estimate", fingers=round(bank.width / sizing.FINGER), width=sizing.FINGER).bbox()
+        area += sum(sizing.WEIGHTS) * (bank.units * unit.width * unit.height + switch.width * switch.height)
+    return area
 
 
 def render(report, devices, best, trade_rows):
@@ -93,7 +104,10 @@ def render(report, devices, best, trade_rows):
     out.append(
         f"The banks hold {units} units ({units * plan.side ** 2:.0f} um2 of MIM) and {total / 1000:.2f} mm of "
         f"switch. The Cvar MSB has {gate:g} um of gate, {gate * typ.cgate_w * 1e12:.2f} pF at tt with the gate at "
-        "VDD, which with its Cbias sets the wake time constant through Rbias.\n")
+        "VDD, which with its Cbias sets the wake time constant through Rbias. Drawn by the cmim_unit and nsw "
+        f"generators as one unit cell for each unit and one switch for each LSB branch, the MIM and the switches "
+        f"alone take {drawn_area(plan):.0f} um2 before Cbias, the resistors, the latch, the drivers and the wiring, "
+        "against 50000 um2 in the bank_area stretch row.\n")
 
     # ranges
     out.append("### Ranges\n")

@@ -51,8 +51,8 @@ First review
        each corner's own VDD (934 ohm um at ss, 1.08 V and 85 C) and fails
        unless the least bit Q and the code-7 Q of each bank reach 18 at ss
        with cap wcs, the off capacitance and the wiring budget. The plan of
-       ``make sizing`` gives a bit Q of 21.0 for Cvar and 18.5 for Cpar at
-       ss, with 10.1 mm of Cvar switch (``doc/sizing.md``). The sparam run
+       ``make sizing`` gives a bit Q of 21.1 for both banks at ss, with
+       10.15 mm of Cvar switch (``doc/sizing.md``). The sparam run
        at ss on the extracted bank comes with tunebank.
    * - 3
      - The transient benches did not fit the CI time.
@@ -94,9 +94,9 @@ First review
      - The same test checks the plan on the 3-bit grid with the lossy banks
        at tt, ss and ff and with 0.1 pF of wiring either way at RFP, and
        fails under 5 real codes or a tuning ratio of 3.6. The plan of
-       ``make sizing`` keeps at least 11 real codes and a tuning ratio of
-       4.16 there. Its ranges differ from the first estimate: Cvar runs from
-       5.9 to 23.0 pF and Cpar from 1.0 to 4.6 pF at tt, because the
+       ``make sizing`` keeps at least 9 real codes and a tuning ratio of
+       4.15 there. Its ranges differ from the first estimate: Cvar runs from
+       5.9 to 23.0 pF and Cpar from 1.2 to 4.6 pF at tt, because the
        extracted nsw has 0.77 fF/um of off capacitance and the wiring budget
        widens the switches. ``tests/test_tpmn.py`` checks the network model
        against ngspice, and ``test_grid_agrees_with_ngspice`` one code of the
@@ -122,7 +122,7 @@ First review
        code against the tuning ratio and recorded.
      - The trade is recorded in ``doc/sizing.md`` by ``make sizing`` for a
        Cvar bit Q of 18.5 to 22.5 at ss. The chosen plan aims at 21 and
-       loses at most 2.81 dB at its real code of lowest Re(Zin), at ss, in
+       loses at most 2.79 dB at its real code of lowest Re(Zin), at ss, in
        the lumped model with the wiring budget. The il_db row at ss on the
        extracted bank comes with tunebank.
 

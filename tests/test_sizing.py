@@ -134,16 +134,16 @@ def test_trade_picks_the_greatest_ratio_of_each_target_in_both_orders():
     assert sizing.trade([unmet]) == [(21.0, None)]
 
 
-def test_width_for_q_is_the_least_whole_finger():
+def test_width_for_q_is_the_least_whole_finger_pair():
     p = plan()
     width = sizing.width_for_q(p, "var", DEVICES["ss"], 21.0)
-    assert width % sizing.FINGER == 0
+    assert width % sizing.WIDTH_STEP == 0
 
     def least_q(value):
         trial = replace(p, var=replace(p.var, width=value))
         return min(sizing.bit_q(sizing.bank_admittance(trial, "var", DEVICES["ss"])[:, 0]))
 
-    assert least_q(width) >= 21.0 > least_q(width - sizing.FINGER)
+    assert least_q(width) >= 21.0 > least_q(width - sizing.WIDTH_STEP)
 
 
 # hand calculations
@@ -248,6 +248,13 @@ def test_nsw_width_of_the_schematic():
 def test_garbled_values_fail(build):
     with pytest.raises(sizing.SizingError):
         build()
+
+
+def test_check_reports_a_lost_margin(monkeypatch):
+    assert sizing.check(plan(), DEVICES).failures == []
+    monkeypatch.setattr(sizing, "BIT_Q_MIN", 30.0)
+    failures = sizing.check(plan(), DEVICES).failures
+    assert [line.split(" at ")[0] for line in failures] == ["var bit Q 21.02", "par bit Q 18.51"]
 
 
 def test_check_without_a_corner_fails():

@@ -13,7 +13,7 @@ The two 3-bit banks of tunebank are sized by `cahtune/sizing.py` on the lumped T
 | C2 (greatest M of equation 6) | 3.778 pF |
 | RL | 50 ohm |
 | loaded transformer at 2 GHz | 11.12 ohm in parallel with 630.6 pH, loss 1.86 dB |
-| L3 | 430 pH, Q of 10 at 2 GHz as a fixed series resistance |
+| L3 | 420 pH, Q of 10 at 2 GHz as a fixed series resistance |
 
 ## Device figures
 
@@ -27,26 +27,26 @@ Ron times W comes from a DC operating point with 1 mA into the drain and the gat
 
 ## Chosen plan
 
-The unit capacitor is a square cap_cmim of 12 um (217.9 fF at typ). Each bank is built by repeating its LSB branch, once for bit 0, twice for bit 1 and four times for bit 2. The switches are sized at ss with VDD of 1.08 V and cap wcs, with the Cvar bit Q aimed at 21 and the Cpar bit Q at 18.5. The wiring of each bit is budgeted at 40 mOhm for the Cvar MSB and at the resistance that costs every other bit the same Q, which is inverse to its capacitance.
+The unit capacitor is a square cap_cmim of 12 um (217.9 fF at typ). Each bank is built by repeating its LSB branch, once for bit 0, twice for bit 1 and four times for bit 2. The switches are sized at ss with VDD of 1.08 V and cap wcs, with the Cvar bit Q aimed at 21 and the Cpar bit Q at 21. The wiring of each bit is budgeted at 40 mOhm for the Cvar MSB and at the resistance that costs every other bit the same Q, which is inverse to its capacitance.
 
 | bit | LSB branches | cmim units | C at typ (pF) | switch W (um) | 5 um fingers | wiring budget (mOhm) |
 |---|---|---|---|---|---|---|
-| Cvar bit 0 | 1 | 15 | 3.27 | 1445 | 289 | 160 |
-| Cvar bit 1 | 2 | 30 | 6.54 | 2890 | 578 | 80 |
-| Cvar bit 2 | 4 | 60 | 13.08 | 5780 | 1156 | 40 |
-| Cpar bit 0 | 1 | 3 | 0.65 | 235 | 47 | 800 |
-| Cpar bit 1 | 2 | 6 | 1.31 | 470 | 94 | 400 |
-| Cpar bit 2 | 4 | 12 | 2.62 | 940 | 188 | 200 |
+| Cvar bit 0 | 1 | 15 | 3.27 | 1450 | 290 | 160 |
+| Cvar bit 1 | 2 | 30 | 6.54 | 2900 | 580 | 80 |
+| Cvar bit 2 | 4 | 60 | 13.08 | 5800 | 1160 | 40 |
+| Cpar bit 0 | 1 | 3 | 0.65 | 290 | 58 | 800 |
+| Cpar bit 1 | 2 | 6 | 1.31 | 580 | 116 | 400 |
+| Cpar bit 2 | 4 | 12 | 2.62 | 1160 | 232 | 200 |
 
-The banks hold 126 units (18144 um2 of MIM) and 11.76 mm of switch. The Cvar MSB has 5780 um of gate, 8.94 pF at tt with the gate at VDD, which with its Cbias sets the wake time constant through Rbias.
+The banks hold 126 units (18144 um2 of MIM) and 12.18 mm of switch. The Cvar MSB has 5800 um of gate, 8.97 pF at tt with the gate at VDD, which with its Cbias sets the wake time constant through Rbias. Drawn by the cmim_unit and nsw generators as one unit cell for each unit and one switch for each LSB branch, the MIM and the switches alone take 34508 um2 before Cbias, the resistors, the latch, the drivers and the wiring, against 50000 um2 in the bank_area stretch row.
 
 ### Ranges
 
 | corner | Cvar (pF) | Cvar Q, code 7 | Cvar least bit Q | Cpar (pF) | Cpar Q, code 7 | Cpar least bit Q |
 |---|---|---|---|---|---|---|
-| tt | 5.91 to 22.99 | 38.0 | 28.7 | 1.01 to 4.60 | 32.4 | 25.6 |
-| ss | 6.14 to 25.26 | 27.5 | 21.0 | 1.05 to 5.05 | 23.2 | 18.5 |
-| ff | 5.68 to 20.72 | 48.6 | 36.0 | 0.98 to 4.14 | 41.8 | 32.4 |
+| tt | 5.93 to 22.99 | 38.1 | 28.7 | 1.19 to 4.60 | 38.1 | 28.7 |
+| ss | 6.16 to 25.26 | 27.5 | 21.1 | 1.23 to 5.05 | 27.5 | 21.1 |
+| ff | 5.70 to 20.72 | 48.7 | 36.1 | 1.14 to 4.14 | 48.7 | 36.1 |
 
 ## Margins
 
@@ -54,18 +54,18 @@ The plan is checked on the 3-bit grid with the lossy banks at each corner and wi
 
 | corner | wiring at RFP (pF) | real codes | tuning ratio | lowest Re(Zin) (ohm) | loss there (dB) | worst loss (dB) |
 |---|---|---|---|---|---|---|
-| tt | -0.1 | 14 | 4.74 | 4.19 | 2.78 | 2.78 |
-| tt | +0.0 | 14 | 4.74 | 4.19 | 2.78 | 2.78 |
-| tt | +0.1 | 13 | 4.73 | 4.19 | 2.78 | 2.78 |
-| ss | -0.1 | 12 | 4.24 | 4.56 | 2.81 | 2.81 |
-| ss | +0.0 | 12 | 4.24 | 4.55 | 2.81 | 2.81 |
-| ss | +0.1 | 11 | 4.23 | 4.55 | 2.81 | 2.81 |
-| ff | -0.1 | 16 | 4.16 | 4.10 | 2.74 | 2.74 |
-| ff | +0.0 | 15 | 4.16 | 4.10 | 2.74 | 2.74 |
-| ff | +0.1 | 13 | 4.16 | 4.10 | 2.74 | 2.74 |
+| tt | -0.1 | 13 | 4.74 | 4.16 | 2.77 | 2.77 |
+| tt | +0.0 | 11 | 4.73 | 4.16 | 2.77 | 2.77 |
+| tt | +0.1 | 12 | 4.71 | 4.16 | 2.76 | 2.76 |
+| ss | -0.1 | 10 | 4.23 | 4.53 | 2.79 | 2.79 |
+| ss | +0.0 | 9 | 4.23 | 4.53 | 2.79 | 2.79 |
+| ss | +0.1 | 10 | 4.22 | 4.53 | 2.79 | 2.79 |
+| ff | -0.1 | 16 | 4.16 | 4.07 | 2.72 | 2.72 |
+| ff | +0.0 | 13 | 4.16 | 4.07 | 2.72 | 2.72 |
+| ff | +0.1 | 12 | 4.15 | 4.07 | 2.72 | 2.72 |
 
-At ss the least bit Q is 21.02 for Cvar and 18.51 for Cpar, and the Q of code 7 is 27.45 and 23.20. Every margin holds.
-Of the stretch aims, the tuning ratio of 1:5 is not reached at every corner (least 4.16), and the loss at the lowest real Re(Zin) is within 3 dB (greatest 2.81 dB).
+At ss the least bit Q is 21.06 for Cvar and 21.06 for Cpar, and the Q of code 7 is 27.53 and 27.53. Every margin holds.
+Of the stretch aims, the tuning ratio of 1:5 is not reached at every corner (least 4.15), and the loss at the lowest real Re(Zin) is within 3 dB (greatest 2.79 dB).
 
 ## Real codes
 
@@ -75,57 +75,49 @@ Re(Zin) and loss at 2 GHz of every real code, written var/par, with no wiring ad
 
 | code | Re(Zin) (ohm) | loss (dB) |
 |---|---|---|
-| 0/7 | 19.85 | 2.30 |
-| 1/5 | 16.20 | 2.23 |
-| 2/2 | 12.80 | 2.21 |
-| 2/3 | 12.78 | 2.23 |
-| 2/4 | 12.60 | 2.24 |
-| 3/0 | 9.82 | 2.27 |
-| 3/1 | 9.80 | 2.28 |
-| 3/2 | 9.70 | 2.29 |
-| 4/0 | 7.33 | 2.40 |
-| 4/1 | 7.26 | 2.41 |
-| 5/0 | 5.47 | 2.57 |
-| 5/1 | 5.44 | 2.58 |
-| 6/2 | 4.20 | 2.78 |
-| 6/3 | 4.19 | 2.78 |
+| 0/7 | 19.67 | 2.26 |
+| 1/5 | 16.03 | 2.21 |
+| 2/2 | 12.73 | 2.20 |
+| 2/3 | 12.66 | 2.21 |
+| 3/0 | 9.78 | 2.27 |
+| 3/1 | 9.72 | 2.27 |
+| 3/2 | 9.60 | 2.28 |
+| 4/0 | 7.27 | 2.39 |
+| 5/0 | 5.42 | 2.56 |
+| 6/1 | 4.16 | 2.76 |
+| 6/2 | 4.16 | 2.77 |
 
 ### ss
 
 | code | Re(Zin) (ohm) | loss (dB) |
 |---|---|---|
-| 0/6 | 19.30 | 2.33 |
-| 1/4 | 15.32 | 2.27 |
-| 2/1 | 11.69 | 2.27 |
-| 2/2 | 11.68 | 2.29 |
-| 2/3 | 11.50 | 2.30 |
-| 3/0 | 8.61 | 2.38 |
-| 3/1 | 8.54 | 2.40 |
-| 3/2 | 8.41 | 2.41 |
-| 4/0 | 6.20 | 2.57 |
-| 4/1 | 6.15 | 2.58 |
-| 5/1 | 4.57 | 2.80 |
-| 5/2 | 4.55 | 2.81 |
+| 0/6 | 19.15 | 2.29 |
+| 1/4 | 15.18 | 2.24 |
+| 2/1 | 11.63 | 2.26 |
+| 2/2 | 11.57 | 2.27 |
+| 3/0 | 8.55 | 2.38 |
+| 3/1 | 8.45 | 2.39 |
+| 4/0 | 6.15 | 2.56 |
+| 5/0 | 4.54 | 2.78 |
+| 5/1 | 4.53 | 2.79 |
 
 ### ff
 
 | code | Re(Zin) (ohm) | loss (dB) |
 |---|---|---|
-| 1/6 | 17.08 | 2.21 |
-| 2/4 | 13.96 | 2.19 |
-| 2/3 | 13.94 | 2.18 |
-| 2/5 | 13.81 | 2.20 |
-| 3/1 | 11.15 | 2.21 |
-| 3/2 | 11.14 | 2.22 |
-| 3/3 | 11.04 | 2.23 |
-| 4/0 | 8.71 | 2.29 |
-| 4/1 | 8.66 | 2.30 |
-| 4/2 | 8.57 | 2.30 |
-| 5/0 | 6.68 | 2.41 |
-| 5/1 | 6.63 | 2.41 |
-| 6/0 | 5.17 | 2.56 |
-| 6/1 | 5.15 | 2.56 |
-| 7/3 | 4.10 | 2.74 |
+| 1/6 | 16.91 | 2.19 |
+| 2/3 | 13.84 | 2.17 |
+| 2/4 | 13.83 | 2.18 |
+| 3/1 | 11.09 | 2.20 |
+| 3/0 | 11.05 | 2.20 |
+| 3/2 | 11.04 | 2.21 |
+| 3/3 | 10.92 | 2.22 |
+| 4/0 | 8.65 | 2.28 |
+| 4/1 | 8.58 | 2.29 |
+| 5/0 | 6.63 | 2.40 |
+| 6/0 | 5.13 | 2.55 |
+| 7/1 | 4.07 | 2.72 |
+| 7/2 | 4.07 | 2.72 |
 
 ## Trade between loss and tuning ratio
 
@@ -133,9 +125,9 @@ A wider Cvar switch raises the Q of the bank, which lowers the loss at the low e
 
 | Cvar bit Q aimed at | L3 (pH) | unit, LSB units var/par | Cvar switch (mm) | least tuning ratio | greatest loss at lowest Re(Zin) (dB) |
 |---|---|---|---|---|---|
-| 18.5 | 400 | 16 um, 9/2 | 8.96 | 4.09 | 2.93 |
+| 18.5 | 400 | 16 um, 9/2 | 8.96 | 4.10 | 2.93 |
 | 19.5 | 430 | 16 um, 8/2 | 8.40 | 4.01 | 3.02 |
-| 21 | 430 | 12 um, 15/3 | 10.12 | 4.15 | 2.83 |
+| 21 | 420 | 12 um, 15/3 | 10.15 | 4.13 | 2.81 |
 | 22.5 | 440 | 12 um, 15/3 | 11.41 | 4.02 | 2.82 |
 
 ## Pi sweep
