@@ -62,10 +62,6 @@ class Reduced:
     m: float
     il_db: float
 
-    @property
-    def admittance(self):
-        return 1 / self.r_par + 1 / (1j * 2 * math.pi * self.freq * self.l_par)
-
 
 def _positive(name, value):
     if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):

@@ -221,15 +221,21 @@ def test_device_figures_without_a_netlist_fail(tmp_path):
         sizing.device_figures(spice.CORNERS["tt"], tmp_path, tmp_path / "absent.spice")
 
 
-@pytest.mark.parametrize("text", ["", "XM1 D G S B sg13_lv_nmos l=0.13u\n",
-                                  "XM1 D G S B sg13_lv_nmos w=100u\nXM2 D G S B sg13_lv_nmos w=5u\n"])
-def test_nsw_width_from_a_garbled_schematic_fails(tmp_path, text):
-    schematic = tmp_path / "nsw.spice"
-    schematic.write_text(text)
+@pytest.mark.parametrize("reader, text", [
+    (sizing.nsw_width, ""),
+    (sizing.nsw_width, "XM1 D G S B sg13_lv_nmos l=0.13u\n"),
+    (sizing.nsw_width, "XM1 D G S B sg13_lv_nmos w=100u\nXM2 D G S B sg13_lv_nmos w=5u\n"),
+    (sizing.read_plan, ""),
+    (sizing.read_plan, "l3 = 4.3e-10\n"),
+    (sizing.read_plan, "l3 = [\n"),
+])
+def test_missing_or_garbled_file_fails(tmp_path, reader, text):
+    path = tmp_path / "input"
+    path.write_text(text)
     with pytest.raises(sizing.SizingError):
-        sizing.nsw_width(schematic)
+        reader(path)
     with pytest.raises(sizing.SizingError):
-        sizing.nsw_width(tmp_path / "absent.spice")
+        reader(tmp_path / "absent")
 
 
 def test_nsw_width_of_the_schematic():
@@ -267,14 +273,6 @@ def test_bit_q_of_a_misshapen_bank_fails():
         sizing.bit_q(np.ones(7, dtype=complex))
 
 
-@pytest.mark.parametrize("text", ["", "l3 = 4.3e-10\n", "l3 = [\n"])
-def test_garbled_plan_file_fails(tmp_path, text):
-    path = tmp_path / "plan.toml"
-    path.write_text(text)
-    with pytest.raises(sizing.SizingError):
-        sizing.read_plan(path)
-    with pytest.raises(sizing.SizingError):
-        sizing.read_plan(tmp_path / "absent.toml")
 
 
 def test_plan_file_round_trip(tmp_path):
