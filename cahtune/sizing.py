@@ -70,11 +70,6 @@ class SizingError(ValueError):
     pass
 
 
-def _positive(owner, name, value):
-    if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-        raise SizingError(f"{owner}: {name} must be a positive number, not {value!r}")
-
-
 @dataclass(frozen=True)
 class Device:
     """Switch and capacitor figures at one corner."""
@@ -86,7 +81,7 @@ class Device:
 
     def __post_init__(self):
         for name in ("ron_w", "coff_w", "cap_scale"):
-            _positive(self.corner, name, getattr(self, name))
+            tpmn.positive(f"{self.corner}: {name}", getattr(self, name), SizingError)
 
 
 @dataclass(frozen=True)
@@ -98,7 +93,7 @@ class Bank:
     def __post_init__(self):
         if isinstance(self.units, bool) or not (isinstance(self.units, int) and self.units >= 1):
             raise SizingError(f"{self.name}: units must be a whole number of at least 1, not {self.units!r}")
-        _positive(self.name, "width", self.width)
+        tpmn.positive(f"{self.name}: width", self.width, SizingError)
 
 
 @dataclass(frozen=True)
@@ -114,7 +109,7 @@ class Plan:
 
     def __post_init__(self):
         for name in ("l3", "side", "c2", "q3", "rl"):
-            _positive("plan", name, getattr(self, name))
+            tpmn.positive(f"plan: {name}", getattr(self, name), SizingError)
         if self.side ** 2 > CMIM_AREA_MAX:
             raise SizingError(f"cmim unit of {self.side} um is over the MIM.g area")
 
@@ -259,15 +254,21 @@ def grid(plan, device, wiring, l3_values):
     return worst, zin[..., -1].real, loss[..., -1]
 
 
+def conditions(plan, device, wiring, l3_values):
+    """Real codes of the 3-bit grid at one corner and wiring capacitance, for each L3."""
+    worst, re_zin, loss = grid(plan, device, wiring, l3_values)
+    found = []
+    for index, l3 in enumerate(l3_values):
+        condition = Condition(device.corner, wiring, float(l3))
+        for var, par in np.argwhere(worst[index] <= PHASE_LIMIT_DEG):
+            condition.real.append((int(var), int(par), float(re_zin[index, var, par]),
+                                   float(loss[index, var, par])))
+        found.append(condition)
+    return found
+
+
 def evaluate(plan, device, wiring=0.0):
-    """Real codes of the 3-bit grid at one corner and wiring capacitance."""
-    worst, re_zin, loss = grid(plan, device, wiring, [plan.l3])
-    condition = Condition(device.corner, wiring, plan.l3)
-    for var in range(CODES):
-        for par in range(CODES):
-            if worst[0, var, par] <= PHASE_LIMIT_DEG:
-                condition.real.append((var, par, float(re_zin[0, var, par]), float(loss[0, var, par])))
-    return condition
+    return conditions(plan, device, wiring, [plan.l3])[0]
 
 
 # margins
@@ -368,20 +369,15 @@ def candidates(devices, c2):
 
 
 def _judge(plan, devices, q_var, q_par):
-    counts, ratios, losses = [], [], []
+    counts = np.full(len(L3_GRID), np.inf)
+    ratios = np.full(len(L3_GRID), np.inf)
+    losses = np.full(len(L3_GRID), -np.inf)
     for name in SIZING_CORNERS:
         for wiring in WIRING_AT_RFP:
-            worst, re_zin, loss = grid(plan, devices[name], wiring, L3_GRID)
-            real = worst <= PHASE_LIMIT_DEG
-            count = real.sum(axis=(1, 2))
-            high = np.where(real, re_zin, -np.inf).max(axis=(1, 2))
-            low = np.where(real, re_zin, np.inf).min(axis=(1, 2))
-            ratio = np.where(count >= 2, high / np.where(count >= 2, low, 1.0), 1.0)
-            at_low = np.where(real & (re_zin == low[:, None, None]), loss, -np.inf).max(axis=(1, 2))
-            counts.append(count)
-            ratios.append(ratio)
-            losses.append(np.where(count >= 1, at_low, np.inf))
-    counts, ratios, losses = np.min(counts, axis=0), np.min(ratios, axis=0), np.max(losses, axis=0)
+            for index, c in enumerate(conditions(plan, devices[name], wiring, L3_GRID)):
+                counts[index] = min(counts[index], c.real_codes)
+                ratios[index] = min(ratios[index], c.tuning_ratio)
+                losses[index] = max(losses[index], c.il_lowest)
 
     # each L3 is judged with its neighbours
     judged = []

@@ -63,15 +63,16 @@ class Reduced:
     il_db: float
 
 
-def _positive(name, value):
-    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-        raise NetworkError(f"{name} must be a positive number, not {value!r}")
+def positive(name, value, error=NetworkError):
+    """value as a float, raising error unless it is a finite number above 0."""
+    if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise error(f"{name} must be a positive number, not {value!r}")
     return float(value)
 
 
 def reduce(t, c2, rl, f):
     """Equations 1a to 7: the loaded transformer as L_par in parallel with R_par at f."""
-    c2, rl, f = _positive("c2", c2), _positive("rl", rl), _positive("f", f)
+    c2, rl, f = positive("c2", c2), positive("rl", rl), positive("f", f)
     w = 2 * math.pi * f
 
     # secondary: C2 || RL to series, then (RL' + R2) with C2' back to parallel
@@ -106,19 +107,18 @@ def reduce(t, c2, rl, f):
 
 
 def transformer_impedance(t, c2, rl, freq):
-    """Exact impedance into the primary, and the voltage gain from primary current to RL."""
+    """Exact impedance into the primary, the secondary current per ampere of primary current, and the load."""
     w = 2 * math.pi * np.asarray(freq, dtype=float)
     load = rl / (1 + 1j * w * c2 * rl)
     secondary = t.r2 + 1j * w * t.l2 + load
     z = t.r1 + 1j * w * t.l1 + (w * t.mutual) ** 2 / secondary
-    # secondary current per ampere of primary current
     i2 = -1j * w * t.mutual / secondary
     return z, i2, load
 
 
 def optimum_c2(t, rl, f):
     """The C2 that maximises M of equation 6, as (c2, il_db)."""
-    rl, f = _positive("rl", rl), _positive("f", f)
+    rl, f = positive("rl", rl), positive("f", f)
     w = 2 * math.pi * f
     c_res = 1 / (w ** 2 * t.l2)
 
@@ -162,7 +162,7 @@ def network(t, c2, rl, freq, l3, q3, y_var, y_par, f3=FREQ):
 
 def pi_sweep(t, c2, rl, f, l3, q3, cvar, q_var=math.inf):
     """For each Cvar, Re(Zin) with Im(Yin) resonated by Cpar at RFP, that Cpar, and the loss."""
-    f, l3, q3 = _positive("f", f), _positive("l3", l3), _positive("q3", q3)
+    f, l3, q3 = positive("f", f), positive("l3", l3), positive("q3", q3)
     w = 2 * math.pi * f
     rows = []
     for value in np.atleast_1d(np.asarray(cvar, dtype=float)):

@@ -1,11 +1,24 @@
-* tpmn: lumped Pi match and loaded transformer at one frequency
+* tpmn: Pi match and loaded transformer, banks drawn as their branches
 vin  rfp 0 dc 0 ac 1
-cpar rfp 0 {{ cpar }}
 
 l3   rfp x3  {{ l3 }}
 r3   x3  rfv {{ r3 }}
-cvar rfv 0   {{ cvar }}
 
+{% for branch in branches %}{% set i = loop.index %}
+{%- if branch.get("series") %}
+rs{{ i }} {{ branch.node }} a{{ i }} {{ branch.series }}
+cb{{ i }} a{{ i }} b{{ i }} {{ branch.c }}
+{%- else %}
+cb{{ i }} {{ branch.node }} b{{ i }} {{ branch.c }}
+{%- endif %}
+{%- if branch.get("ron") %}
+rsw{{ i }} b{{ i }} 0 {{ branch.ron }}
+{%- elif branch.get("coff") %}
+csw{{ i }} b{{ i }} 0 {{ branch.coff }}
+{%- else %}
+vsw{{ i }} b{{ i }} 0 dc 0
+{%- endif %}
+{% endfor %}
 * primary current probe
 vpri rfv x1 dc 0
 r1   x1  p1 {{ r1 }}
@@ -18,17 +31,18 @@ c2   out 0 {{ c2 }}
 rl   out 0 {{ rl }}
 
 .control
-ac lin 1 {{ freq }} {{ freq }}
+ac lin {{ points }} {{ fstart }} {{ fstop }}
 let iin = -i(vin)
 let zin = v(rfp)/iin
 let zx = v(rfv)/i(vpri)
-let re_zin = real(zin)
-let im_zin = imag(zin)
-let re_zx = real(zx)
-let im_zx = imag(zx)
-let p_in = 0.5*(real(v(rfp))*real(iin) + imag(v(rfp))*imag(iin))
-let p_x = 0.5*(real(v(rfv))*real(i(vpri)) + imag(v(rfv))*imag(i(vpri)))
-let p_load = 0.5*mag(v(out))^2/{{ rl }}
-print re_zin im_zin re_zx im_zx p_in p_x p_load
+let phase_worst = vecmax(abs(cph(zin)))*180/pi
+let re_zin = real(zin[{{ index }}])
+let im_zin = imag(zin[{{ index }}])
+let re_zx = real(zx[{{ index }}])
+let im_zx = imag(zx[{{ index }}])
+let p_in = 0.5*real(v(rfp)[{{ index }}]*conj(iin[{{ index }}]))
+let p_x = 0.5*real(v(rfv)[{{ index }}]*conj(i(vpri)[{{ index }}]))
+let p_load = 0.5*mag(v(out)[{{ index }}])^2/{{ rl }}
+print phase_worst re_zin im_zin re_zx im_zx p_in p_x p_load
 .endc
 .end

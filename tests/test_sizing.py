@@ -9,7 +9,6 @@ from cahtune import sizing, spice, tpmn
 from cahtune.benches import switch
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 W = 2 * math.pi * sizing.FREQ
 
 # figures of the extracted nsw, rounded, for the cases that need no ngspice
@@ -174,16 +173,19 @@ def test_grid_agrees_with_ngspice(tools, tmp_path):
     branches = []
     for node, bank, code in (("rfv", p.var, var), ("rfp", p.par, par)):
         for bit, weight in enumerate(sizing.WEIGHTS):
-            branches.append({
-                "node": node, "on": bool(code >> bit & 1),
-                "series": (sizing.wire_r(p, bank) + sizing.CMIM_SERIES / bank.units) / weight,
-                "c": weight * bank.units * unit, "ron": device.ron_w / (weight * bank.width),
-                "coff": device.coff_w * weight * bank.width})
+            switch = ({"ron": device.ron_w / (weight * bank.width)} if code >> bit & 1 else
+                      {"coff": device.coff_w * weight * bank.width})
+            branches.append({"node": node, "c": weight * bank.units * unit,
+                             "series": (sizing.wire_r(p, bank) + sizing.CMIM_SERIES / bank.units) / weight,
+                             **switch})
+    for node, bank in (("rfv", p.var), ("rfp", p.par)):
+        branches.append({"node": node, "c": sizing.PLATE_AREA * 7 * bank.units * p.side ** 2})
+    branches.append({"node": "rfp", "c": wiring})
     t = p.transformer
-    deck = spice.render("sizing_crosscheck.sp.j2", tmp_path / "crosscheck.sp", search=CASES, branches=branches,
-                        wiring=wiring, l3=p.l3, r3=W * p.l3 / p.q3, l1=t.l1, l2=t.l2, r1=t.r1, r2=t.r2, km=t.km,
-                        c2=p.c2, rl=p.rl, plate_var=sizing.PLATE_AREA * 7 * p.var.units * p.side ** 2,
-                        plate_par=sizing.PLATE_AREA * 7 * p.par.units * p.side ** 2)
+    band = sizing.BAND
+    deck = spice.render("tpmn_check.sp.j2", tmp_path / "crosscheck.sp", branches=branches, l3=p.l3,
+                        r3=W * p.l3 / p.q3, l1=t.l1, l2=t.l2, r1=t.r1, r2=t.r2, km=t.km, c2=p.c2, rl=p.rl,
+                        points=len(band), fstart=band[0], fstop=band[-1], index=len(band) // 2)
     found = spice.values(spice.run(deck), ["phase_worst", "re_zin", "p_in", "p_load"])
 
     assert found["re_zin"] == pytest.approx(re_zin[0, var, par], rel=0.01)

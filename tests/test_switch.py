@@ -79,8 +79,8 @@ def test_second_simulation_agrees_at_tt(tools, tmp_path):
     netlist = ROOT / "cells" / "nsw.spice"
     lines = switch.report(switch.simulate(tmp_path, header, netlist))
 
-    deck = spice.render("switch_crosscheck.sp.j2", tmp_path / "crosscheck.sp", search=CASES,
-                        header=header, netlist=netlist)
-    second = spice.values(spice.run(deck), ["ron_dc", "coff_lf"])
+    deck = spice.render("device.sp.j2", tmp_path / "crosscheck.sp", header=header, netlist=netlist, cell="nsw",
+                        freq=100e6)
+    second = spice.values(spice.run(deck), ["ron_dc", "coff"])
     assert figure(lines, "ron_ohm") == pytest.approx(second["ron_dc"], rel=0.1)
-    assert figure(lines, "coff_ff") == pytest.approx(second["coff_lf"] * 1e15, rel=0.1)
+    assert figure(lines, "coff_ff") == pytest.approx(second["coff"] * 1e15, rel=0.1)

@@ -14,8 +14,10 @@ NAMES = ["re_zin", "im_zin", "re_zx", "im_zx", "p_in", "p_x", "p_load"]
 
 
 def simulate(folder, l3, cvar, cpar):
+    branches = [{"node": "rfv", "c": cvar}, {"node": "rfp", "c": cpar}]
     deck = spice.render("tpmn_check.sp.j2", folder / "tpmn_check.sp", l1=T.l1, l2=T.l2, r1=T.r1, r2=T.r2,
-                        km=T.km, c2=C2, rl=RL, l3=l3, r3=W * l3 / Q3, cvar=cvar, cpar=cpar, freq=FREQ)
+                        km=T.km, c2=C2, rl=RL, l3=l3, r3=W * l3 / Q3, branches=branches,
+                        points=3, fstart=0.99 * FREQ, fstop=1.01 * FREQ, index=1)
     return spice.values(spice.run(deck), NAMES)
 
 
