@@ -158,6 +158,17 @@ def render(report, devices, best, trade_rows):
                    + f" {sizing.LOSS_AIM_DB:g} dB (greatest {loss:.2f} dB)")
     out.append(f"Of the stretch aims, {verdict[0]}, and {verdict[1]}.\n")
 
+    # swing
+    out.append("## Swing at 10 dBm\n")
+    out.append(
+        f"The large-signal benches drive each bank with the swing of the real code of highest Re(Zin), where the "
+        f"node voltages are greatest, at {sizing.SWING_POWER_DBM:g} dBm available from a source of resistance "
+        f"Re(Zin), with no wiring at RFP. The branch bench reads these peaks from cahtune/plan.toml.\n")
+    out.append(_table(["corner", "code", "Re(Zin) (ohm)", "RFP peak (V)", "RFV peak (V)"],
+                      [[found.corner, f"{found.var}/{found.par}", f"{found.re_zin:.2f}", f"{found.rfp:.3f}",
+                        f"{found.rfv:.3f}"] for found in report.swings]))
+    out.append("")
+
     # codes
     out.append("## Real codes\n")
     out.append("Re(Zin) and loss at 2 GHz of every real code, written var/par, with no wiring added at RFP.\n")

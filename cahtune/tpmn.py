@@ -160,6 +160,16 @@ def network(t, c2, rl, freq, l3, q3, y_var, y_par, f3=FREQ):
     return zin, 10 * np.log10(p_in / p_load)
 
 
+def rfv_ratio(t, c2, rl, freq, l3, q3, y_var, f3=FREQ):
+    """V(RFV)/V(RFP) of the network, with the same L3 loss as network()."""
+    freq = np.asarray(freq, dtype=float)
+    w = 2 * math.pi * freq
+    z_x, _, _ = transformer_impedance(t, c2, rl, freq)
+    z_v = 1 / (y_var + 1 / z_x)
+    z3 = 2 * math.pi * f3 * l3 / q3 + 1j * w * l3
+    return z_v / (z3 + z_v)
+
+
 def pi_sweep(t, c2, rl, f, l3, q3, cvar, q_var=math.inf):
     """For each Cvar, Re(Zin) with Im(Yin) resonated by Cpar at RFP, that Cpar, and the loss."""
     f, l3, q3 = positive("f", f), positive("l3", l3), positive("q3", q3)

@@ -36,8 +36,12 @@ First review
        drop LD. Sleep averages the VDD current over the last 50 ns of a
        200 ns hold, reads back the six bits and exits non-zero unless they
        equal the code.
-     - None yet. The latch6 bench (with its case in which LD never rises)
-       comes with latch6, and the sleep bench with tunebank.
+     - The latch6 bench loads codes 21 and 42 with LD high and EN low,
+       holds 200 ns with EN and LD low, reads the bits back and exits
+       non-zero unless they equal the code, at tt, ss and ff in
+       ``signoff run``. ``tests/test_latch6.py`` fails the read-back of a
+       saved run in which LD never rises. The sleep bench of tunebank,
+       which reuses its load sequence, comes with tunebank.
    * - 2
      - Switches were sized at the wrong gate voltage for ss.
      - Ron times W is 866 ohm um at ss, 85 C and 1.08 V, not 731. With cap
@@ -111,9 +115,17 @@ First review
        gate-follow ratio k of at most 0.25 and Vx of at least
        (1 - k) Vpk - 0.2 V. X is at 0 V in sleep. Peak terminal voltages
        are printed.
-     - None yet. Compress at the ff, 85 C, 1.08 V crossing on the highest
-       real Re(Zin) code comes with the compress bench; the bounds on k and
-       Vx come with branch.
+     - Rows of ``signoff/cahtune.toml`` hold k at most 0.25 and
+       Vx - (1 - k) Vpk at least -0.2 V on both extracted branches at tt,
+       ss and ff (branch_var_k, branch_par_k, branch_var_x_low,
+       branch_par_x_low), under the swing of each bank at 10 dBm. With
+       Cbias of 1.5 fF per um of switch, k was at most 0.194 and the low
+       point at least 0.157 V in the ``make test`` run of 2026-12-22.
+       ``tests/test_branch.py`` checks k against the capacitive divider of
+       the operating point. The branch bench was also run at the ff, 85 C,
+       1.08 V crossing (k 0.196, low point 0.197 V). Compress at that
+       crossing on the highest real Re(Zin) code comes with the compress
+       bench.
    * - 7
      - The insertion-loss stretch row needs more switch.
      - With L3 of 440 pH the lowest real Re(Zin) code loses 3.18 dB at a
@@ -163,9 +175,14 @@ Second review
        (0.7 pF from a 0.73 V peak source at 2 GHz, Rx of 20 kOhm, gate at
        0 V), run on 2026-12-22 with the project's ngspice runner: the drain
        peaked at 1.98 V at ff and 1.86 V at tt with X at VDD, and at 1.32 V
-       at ff with X at VDD/2, where its low point stayed at 0.00 V. The case
-       stays open as open:case:off_drain_bias until branch and the compress
-       bench bring its test.
+       at ff with X at VDD/2, where its low point stayed at 0.00 V. The
+       branches now bias an off X with Rx and Rx2 of 15 kOhm each, and the
+       rows branch_var_stress and branch_par_stress hold the greatest peak
+       between two terminals of the switch, off and on, to 1.5 V at tt, ss
+       and ff. In the ``make test`` run of 2026-12-22 the greatest was
+       1.327 V at ff, between the gate and drain of the on switch, and the
+       off drain stayed under it. The compress bench's stress_v row comes
+       with compress.
    * - 2
      - The wake bench takes its final value from its own early stop, so a
        slow bank passes.

@@ -3,13 +3,21 @@
 import argparse
 import sys
 
-from . import cmim_array, cmim_unit, magic, nsw, rbias
+from cahtune.sizing import read_plan
+
+from . import branch, cmim_array, cmim_unit, diffpair, inv_buf, latch6, magic, mirror, nsw, rbias
 
 CELLS = {
     "nsw": lambda: [nsw.build("nsw", fingers=20, width=5.0)],
     "cmim_unit": lambda: [cmim_unit.build(10.0)],
     "cmim_array": lambda: cmim_array.build(10.0, lsb_units=1),
     "rbias": lambda: [rbias.build(5000.0, width=0.5)],
+    "branch_var": lambda: branch.cells("branch_var", branch.sizes_for(read_plan(), "var")),
+    "branch_par": lambda: branch.cells("branch_par", branch.sizes_for(read_plan(), "par")),
+    "inv_buf": inv_buf.cells,
+    "latch6": latch6.cells,
+    "mirror": mirror.cells,
+    "diffpair": diffpair.cells,
 }
 
 

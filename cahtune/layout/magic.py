@@ -60,6 +60,8 @@ class Cell:
     labels: list = field(default_factory=list)
     uses: list = field(default_factory=list)
     hints: dict = field(default_factory=dict)
+    anchors: dict = field(default_factory=dict)
+    extents: list = field(default_factory=list)
 
     def paint(self, layer, x1, y1, x2, y2):
         rect = Rect(x1, y1, x2, y2)
@@ -92,9 +94,11 @@ class Cell:
         corner = child.bbox()
         self.uses.append((child.name, snap(x + corner.x1), snap(y + corner.y1),
                           name or f"{child.name}_{len(self.uses)}"))
+        self.extents.append(Rect(x + corner.x1, y + corner.y1, x + corner.x2, y + corner.y2))
 
     def bbox(self):
-        rects = [rect for _, rect in self.shapes]
+        """The outline of the cell's own shapes and of every placed child."""
+        rects = [rect for _, rect in self.shapes] + self.extents
         if not rects:
             raise LayoutError(f"{self.name} has no shapes")
         return Rect(min(r.x1 for r in rects), min(r.y1 for r in rects),

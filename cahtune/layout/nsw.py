@@ -34,7 +34,8 @@ def contact_x(stripe, total):
     return (x1 + x2 - r.CONT) / 2
 
 
-def build(name="nsw", fingers=20, width=5.0, guard_ring=True, gate_space=r.CONT_GATE_SPACE, overhang=0.0):
+def build(name="nsw", fingers=20, width=5.0, guard_ring=True, gate_space=r.CONT_GATE_SPACE, overhang=0.0,
+          bus=1.0):
     cell = magic.Cell(name)
     layout, gates, dummies = stripes(fingers, gate_space)
     total = layout[-1][1]
@@ -68,7 +69,7 @@ def build(name="nsw", fingers=20, width=5.0, guard_ring=True, gate_space=r.CONT_
     gate_strap = cell.paint("metal2", drains[0] - 0.15, via_y - 0.05, drains[-1] + 0.15, via_y + r.VIA1 + 0.05)
 
     # source comb to a bus below, drain comb to a bus above
-    bus_height = 1.0
+    bus_height = bus
     source_top = island_top - 0.38 - r.M1_WIDE_SPACE
     source_bus = cell.paint("metal1", 0, source_top - bus_height, total, source_top)
     drain_bottom = contact_top + enc + r.M1_WIDE_SPACE + 0.03
@@ -95,8 +96,9 @@ def build(name="nsw", fingers=20, width=5.0, guard_ring=True, gate_space=r.CONT_
     cell.port("D", "metal1", magic.Rect(middle - 0.2, drain_bus.y1, middle + 0.2, drain_bus.y2))
     cell.port("G", "metal2", magic.Rect(middle - 0.2, gate_strap.y1, middle + 0.2, gate_strap.y2))
     cell.port("S", "metal1", magic.Rect(middle - 0.2, source_bus.y1, middle + 0.2, source_bus.y2))
+    outer = magic.Rect(0, source_bus.y1, total, drain_bus.y2).grown(r.TAP_GAP + r.TAP_WIDTH)
     if guard_ring:
-        outer = magic.Rect(0, source_bus.y1, total, drain_bus.y2).grown(r.TAP_GAP + r.TAP_WIDTH)
         parts.guard_ring(cell, outer)
+    cell.anchors.update(drain=drain_bus, source=source_bus, gate=gate_strap, ring=outer)
     return cell
 

@@ -12,3 +12,23 @@ def guard_ring(cell, outer, port="B"):
     cell.ring("metal1", outer, r.TAP_WIDTH)
     middle = (outer.x1 + outer.x2) / 2
     cell.port(port, "metal1", magic.Rect(middle - 0.2, outer.y1, middle + 0.2, outer.y1 + r.TAP_WIDTH))
+
+
+def via_stack(cell, rect, bottom, top, enclosure=0.06, later=None):
+    """Vias from metal{bottom} up to metal{top} over rect, each metal grown by enclosure around it.
+
+    Magic writes each via area as an array of cuts, so rect may be a strip.
+    With a list as later, the vias go into it to be painted after every
+    metal, because metal painted over a via area afterwards would replace it.
+    """
+    if not 1 <= bottom < top <= 5:
+        raise magic.LayoutError(f"no via stack from metal{bottom} to metal{top}")
+    for level in range(bottom, top + 1):
+        cell.paint(f"metal{level}", rect.x1 - enclosure, rect.y1 - enclosure,
+                   rect.x2 + enclosure, rect.y2 + enclosure)
+    vias = [(f"via{level}", rect) for level in range(bottom, top)]
+    if later is None:
+        for layer, area in vias:
+            cell.paint(layer, area.x1, area.y1, area.x2, area.y2)
+    else:
+        later.extend(vias)

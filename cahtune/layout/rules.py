@@ -36,3 +36,9 @@ TV1_M5_ENC = 0.10         # TV1.c
 TV1_TM1_ENC = 0.42        # TV1.d
 
 RPPD_WIDTH_MIN = 0.50     # Rppd.a
+
+NWELL_PDIFF_ENC = 0.31    # NW.c
+NWELL_NDIFF_SPACE = 0.31  # NW.d
+NWELL_TAP_ENC = 0.24      # NW.e
+
+VIA_END_ENC = 0.05        # V1.c1, V2.c1: metal past a via on two opposite sides

@@ -1,0 +1,76 @@
+"""inv_buf bench: delay of the buffer into the gate network of the Cvar MSB.
+
+The load is four branches in parallel, each an rppd of 2 kOhm from Y to a
+gate node, with eight 12 x 12 um cap_cmim (Cbias) and the gate of the MSB
+switch from that node to VSS.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+from cahtune import spice
+from cahtune.benches import common
+from cahtune.layout import rbias
+
+BRANCHES = 4
+RBIAS_OHM = 2000.0
+RBIAS_WIDTH = 0.5
+CBIAS_UNITS = 8
+CBIAS_SIDE = 12.0
+SWITCH_WIDTH = 1450
+SWITCH_FINGERS = 290
+EDGE = 100e-12
+RISE_AT = 2e-9
+HOLD = 80e-9
+STEP = 20e-12
+PRINTED = ["rise_s", "fall_s", "out_rise_s", "out_fall_s"]
+
+
+def delays(found):
+    """Delays in ns from the measured seconds; a gate node that crosses before Y is refused."""
+    result = {}
+    for name in PRINTED:
+        value = found[name]
+        if not math.isfinite(value) or value <= 0:
+            raise spice.SimulationError(f"{name} = {value} is not a positive delay")
+        result[name.removesuffix("_s") + "_ns"] = value * 1e9
+    for edge in ("rise", "fall"):
+        if result[f"{edge}_ns"] <= result[f"out_{edge}_ns"]:
+            raise spice.SimulationError(f"the gate node {edge}s before Y")
+    return result
+
+
+def report(text):
+    found = delays(spice.values(text, PRINTED))
+    return [f"{name} = {value:.6g}" for name, value in found.items()]
+
+
+def simulate(folder, header, netlist, cell="inv_buf"):
+    fall_at = RISE_AT + HOLD
+    deck = spice.render("inv_buf.sp.j2", Path(folder) / "inv_buf.sp", header=header, netlist=netlist, cell=cell,
+                        branches=BRANCHES, rbias_width=RBIAS_WIDTH,
+                        rbias_length=rbias.length_for(RBIAS_OHM, RBIAS_WIDTH),
+                        cbias_units=CBIAS_UNITS, cbias_side=CBIAS_SIDE,
+                        switch_width=SWITCH_WIDTH, switch_fingers=SWITCH_FINGERS,
+                        edge=EDGE, rise_at=RISE_AT, fall_at=fall_at, step=STEP, stop=fall_at + HOLD)
+    return spice.run(deck)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="inv_buf delay into the Cvar MSB gate network")
+    common.add_arguments(parser)
+    args = parser.parse_args(argv)
+    try:
+        run = common.setup(args)
+        lines = report(simulate(run.folder, run.header, run.netlist, args.cell or "inv_buf"))
+    except spice.SimulationError as error:
+        print(f"inv_buf bench failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

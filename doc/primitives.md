@@ -8,6 +8,12 @@ The primitives are drawn by the generators in `cahtune/layout/` and listed in `s
 | cmim_unit | T B | one cap_cmim of 10 x 10 um, top plate T on TopMetal1, bottom plate B on Metal5 | 125.4 |
 | cmim_array | T0 T1 T2 C | seven 10 x 10 um units as bits of 1, 2 and 4 units, top plates T0 to T2 on TopMetal1, common bottom plate C on Metal5 | 1026 |
 | rbias | R1 R2 B | rppd, 0.5 um wide and 9.345 um long (5 kOhm at typ), p+ guard ring on B | 27.3 |
+| branch_var | RF G GB VSS | Cvar LSB branch: 15 units of 12 um from RF to X, 1450 um of switch in five rows of 58 fingers, Rbias 2 kOhm, Cbias of ten units, Rx and Rx2 of 15 kOhm | 6215 |
+| branch_par | RF G GB VSS | Cpar LSB branch: 3 units of 12 um, 290 um of switch in one row, Rbias 2 kOhm, Cbias of two units, Rx and Rx2 of 15 kOhm | 1483 |
+| inv_buf | A Y VDD VSS | two inverters, the last of 10 um nmos and 45.6 um pmos (L = 0.2 um), sized for the Cvar MSB gate network | 106.0 |
+| latch6 | D0..D5 LD EN G0..G5 GB0..GB5 VDD VSS | six static latches with the EN gating, 114 transistors | 461.6 |
+| mirror | IN OUT VSS | 1:1 nmos mirror, 4 fingers of 1 um by 4 um a side, common centroid DAABBBBAAD | 284 |
+| diffpair | INP INN DP DN TAIL VSS | nmos pair, 4 fingers of 4 um by 0.5 um a side, common centroid DAABBBBAAD | 107.2 |
 
 ## nsw
 
@@ -35,3 +41,76 @@ The bench was also run outside CI at the crossings of the ranges, with `python3 
 Magic extracts every finger as its own device with pre_layout=0, while the kit's model of one 20-finger device with pre_layout=1 shares the finger fringe capacitance among the fingers. The schematic alone therefore gives a lower Coff (55.8 fF at tt with D at VDD/2) than the extracted cell without its wiring capacitance, and the extracted cell is the one that is signed off. Metal1 coupling between neighbouring drain and source stripes adds about 12 fF.
 
 A second measurement in `tests/test_switch.py` takes Ron from a DC operating point with 1 mA into D and Coff from AC at 100 MHz, on the schematic at tt, and must agree with the bench within 10 %. It agreed within 0.5 % when written.
+
+## branch
+
+A branch is one LSB of a bank. The bank repeats it once for bit 0, twice for bit 1 and four times for bit 2, so every bit has the same Q and its off capacitance scales with its weight. The capacitor runs from RF (TopMetal1) to X (the Metal5 plate), and the switch rows sit under the MIM units, so each drain bus climbs through a via stack straight to the plate. The sources leave on Metal3 to a VSS bar on each side of the rows and down to a Metal1 to Metal4 rail along the bottom edge, which carries the VSS label. The gate of every row is strapped on Metal2 to a 2 um gate bar, which a 2 um strap joins to the Metal5 bottom plates of Cbias. The top plates of Cbias reach VSS through TopVia1 at the rail. Rbias, Rx and Rx2 are folded rppd chains in one guard ring at the left, with G on Metal2 and GB on Metal3 at the left edge.
+
+| element | branch_var | branch_par | reason |
+|---|---|---|---|
+| Rbias | 2 kOhm | 2 kOhm | Cbias holds the gate for RF, so Rbias only sets the gate time constant |
+| Cbias | 10 units, 2.18 pF (1.50 fF/um) | 2 units, 0.44 pF (1.50 fF/um) | k of about 0.18, against 0.43 with no Cbias |
+| Rx, Rx2 | 15 kOhm each | 15 kOhm each | an off X sits at VDD/2, and (Rx parallel Rx2) C is about 33 ns (var) and 7 ns (par) |
+| gate time constant, Rbias (Cgate + Cbias) at tt | 2 kOhm x (2.24 + 2.18) pF = 8.8 ns | 2 kOhm x (0.45 + 0.44) pF = 1.8 ns | Cgate on of 1.547 fF/um from `make sizing` |
+
+An off branch draws VDD/(Rx + Rx2), 40 uA at 1.2 V, while the bank is active, and nothing while it is on or asleep.
+
+The branch bench (`python3 -m cahtune.benches.branch --cell CELL`) drives RF with a sine of the peak that `make sizing` gives for the bank's node at the bench's corner (RFV for branch_var, RFP for branch_par, at 10 dBm and the real code of highest Re(Zin), in cahtune/plan.toml). The off branch has G at 0 V and GB at VDD, and its transient runs four time constants of the X divider before a window of ten periods at 40 points a period. The on branch runs twenty periods. k is the ratio of the 2 GHz components of the gate and of X of the off branch, and x_low_v is Vx - (1 - k) Vpk with Vx the mean of X. stress_v is the greatest of abs(V) between drain, gate and source (bulk is on VSS) over both states. q_on and c_ratio come from AC at 2 GHz into RF.
+
+| figure | row | branch_var tt | ss | ff | branch_par tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| peak on RF (V) | | 0.450 | 0.449 | 0.454 | 0.628 | 0.619 | 0.582 |
+| k | at most 0.25 | 0.183 | 0.173 | 0.194 | 0.179 | 0.169 | 0.191 |
+| x_low_v (V) | at least -0.2 | 0.326 | 0.260 | 0.394 | 0.223 | 0.157 | 0.323 |
+| stress_v (V) | at most 1.5 | 1.207 | 1.091 | 1.325 | 1.210 | 1.094 | 1.327 |
+| Vx settled (V) | | 0.598 | 0.538 | 0.658 | 0.599 | 0.539 | 0.659 |
+| Vpk on X (V) | | 0.332 | 0.337 | 0.328 | 0.458 | 0.460 | 0.416 |
+| q_on | stretch | 31.8 | 23.9 | 39.6 | 38.3 | 27.8 | 49.0 |
+| c_ratio | stretch | 3.81 | 4.01 | 3.60 | 3.67 | 3.87 | 3.46 |
+
+These figures are from runs of the bench with `--corner` on the extracted netlists of 2026-12-22 (build/extracted/branch_*.spice of the final layout), and `signoff run` prints the same rows. The greatest terminal peak is on the gate and drain of the on switch at every corner, where the gate sits at VDD and X at 0 V. The crossings of the corner ranges were run the same way (table below), and none is worse than the corners.
+
+| crossing | branch_var k | x_low_v (V) | stress_v (V) | branch_par k | x_low_v (V) | stress_v (V) |
+|---|---|---|---|---|---|---|
+| ss_cold | 0.174 | 0.260 | 1.089 | 0.170 | 0.157 | 1.092 |
+| ff_hot_low | 0.196 | 0.247 | 1.088 | 0.192 | 0.197 | 1.090 |
+| ss_passive_bcs | 0.192 | 0.279 | 1.089 | 0.189 | 0.184 | 1.091 |
+| ff_passive_wcs | 0.175 | 0.374 | 1.327 | 0.171 | 0.297 | 1.328 |
+
+With the switches and capacitors replaced by shorts, the wiring from RF to VSS is 0.306 ohm in branch_var and 0.951 ohm in branch_par (a DC run of the extracted netlists). Of these, about 0.045 and 0.22 ohm lie in the fingers of the switch rows, which the Ron W of the sizing already holds. The rest, 0.26 ohm in branch_var, is over the 0.16 ohm that the sizing gives the wiring of a Cvar LSB, so the Cvar bit Q is lower than planned (see the review table). The Metal5 plate and the four levels of vias between Metal1 and Metal5 carry most of it. Taller buses lowered it only to 0.24 ohm at 14 % more area, and a via area taller than 1.42 um on both sides made Magic write six times as many resistors, so the buses stay at 2 um.
+
+`tests/test_branch.py` compares q_on of both extracted branches at tt with 1/(wCR), where R is the Ron of the sizing plus its wiring budget, within 25 %, and k of the schematic branch_par at tt with the divider Cgd/(Cgd + Cgs + Cgb + Cbias) of its operating point, within 15 %.
+
+## inv_buf
+
+A buffer of two inverters drives each gate network through Rbias. The first stage (1 um nmos, 2 um pmos) loads the latch output lightly. The last stage has eight fingers, 10 um of nmos and 45.6 um of pmos at L = 0.2 um, whose longer channel cuts the off leakage of the pmos in sleep (Y low) from about 10 to 2.9 nA at ff and 27 C for the same on resistance. Its output resistance at ss is about 100 ohm, under the 500 ohm of the four Rbias of the Cvar MSB in parallel.
+
+The bench steps A with a 100 ps edge into four branches' gate networks of kit devices (Rbias, Cbias and a 1450 um sg13_lv_nmos gate each) and gives the delay from A to the MSB gate node and to Y, both at VDD/2.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| rise_ns, A to the gate | 5.448 | 6.367 | 4.747 |
+| fall_ns, A to the gate | 6.635 | 7.902 | 5.769 |
+| out_rise_ns, A to Y | 0.2535 | 0.4161 | 0.1716 |
+| out_fall_ns, A to Y | 0.3474 | 0.5570 | 0.2276 |
+
+These are from `signoff sim` of the bench on the extracted cell on 2026-12-22. At the crossings, run outside CI with `--corner` on the same day, rise_ns ran from 4.998 (ff_hot_low) to 6.128 (ff_passive_wcs) and fall_ns from 6.184 to 7.727 (ss_cold), inside the range of the corners. One buffer of this size draws about 5.4 nA at ff and 27 C in sleep, 2.3 nA of it gate leakage of the output nmos and 2.9 nA off leakage of the output pmos (a DC run of the extracted cell, not kept), so twelve of them would take most of the 100 nA of the sleep row. The GB drivers, whose load is only Rx, can be smaller.
+
+## latch6
+
+Each bit is a clocked input inverter, a clocked feedback inverter and an output inverter, holding q and qb, with G = NOR(qb, ENB) and GB = NOR(q, ENB), so both driver inputs are low while EN is low and the latch keeps its state. LD and EN are buffered once for the six bits. Every nmos is 0.5/0.13 um and every pmos 0.8/0.13 um. The cell has no guard ring of its own, its signal ports are on Metal2 and its supplies on Metal1 rails at the edges.
+
+The bench loads code 21 and then code 42 with LD high and EN low, drops LD, turns D to the complement, holds 200 ns with EN and LD low, and then raises EN and reads G and GB back. It exits non-zero unless every G and GB is low while EN is low and the bits read back equal the code. hold_na is the mean VDD current over the last 50 ns of the hold, the worse of the two codes, at 27 C: 2.577 nA at tt, 1.128 nA at ss and 12.34 nA at ff (`signoff sim` on the extracted cell, 2026-12-22). At tt and ss the nodes between two off transistors are still settling at 200 ns, so these exceed the operating point (1.36 and 0.135 nA), and at ff they agree with it (11.74 nA). At the crossings of the corner ranges, run outside CI with `--corner` on 2026-12-22, every code read back, and hold_na was 0.620 nA (ss_cold), 61.97 nA (ff_hot_low, at 85 C, where no sleep row applies), 2.441 nA (ss_passive_bcs) and 3.507 nA (ff_passive_wcs). The load sequence is in `cahtune/benches/latch_load.py` and `decks/latch_load.sp.j2` for the sleep and wake benches of the bank.
+
+## mirror and diffpair
+
+Both are rows of `cahtune/layout/mosrow.py`, one diffusion with a finger pattern, a shorted dummy at each end and a closed p+ ring. Every device of a row shares its one source net, so the two fingers beside a drain stripe belong to one device, and a pattern such as DAABBBBAAD is common centroid with each letter one finger.
+
+The mirror is long (L = 4 um, W/L = 1) because the Vds gap between IN (about 0.46 V) and OUT (VDD/2) sets its ratio error: +17.7 % at L = 1 um and W = 8 um against +2.4 % at L = 4 um in a schematic scan at tt. The pair runs in weak inversion at 20 uA of tail.
+
+| figure | tt | ss | ff | 40 samples at tt, 3 sigma |
+|---|---|---|---|---|
+| mirror ratio_error_pct, 10 uA, OUT at VDD/2 | 2.417 | 0.523 | 4.824 | 3.58 (mean 2.70) |
+| diffpair offset_mv, 20 uA, drains at VDD | -0.005 | -0.005 | -0.005 | 6.35 (mean -0.51) |
+
+These are from `signoff sim` on the extracted cells on 2026-12-22. At the crossings, run outside CI with `--corner`, the ratio error was 0.686 % (ss_cold), 2.055 % (ff_hot_low), 0.522 % (ss_passive_bcs) and 4.824 % (ff_passive_wcs), and the offset about -0.005 mV at each. Signoff loads the kit's mismatch libraries for each sample with a fixed seed, and the extracted netlist draws each finger apart. The ratio error at the corners comes from the Vds gap, which a cascode would remove.

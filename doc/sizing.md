@@ -67,6 +67,16 @@ The plan is checked on the 3-bit grid with the lossy banks at each corner and wi
 At ss the least bit Q is 21.06 for Cvar and 21.06 for Cpar, and the Q of code 7 is 27.53 and 27.53. Every margin holds.
 Of the stretch aims, the tuning ratio of 1:5 is not reached at every corner (least 4.15), and the loss at the lowest real Re(Zin) is within 3 dB (greatest 2.79 dB).
 
+## Swing at 10 dBm
+
+The large-signal benches drive each bank with the swing of the real code of highest Re(Zin), where the node voltages are greatest, at 10 dBm available from a source of resistance Re(Zin), with no wiring at RFP. The branch bench reads these peaks from cahtune/plan.toml.
+
+| corner | code | Re(Zin) (ohm) | RFP peak (V) | RFV peak (V) |
+|---|---|---|---|---|
+| tt | 0/7 | 19.67 | 0.628 | 0.450 |
+| ss | 0/6 | 19.15 | 0.619 | 0.449 |
+| ff | 1/6 | 16.91 | 0.582 | 0.454 |
+
 ## Real codes
 
 Re(Zin) and loss at 2 GHz of every real code, written var/par, with no wiring added at RFP.
