@@ -1,6 +1,8 @@
 """Run set-up shared by the benches, under signoff or on their own."""
 
+import argparse
 import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -43,3 +45,18 @@ def setup(args):
         if not path.is_file():
             raise spice.SimulationError(f"{path} does not exist")
     return Run(folder.resolve(), header.resolve(), netlist.resolve())
+
+
+def main(argv, bench, cell, description, simulate, report):
+    """Run simulate on the cell's netlist and print the lines of report; 1 and no figure on any failure."""
+    parser = argparse.ArgumentParser(description=description)
+    add_arguments(parser)
+    args = parser.parse_args(argv)
+    try:
+        run = setup(args)
+        lines = report(simulate(run.folder, run.header, run.netlist, args.cell or cell))
+    except spice.SimulationError as error:
+        print(f"{bench} bench failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

@@ -6,7 +6,6 @@ I(DP) - I(DN) rises with vid, and offset_mv is the vid at which it crosses 0,
 found by linear interpolation between the two sweep points around the crossing.
 """
 
-import argparse
 import math
 import re
 import sys
@@ -83,17 +82,7 @@ def simulate(folder, header, netlist, cell="diffpair", tail=TAIL, span=SPAN, ste
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="input offset of the diffpair cell")
-    common.add_arguments(parser)
-    args = parser.parse_args(argv)
-    try:
-        run = common.setup(args)
-        lines = report(simulate(run.folder, run.header, run.netlist, args.cell or "diffpair"))
-    except spice.SimulationError as error:
-        print(f"diffpair bench failed: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return common.main(argv, "diffpair", "diffpair", "input offset of the diffpair cell", simulate, report)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,6 @@ gate node, with eight 12 x 12 um cap_cmim (Cbias) and the gate of the MSB
 switch from that node to VSS.
 """
 
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -59,17 +58,7 @@ def simulate(folder, header, netlist, cell="inv_buf"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="inv_buf delay into the Cvar MSB gate network")
-    common.add_arguments(parser)
-    args = parser.parse_args(argv)
-    try:
-        run = common.setup(args)
-        lines = report(simulate(run.folder, run.header, run.netlist, args.cell or "inv_buf"))
-    except spice.SimulationError as error:
-        print(f"inv_buf bench failed: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return common.main(argv, "inv_buf", "inv_buf", "inv_buf delay into the Cvar MSB gate network", simulate, report)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 Each output carries a lumped capacitor in place of the input of one inv_buf.
 """
 
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -86,17 +85,7 @@ def simulate(folder, header, netlist, cell="latch6", codes=CODES):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="latch6 load, hold and read-back, and its hold current")
-    common.add_arguments(parser)
-    args = parser.parse_args(argv)
-    try:
-        run = common.setup(args)
-        lines = report(simulate(run.folder, run.header, run.netlist, args.cell or "latch6"))
-    except spice.SimulationError as error:
-        print(f"latch6 bench failed: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return common.main(argv, "latch6", "latch6", "latch6 load, hold and read-back, and its hold current", simulate, report)
 
 
 if __name__ == "__main__":

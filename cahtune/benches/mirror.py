@@ -4,7 +4,6 @@ IN takes a fixed reference current through a 0 V ammeter. The ratio error is
 100 (Iout/Iin - 1), so a positive figure means OUT carries more than IN.
 """
 
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -41,17 +40,7 @@ def simulate(folder, header, netlist, cell="mirror", current=CURRENT):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="ratio error of the mirror cell")
-    common.add_arguments(parser)
-    args = parser.parse_args(argv)
-    try:
-        run = common.setup(args)
-        lines = report(simulate(run.folder, run.header, run.netlist, args.cell or "mirror"))
-    except spice.SimulationError as error:
-        print(f"mirror bench failed: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return common.main(argv, "mirror", "mirror", "ratio error of the mirror cell", simulate, report)
 
 
 if __name__ == "__main__":

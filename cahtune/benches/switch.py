@@ -5,7 +5,6 @@ into D with the gate at 0 V and D at VDD/2, the level that the bias network
 holds on the drain of an off branch. S and B sit at 0 V in both states.
 """
 
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -47,17 +46,7 @@ def simulate(folder, header, netlist, cell="nsw"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Ron x Coff of nsw at 2 GHz")
-    common.add_arguments(parser)
-    args = parser.parse_args(argv)
-    try:
-        run = common.setup(args)
-        lines = report(simulate(run.folder, run.header, run.netlist, args.cell or "nsw"))
-    except spice.SimulationError as error:
-        print(f"switch bench failed: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return common.main(argv, "switch", "nsw", "Ron x Coff of nsw at 2 GHz", simulate, report)
 
 
 if __name__ == "__main__":
