@@ -466,9 +466,9 @@ def device_figures(corner, folder, netlist=NSW_EXTRACTED):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(spice.header(corner))
-    deck = spice.render("device.sp.j2", folder / "device.sp", header=header, netlist=Path(netlist).resolve(),
-                        cell="nsw", freq=FREQ)
-    return device_from_output(corner, spice.run(deck), nsw_width())
+    text = spice.run_template("device.sp.j2", folder, header=header, netlist=Path(netlist).resolve(),
+                              cell="nsw", freq=FREQ)
+    return device_from_output(corner, text, nsw_width())
 
 
 def device_from_output(corner, text, width):

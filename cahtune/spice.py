@@ -117,6 +117,11 @@ def run(deck, timeout=600):
     return text
 
 
+def run_template(template, folder, timeout=600, **values):
+    """Render a deck of decks/ into folder under the template's name less .j2, and run it."""
+    return run(render(template, Path(folder) / Path(template).stem, **values), timeout)
+
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 

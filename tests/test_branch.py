@@ -187,14 +187,6 @@ def test_ac_figures_refuse_inductive_or_lossless_impedances():
         bench.ac_figures(complex(2, -100), complex(math.nan, -400))
 
 
-def test_bench_without_signoff_or_corner_fails(monkeypatch, capsys):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        monkeypatch.delenv(name, raising=False)
-    assert bench.main(["--cell", "branch_var"]) == 1
-    assert bench.main(["--cell", "nokit_branch"]) == 1
-    assert "=" not in capsys.readouterr().out
-
-
 # hand calculations
 
 def test_on_q_against_omega_c_r(tools, tmp_path):

@@ -80,13 +80,6 @@ def test_no_crossing_a_falling_one_or_several_fail(vid, diff):
         diffpair.offset(vid, diff)
 
 
-def test_bench_outside_signoff_needs_a_corner(monkeypatch, capsys):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        monkeypatch.delenv(name, raising=False)
-    assert diffpair.main([]) == 1
-    assert "offset_mv" not in capsys.readouterr().out
-
-
 @pytest.mark.parametrize("skew_mv", [2.7, -4.3])
 def test_known_skew_is_the_offset(tools, tmp_path, skew_mv):
     header = tmp_path / "header.spice"

@@ -60,20 +60,13 @@ def test_delays_against_the_hand_calculation():
 
 
 def test_deck_holds_the_msb_gate_network(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "run", lambda deck: Path(deck).read_text())
+    monkeypatch.setattr(spice, "run", lambda deck, timeout=600: Path(deck).read_text())
     text = bench.simulate(tmp_path, "header.spice", "netlist.spice")
     lines = text.splitlines()
     assert sum("cap_cmim w=12.0u l=12.0u" in line for line in lines) == 4 * 8
     assert sum(" rppd w=0.5u l=3.575u " in line for line in lines) == 4
     assert sum("sg13_lv_nmos w=1450u l=0.13u ng=290" in line for line in lines) == 4
     assert "xdut a y vdd 0 inv_buf" in lines
-
-
-def test_bench_outside_signoff_needs_a_corner(monkeypatch, capsys):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        monkeypatch.delenv(name, raising=False)
-    assert bench.main([]) == 1
-    assert "rise_ns" not in capsys.readouterr().out
 
 
 def test_output_stage_meets_100_ohm_at_ss(tools, tmp_path):

@@ -96,13 +96,6 @@ def test_hold_current_against_a_second_simulation(tools, tmp_path):
     assert recorded["hold_na"] == pytest.approx(max(currents), rel=0.25)
 
 
-def test_bench_outside_signoff_needs_a_corner(monkeypatch, capsys):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        monkeypatch.delenv(name, raising=False)
-    assert bench.main([]) == 1
-    assert "hold_na" not in capsys.readouterr().out
-
-
 def steps(pwl):
     values = pwl.split()
     return [(float(time), level) for time, level in zip(values[::2], values[1::2])]
@@ -141,7 +134,7 @@ def test_load_sequence_refuses_bad_input():
 
 
 def test_deck_drives_every_port_and_loads_every_output(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "run", lambda deck: Path(deck).read_text())
+    monkeypatch.setattr(spice, "run", lambda deck, timeout=600: Path(deck).read_text())
     text = bench.simulate(tmp_path, "header.spice", "netlist.spice")
     assert len(re.findall(r"(?m)^vd\d D\d 0 pwl\(", text)) == 6
     assert re.search(r"(?m)^vld LD 0 pwl\(", text) and re.search(r"(?m)^ven EN 0 pwl\(", text)

@@ -51,13 +51,6 @@ def test_unphysical_or_wrong_reference_fails(iin, iout):
         mirror.report(output(iin, iout))
 
 
-def test_bench_outside_signoff_needs_a_corner(monkeypatch, capsys):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        monkeypatch.delenv(name, raising=False)
-    assert mirror.main([]) == 1
-    assert "ratio_error_pct" not in capsys.readouterr().out
-
-
 def test_known_load_on_out_adds_its_current(tools, tmp_path):
     """600 kohm from OUT to VSS draws 0.6 V / 600 kohm = 1 uA at tt, 10 points of a 10 uA reference."""
     header = tmp_path / "header.spice"

@@ -315,3 +315,55 @@ def test_committed_plan_holds_its_margins(tools, tmp_path):
 
 def test_transformer_of_the_plan_is_the_thesis_one():
     assert sizing.read_plan().c2 == pytest.approx(tpmn.optimum_c2(tpmn.PLAN_TRANSFORMER, 50.0, 2e9)[0])
+
+
+# swing at 10 dBm
+
+def test_rfv_ratio_against_the_current_into_l3():
+    """V(RFV) = V(RFP) - I(L3) Z3 with 1 V at RFP, I(L3) = Yin - Ypar from network()."""
+    p, device = plan(), DEVICES["tt"]
+    y_var = sizing.bank_admittance(p, "var", device)[3]
+    y_par = sizing.bank_admittance(p, "par", device)[5]
+    zin, _ = tpmn.network(p.transformer, p.c2, p.rl, sizing.FREQ, p.l3, p.q3, y_var, y_par)
+    w = 2 * math.pi * sizing.FREQ
+    z3 = w * p.l3 / p.q3 + 1j * w * p.l3
+    expected = 1 - (1 / zin - y_par) * z3
+    ratio = tpmn.rfv_ratio(p.transformer, p.c2, p.rl, sizing.FREQ, p.l3, p.q3, y_var)
+    assert complex(np.ravel(ratio)[0]) == pytest.approx(complex(np.ravel(expected)[0]), rel=1e-9)
+
+
+def test_swing_against_the_available_power():
+    """At a real code Zin is nearly real, so V(RFP) is close to sqrt(2 P Re(Zin)) for 10 mW."""
+    found = sizing.swing(plan(), DEVICES["tt"])
+    assert found.rfp == pytest.approx(math.sqrt(2 * 10e-3 * found.re_zin), rel=0.02)
+    assert 0 < found.rfv < found.rfp
+
+
+def test_swing_round_trip_and_bad_tables(tmp_path):
+    found = sizing.swing(plan(), DEVICES["ss"])
+    path = tmp_path / "plan.toml"
+    sizing.write_plan(plan(), path, [found])
+    assert sizing.read_swing("ss", path) == (round(found.rfp, 4), round(found.rfv, 4))
+    with pytest.raises(sizing.SizingError):
+        sizing.read_swing("tt", path)
+    for text in ("[swing.ss]\nrfp = 0.6\n", "[swing.ss]\nrfp = 0.6\nrfv = -0.4\n", "[swing.ss]\nrfp = 'x'\nrfv = 0.4\n",
+                 "[swing.ss\n"):
+        path.write_text(text)
+        with pytest.raises(sizing.SizingError):
+            sizing.read_swing("ss", path)
+    with pytest.raises(sizing.SizingError):
+        sizing.read_swing("ss", tmp_path / "nokit_plan.toml")
+
+
+@pytest.mark.parametrize("rows", [[(0, 7, 19.0, 2.2), (3, 2, 9.0, 2.4)], [(3, 2, 9.0, 2.4), (0, 7, 19.0, 2.2)]])
+def test_swing_takes_the_code_of_highest_re_zin_in_either_order(rows, monkeypatch):
+    condition = sizing.Condition("tt", 0.0, plan().l3, list(rows))
+    monkeypatch.setattr(sizing, "evaluate", lambda *args, **kwargs: condition)
+    found = sizing.swing(plan(), DEVICES["tt"])
+    assert (found.var, found.par) == (0, 7)
+
+
+def test_swing_without_a_real_code_fails(monkeypatch):
+    monkeypatch.setattr(sizing, "evaluate", lambda *args, **kwargs: sizing.Condition("tt", 0.0, plan().l3, []))
+    with pytest.raises(sizing.SizingError):
+        sizing.swing(plan(), DEVICES["tt"])

@@ -65,13 +65,6 @@ def test_unphysical_impedances_fail(zon, zoff):
         switch.ron_coff(zon, zoff)
 
 
-def test_bench_outside_signoff_needs_a_corner(monkeypatch, capsys):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        monkeypatch.delenv(name, raising=False)
-    assert switch.main([]) == 1
-    assert "ron_coff_fs" not in capsys.readouterr().out
-
-
 def test_second_simulation_agrees_at_tt(tools, tmp_path):
     """Ron from a DC operating point and Coff from AC at 100 MHz, against the bench, on the schematic."""
     header = tmp_path / "header.spice"

@@ -9,7 +9,6 @@ found by linear interpolation between the two sweep points around the crossing.
 import math
 import re
 import sys
-from pathlib import Path
 
 from cahtune import spice
 from cahtune.benches import common
@@ -76,9 +75,8 @@ def report(text):
 
 
 def simulate(folder, header, netlist, cell="diffpair", tail=TAIL, span=SPAN, step=STEP):
-    deck = spice.render("diffpair.sp.j2", Path(folder) / "diffpair.sp", header=header, netlist=netlist,
-                        cell=cell, tail=tail, span=span, step=step)
-    return spice.run(deck)
+    return spice.run_template("diffpair.sp.j2", folder, header=header, netlist=netlist,
+                              cell=cell, tail=tail, span=span, step=step)
 
 
 def main(argv=None):

@@ -7,7 +7,6 @@ switch from that node to VSS.
 
 import math
 import sys
-from pathlib import Path
 
 from cahtune import spice
 from cahtune.benches import common
@@ -48,13 +47,12 @@ def report(text):
 
 def simulate(folder, header, netlist, cell="inv_buf"):
     fall_at = RISE_AT + HOLD
-    deck = spice.render("inv_buf.sp.j2", Path(folder) / "inv_buf.sp", header=header, netlist=netlist, cell=cell,
-                        branches=BRANCHES, rbias_width=RBIAS_WIDTH,
-                        rbias_length=rbias.length_for(RBIAS_OHM, RBIAS_WIDTH),
-                        cbias_units=CBIAS_UNITS, cbias_side=CBIAS_SIDE,
-                        switch_width=SWITCH_WIDTH, switch_fingers=SWITCH_FINGERS,
-                        edge=EDGE, rise_at=RISE_AT, fall_at=fall_at, step=STEP, stop=fall_at + HOLD)
-    return spice.run(deck)
+    return spice.run_template("inv_buf.sp.j2", folder, header=header, netlist=netlist, cell=cell,
+                              branches=BRANCHES, rbias_width=RBIAS_WIDTH,
+                              rbias_length=rbias.length_for(RBIAS_OHM, RBIAS_WIDTH),
+                              cbias_units=CBIAS_UNITS, cbias_side=CBIAS_SIDE,
+                              switch_width=SWITCH_WIDTH, switch_fingers=SWITCH_FINGERS,
+                              edge=EDGE, rise_at=RISE_AT, fall_at=fall_at, step=STEP, stop=fall_at + HOLD)
 
 
 def main(argv=None):

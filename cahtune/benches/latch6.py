@@ -5,7 +5,6 @@ Each output carries a lumped capacitor in place of the input of one inv_buf.
 
 import math
 import sys
-from pathlib import Path
 
 from cahtune import spice
 from cahtune.benches import common, latch_load
@@ -77,11 +76,10 @@ def report(text, codes=CODES):
 
 def simulate(folder, header, netlist, cell="latch6", codes=CODES):
     phases = latch_load.schedule(codes)
-    deck = spice.render("latch6.sp.j2", Path(folder) / "latch6.sp", header=header, netlist=netlist, cell=cell,
-                        phases=phases, points=latch_load.sources(phases), ports=PORTS, outputs=OUTPUTS,
-                        probes={node: node for node in OUTPUTS},
-                        load_f=LOAD_F, step=STEP, stop=latch_load.stop(phases), names=names(phases))
-    return spice.run(deck)
+    return spice.run_template("latch6.sp.j2", folder, header=header, netlist=netlist, cell=cell,
+                              phases=phases, points=latch_load.sources(phases), ports=PORTS, outputs=OUTPUTS,
+                              probes={node: node for node in OUTPUTS},
+                              load_f=LOAD_F, step=STEP, stop=latch_load.stop(phases), names=names(phases))
 
 
 def main(argv=None):

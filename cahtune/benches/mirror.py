@@ -6,7 +6,6 @@ IN takes a fixed reference current through a 0 V ammeter. The ratio error is
 
 import math
 import sys
-from pathlib import Path
 
 from cahtune import spice
 from cahtune.benches import common
@@ -34,9 +33,8 @@ def report(text, current=CURRENT):
 
 
 def simulate(folder, header, netlist, cell="mirror", current=CURRENT):
-    deck = spice.render("mirror.sp.j2", Path(folder) / "mirror.sp", header=header, netlist=netlist,
-                        cell=cell, current=current)
-    return spice.run(deck)
+    return spice.run_template("mirror.sp.j2", folder, header=header, netlist=netlist,
+                              cell=cell, current=current)
 
 
 def main(argv=None):

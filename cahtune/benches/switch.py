@@ -7,7 +7,6 @@ holds on the drain of an off branch. S and B sit at 0 V in both states.
 
 import math
 import sys
-from pathlib import Path
 
 from cahtune import spice
 from cahtune.benches import common
@@ -40,9 +39,8 @@ def report(text):
 
 
 def simulate(folder, header, netlist, cell="nsw"):
-    deck = spice.render("switch.sp.j2", Path(folder) / "switch.sp", header=header, netlist=netlist,
-                        cell=cell, freq=FREQ)
-    return spice.run(deck)
+    return spice.run_template("switch.sp.j2", folder, header=header, netlist=netlist,
+                              cell=cell, freq=FREQ)
 
 
 def main(argv=None):
