@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cahtune.toml
 
-.PHONY: all layout netlists sizing test pytest signoff clean
+.PHONY: all layout netlists sizing test pytest check-guard-ring signoff clean
 
 all: layout netlists
 
@@ -17,10 +17,13 @@ sizing: netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+check-guard-ring: layout
+	$(PYTHON) -m cahtune.checks.guard_ring build/gds/tunebank.gds
+
 signoff: layout
 	signoff run $(CONFIG)
 
-test: netlists pytest
+test: netlists check-guard-ring pytest
 	@status=0; start=$$(date +%s); signoff run -v $(CONFIG) || status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -5,7 +5,7 @@ import sys
 
 from cahtune.sizing import read_plan
 
-from . import branch, cmim_array, cmim_unit, diffpair, inv_buf, latch6, magic, mirror, nsw, rbias
+from . import branch, cmim_array, cmim_unit, diffpair, inv_buf, latch6, magic, mirror, nsw, rbias, tunebank
 
 CELLS = {
     "nsw": lambda: [nsw.build("nsw", fingers=20, width=5.0)],
@@ -18,6 +18,7 @@ CELLS = {
     "latch6": latch6.cells,
     "mirror": mirror.cells,
     "diffpair": diffpair.cells,
+    "tunebank": tunebank.cells,
 }
 
 

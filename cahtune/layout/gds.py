@@ -1,36 +1,43 @@
-"""The (layer, datatype) pairs of a GDS file, read from its records."""
+"""GDS files read with KLayout's Python module."""
 
-import struct
 from pathlib import Path
 
-LAYER, DATATYPE, TEXTTYPE, ENDLIB = 0x0D02, 0x0E02, 0x1602, 0x0400
-BOUNDARY, PATH, BOX, TEXT, ENDEL = 0x0800, 0x0900, 0x2D00, 0x0C00, 0x1100
+import klayout.db as db
+
+HEADER = b"\x00\x06\x00\x02"
+SHAPES = db.Shapes.SBoxes | db.Shapes.SPolygons | db.Shapes.SPaths
 
 
 class GdsError(ValueError):
     pass
 
 
+def read(path):
+    """The layout in a GDS file; a missing, cut or garbled file raises GdsError."""
+    path = Path(path)
+    if not path.is_file():
+        raise GdsError(f"{path}: no such file")
+
+    # KLayout guesses the format from the contents, and a text file can read as CIF with no shapes,
+    # so only a stream that opens with a GDS HEADER record is read.
+    with path.open("rb") as stream:
+        if stream.read(len(HEADER)) != HEADER:
+            raise GdsError(f"{path}: not a GDS file (no HEADER record)")
+
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise GdsError(f"{path}: {error}") from None
+    return layout
+
+
 def layers(path):
-    """Set of (layer, datatype) of every boundary, path and box; a cut or garbled file raises."""
-    data = Path(path).read_bytes()
-    found, offset, layer, shape = set(), 0, None, False
-    while offset + 4 <= len(data):
-        size, kind = struct.unpack(">HH", data[offset:offset + 4])
-        if size < 4 or size % 2 or offset + size > len(data):
-            raise GdsError(f"{path}: bad record of {size} bytes at {offset}")
-        body = data[offset + 4:offset + size]
-        if kind in (BOUNDARY, PATH, BOX):
-            shape = True
-        elif kind == TEXT:
-            shape = False
-        elif kind == LAYER:
-            layer = struct.unpack(">h", body)[0]
-        elif kind == DATATYPE and shape:
-            found.add((layer, struct.unpack(">h", body)[0]))
-        elif kind == ENDEL:
-            shape, layer = False, None
-        elif kind == ENDLIB:
-            return found
-        offset += size
-    raise GdsError(f"{path}: no ENDLIB record")
+    """Set of (layer, datatype) of every box, polygon and path in any cell; labels do not count."""
+    layout = read(path)
+    found = set()
+    for index in layout.layer_indexes():
+        if any(True for cell in layout.each_cell() for _ in cell.shapes(index).each(SHAPES)):
+            info = layout.get_info(index)
+            found.add((info.layer, info.datatype))
+    return found
