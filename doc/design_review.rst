@@ -56,8 +56,12 @@ First review
        unless the least bit Q and the code-7 Q of each bank reach 18 at ss
        with cap wcs, the off capacitance and the wiring budget. The plan of
        ``make sizing`` gives a bit Q of 21.1 for both banks at ss, with
-       10.15 mm of Cvar switch (``doc/sizing.md``). The sparam run
-       at ss on the extracted bank comes with tunebank.
+       10.15 mm of Cvar switch (``doc/sizing.md``). On the extracted
+       tunebank of the CI run of 2026-12-23, ``doc/studies/tunebank_bits.py``
+       (outside signoff, RFP shorted) gave bit Q of 18.6, 18.2 and 15.0 for
+       Cvar bits 0, 1 and 2 and a code-7 Q of 19.0 at ss, so the MSB sits at
+       the limit with its VSS return (``doc/tunebank.md``). The bit_q and
+       bank_q rows at ss come with the sparam bench.
    * - 3
      - The transient benches did not fit the CI time.
      - A stand-in of 846 fingers took 0.76 s per simulated ns at 20 ps steps.
@@ -181,7 +185,11 @@ Second review
        between two terminals of the switch, off and on, to 1.5 V at tt, ss
        and ff. In the ``make test`` run of 2026-12-22 the greatest was
        1.327 V at ff, between the gate and drain of the on switch, and the
-       off drain stayed under it. The compress bench's stress_v row comes
+       off drain stayed under it. In the whole extracted tunebank, the bias
+       bench (``signoff run`` of 2026-12-23) puts an off X of both banks at
+       0.592 V at tt, 0.533 V at ss and 0.651 V at ff, and an on or sleeping
+       X within 0.2 uV of VSS; ``tests/test_tunebank.py`` compares the tt
+       run with the divider by hand. The compress bench's stress_v row comes
        with compress.
    * - 2
      - The wake bench takes its final value from its own early stop, so a
@@ -197,3 +205,17 @@ Second review
        20 ns within 5 % of that value, and prints a failing figure when
        250 ns pass first.
      - None yet: open:case:wake_final_value, which comes with the wake bench.
+
+Held under the third round
+--------------------------
+
+A third round worked cases through the changed plan with small ngspice runs
+of one branch. It found that a gap in one of two separate switch rings
+leaves that switch outside every hole of the merged p+ tap, so a check of
+the holes finds it, while rings that abut would close a gap on their shared
+edge. Every switch row of tunebank keeps its own ring.
+``cahtune/checks/guard_ring.py`` runs in ``make test`` on the tunebank GDS,
+``tests/test_guard_ring.py`` holds a one-step gap, a missing ring and two
+switches with one ring open in both orders, and the guard_ring_opened fault
+of ``signoff run`` opens one ring inside tunebank by 0.5 um, which the check
+names (``signoff run`` of 2026-12-23).

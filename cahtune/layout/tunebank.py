@@ -1,17 +1,19 @@
 """tunebank: the Cvar and Cpar banks, the state latch and the drivers, laid out whole.
 
 The Cvar bank is two rows of branch_var: the MSB (four branches) on top,
-under the RFV sheet of TopMetal2, and bit 1 (two) and bit 0 (one) below it.
+under the RFV header of TopMetal2, and bit 1 (two) and bit 0 (one) below it.
 The Cpar bank is a column of seven branch_par to the right, MSB on top
 under the RFP strip. The latch and the twelve drivers fill the fourth slot
 of the lower Cvar row, at the far edge from both RF ports, in their own
 ring. Driver outputs reach the Cvar branches on Metal4 tracks in the channel
 between the two rows, under a Metal5 VSS shield, and the Cpar branches on
-Metal5 lines beside that column. VSS leaves on TopMetal2 strips at the
-bottom edge, one for each column.
+Metal5 lines beside that column. VSS runs down TopMetal2 strips to a footer
+along the bottom edge, which holds the one VSS pin.
 """
 
 from dataclasses import dataclass
+
+from cahtune.sizing import read_plan
 
 from . import branch, inv_buf, latch6, magic, parts
 from . import rules as r
@@ -138,7 +140,6 @@ BITS = [Bit("var", 0, 1), Bit("var", 1, 2), Bit("var", 2, 4), Bit("par", 3, 1), 
 
 def cells(name="tunebank", var_sizes=None, par_sizes=None):
     """Every cell of the block, children first, the block last."""
-    from cahtune.sizing import read_plan
     if var_sizes is None or par_sizes is None:
         plan = read_plan()
         var_sizes = var_sizes or branch.sizes_for(plan, "var")

@@ -12,7 +12,8 @@ On a fresh machine, from the project's root:
 |---|---|
 | `make` | draws every layout from source (build/gds/CELL.gds) and extracts every netlist (build/extracted/CELL.spice) |
 | `make sizing` | sizes the banks from ngspice runs of the extracted nsw and writes cahtune/plan.toml and doc/sizing.md |
-| `make test` | draws every layout and extracts every netlist, runs pytest, runs `signoff run signoff/cahtune.toml` whole and prints signoff/pending |
+| `make test` | draws every layout and extracts every netlist, runs the guard-ring check on tunebank and pytest, runs `signoff run signoff/cahtune.toml` whole and prints signoff/pending |
+| `make check-guard-ring` | draws the layouts and checks that every nmos of tunebank lies inside a closed p+ ring |
 | `make layout` | the layouts alone |
 | `bash .ci/run` | installs the Python dependencies and runs `make test`, as CI does |
 
@@ -27,7 +28,7 @@ The project needs these on PATH, and none of them is installed by the project:
 | ngspice 45 | every bench, in batch with one thread |
 | KLayout | run by `signoff` for DRC |
 
-The kit is ihp-sg13g2 under `$PDK_ROOT` (default /opt/pdk). The Python dependencies (jinja2, numpy, scipy, scikit-rf, and pytest for the tests) are all served by PyPI under their own names and are installed by `.ci/run`.
+The kit is ihp-sg13g2 under `$PDK_ROOT` (default /opt/pdk). The Python dependencies (jinja2, numpy, scipy, scikit-rf, klayout for reading GDS, and pytest for the tests) are all served by PyPI under their own names and are installed by `.ci/run`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed off. Until then the run ends in `SIGNOFF OPEN`, and every item still open is listed with its reason in `signoff/pending`, which `make test` prints.
 
@@ -37,6 +38,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed
 |---|---|
 | `cahtune/layout/` | one generator a cell, the Magic Tcl writer and the drawing values |
 | `cahtune/benches/` | one command a bench, printing `name = value` |
+| `cahtune/checks/` | the project's own guard-ring check of the tunebank GDS |
 | `cahtune/spice.py` | deck rendering and batch ngspice runs |
 | `cahtune/tpmn.py` | the transformer reduction, the C2 of least loss and the Pi sweep (`python3 -m cahtune.tpmn`) |
 | `cahtune/yparams.py` | equivalent L, C and Q from Y11 |
@@ -45,4 +47,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed
 | `decks/` | Jinja2 SPICE templates of the benches |
 | `signoff/` | the configuration, the locked specification and the open items |
 | `tests/` | pytest, with `cases/` (inputs the project writes) and `faults/` (planted bugs) |
-| `doc/` | the primitives, the sizing (`sizing.md`, generated), the review of the plan, and `studies/` (decks of one-off runs named in the review) |
+| `doc/` | the primitives, tunebank (`tunebank.md`), the sizing (`sizing.md`, generated), the review of the plan, and `studies/` (decks and scripts of one-off runs named in the documents) |
