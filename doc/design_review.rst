@@ -188,9 +188,9 @@ Second review
        off drain stayed under it. In the whole extracted tunebank, the bias
        bench (``signoff run`` of 2026-12-23) puts an off X of both banks at
        0.592 V at tt, 0.533 V at ss and 0.651 V at ff, and an on or sleeping
-       X within 0.2 uV of VSS; ``tests/test_tunebank.py`` compares the tt
-       run with the divider by hand. The compress bench's stress_v row comes
-       with compress.
+       X within 0.2 uV of VSS; ``tests/test_tunebank.py`` compares the
+       recorded tt run with Rx2/(Rx + Rx2) of VDD, within 3 %. The compress
+       bench's stress_v row comes with compress.
    * - 2
      - The wake bench takes its final value from its own early stop, so a
        slow bank passes.

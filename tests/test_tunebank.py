@@ -133,7 +133,7 @@ def figures(lines):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
 
 
-def test_bias_matches_the_divider_by_hand():
+def test_bias_matches_the_divider():
     found = figures(bias.report(recorded()))
     sizes = branch.BIAS["var"]
     vdd = spice.CORNERS["tt"].vdd
