@@ -107,13 +107,19 @@ def test_topvia2_keeps_only_areas_of_the_least_size():
     assert tunebank.top_vias(area, [magic.Rect(8.15, 0.0, 20.0, 10.0), magic.Rect(-5.0, 0.0, 1.85, 10.0)]) == []
 
 
-def test_branch_without_its_parts_is_refused():
+def test_branch_without_its_anchors_is_refused():
     bare = magic.Cell("bare")
     bare.paint("metal4", 0.0, 0.0, 6.0, 60.0)
-    with pytest.raises(magic.LayoutError, match="source bars"):
-        tunebank.source_bars(bare)
-    with pytest.raises(magic.LayoutError, match="no units"):
-        tunebank.units(bare, "c")
+    for key in ("main_units", "cbias_units", "bars"):
+        with pytest.raises(magic.LayoutError, match=key):
+            tunebank.anchor(bare, key)
+
+
+def test_branch_anchors_hold_its_units_and_bars(drawn):
+    var = next(cell for cell in drawn if cell.name == "branch_var")
+    assert len(tunebank.anchor(var, "main_units")) == 15 and len(tunebank.anchor(var, "cbias_units")) == 10
+    assert all(unit.width == pytest.approx(12.0) for unit in tunebank.anchor(var, "main_units"))
+    assert len(tunebank.anchor(var, "bars")) == 2
 
 
 def test_via_strips_keep_to_one_cut_row():
@@ -159,4 +165,15 @@ def test_bias_refuses_a_garbled_value():
     states = recorded()
     states["off"] = states["off"].replace("x_var = ", "x_var_missing = ")
     with pytest.raises(spice.SimulationError, match="x_var"):
+        bias.report(states)
+
+
+@pytest.mark.parametrize("vdd, fails", [(0.89, True), (0.91, False), (1.49, False), (1.51, True)])
+def test_bias_refuses_a_supply_outside_the_range(vdd, fails):
+    states = recorded()
+    states["off"] = re.sub(r"vdd_v = \S+", f"vdd_v = {vdd}", states["off"])
+    if fails:
+        with pytest.raises(spice.SimulationError, match="vdd_v"):
+            bias.report(states)
+    else:
         bias.report(states)

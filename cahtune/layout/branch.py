@@ -232,6 +232,11 @@ def cells(name, sizes):
     cell.port("GB", "metal3", magic.Rect(0.0, gb_strap.y1, 0.4, gb_strap.y2))
     middle = (left_bar.x1 + right_bar.x2) / 2
     cell.port("VSS", "metal3", magic.Rect(middle - 0.5, 0.5, middle + 0.5, RAIL - 0.5))
+
+    # for the block that places the branch: MIM outlines and the Metal4 source bars
+    cell.anchors["main_units"] = [magic.Rect(x, y, x + side, y + side) for x, y in corners]
+    cell.anchors["cbias_units"] = [magic.Rect(x, y, x + side, y + side) for x, y in cbias]
+    cell.anchors["bars"] = [left_bar, right_bar]
     return [unit, row, resistors, cell]
 
 

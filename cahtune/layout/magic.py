@@ -78,12 +78,9 @@ class Cell:
         self.paint(layer, o.x1, o.y1, o.x1 + width, o.y2)
         self.paint(layer, o.x2 - width, o.y1, o.x2, o.y2)
 
-    def port(self, name, layer, rect, direction="inout", again=False):
-        """Label a port; again=True adds one more pin of a port already labelled, such as a supply."""
-        labelled = any(label[0] == name for label in self.labels)
-        if labelled != again:
-            raise LayoutError(f"port {name} is labelled twice in {self.name}" if labelled
-                              else f"port {name} has no first pin in {self.name}")
+    def port(self, name, layer, rect, direction="inout"):
+        if any(label[0] == name for label in self.labels):
+            raise LayoutError(f"port {name} is labelled twice in {self.name}")
         self.labels.append((name, layer, rect, direction))
 
     def hint(self, layer, x1, y1, x2, y2):
@@ -114,11 +111,9 @@ class Cell:
         for child, x, y, instance in self.uses:
             lines += [f"box {um(x)} {um(y)} {um(x)} {um(y)}", f"getcell {child}",
                       f"identify {instance}"]
-        numbers = {}
-        for name, layer, rect, direction in self.labels:
-            number = numbers.setdefault(name, len(numbers) + 1)
+        for index, (name, layer, rect, direction) in enumerate(self.labels, start=1):
             lines += [rect.tcl_box(), f"label {name} c {layer}",
-                      f"port make {number}", f"port class {direction}"]
+                      f"port make {index}", f"port class {direction}"]
         lines += ["select clear", f"save {self.name}"]
         return "\n".join(lines) + "\n"
 

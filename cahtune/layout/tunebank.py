@@ -99,20 +99,11 @@ def _gap(one, other):
     return (dx * dx + dy * dy) ** 0.5
 
 
-@dataclass(frozen=True)
-class Unit:
-    x: float
-    y: float
-
-
-def units(cell, prefix):
-    """Origins of the MIM units that the branch placed under names starting with prefix."""
-    found = []
-    for child, x, y, instance in cell.uses:
-        if instance.startswith(prefix) and instance[len(prefix):].isdigit():
-            found.append(Unit(x + r.MIM_M5_ENC, y + r.MIM_M5_ENC))
+def anchor(cell, key):
+    """What the branch recorded for the block that places it: its MIM units or its source bars."""
+    found = cell.anchors.get(key)
     if not found:
-        raise magic.LayoutError(f"{cell.name} has no units named {prefix}N")
+        raise magic.LayoutError(f"{cell.name} has no {key} anchor")
     return found
 
 
@@ -271,10 +262,9 @@ def build(name, var, par, buffer, latch):
 
     # TopMetal2: RF strips over the main units joined by a header along the top edge, VSS strips over the
     # Cbias units down to the bottom edge; TM2 wider than 30 um would need slits
-    unit_side = branch_side(var)
-    var_main, var_cbias = units(var, "c"), units(var, "cb")
-    rf_at = min(unit.x for unit in var_main) + 4.4
-    vss_at = min(unit.x for unit in var_cbias) - 1.0
+    var_main, var_cbias = anchor(var, "main_units"), anchor(var, "cbias_units")
+    rf_at = min(unit.x1 for unit in var_main) + 4.4
+    vss_at = min(unit.x1 for unit in var_cbias) - 1.0
     header = magic.Rect(0.0, edge - STRIP, columns[3] + width_v, edge)
     rf_regions, vss_regions = [header], []
     for column, x in enumerate(columns):
@@ -286,9 +276,9 @@ def build(name, var, par, buffer, latch):
     slot = columns[3] + vss_at + STRIP + TM2_SPACE
     vss_regions.append(magic.Rect(slot, 0.0, slot + STRIP, high_y - 3.0))
 
-    par_main, par_cbias = units(par, "c"), units(par, "cb")
-    par_rf_at = min(unit.x for unit in par_main) + 4.4
-    par_vss_at = min(unit.x for unit in par_cbias) - 1.0
+    par_main, par_cbias = anchor(par, "main_units"), anchor(par, "cbias_units")
+    par_rf_at = min(unit.x1 for unit in par_main) + 4.4
+    par_vss_at = min(unit.x1 for unit in par_cbias) - 1.0
     lowest = min(y for _, y in par_places.values())
     rf_par = magic.Rect(par_x + par_rf_at, lowest + 3.7, par_x + par_rf_at + STRIP, edge)
     par_vss = magic.Rect(par_x + par_vss_at, 0.0, par_x + par_vss_at + STRIP, top - 2.0)
@@ -310,8 +300,7 @@ def build(name, var, par, buffer, latch):
         main, cbias = (var_main, var_cbias) if index < len(var_places) else (par_main, par_cbias)
         for group, regions in ((main, rf_regions), (cbias, vss_regions)):
             for unit in group:
-                plate = magic.Rect(x + unit.x + 1.0, y + unit.y + 1.0, x + unit.x + unit_side - 1.0,
-                                   y + unit.y + unit_side - 1.0)
+                plate = magic.Rect(x + unit.x1 + 1.0, y + unit.y1 + 1.0, x + unit.x2 - 1.0, y + unit.y2 - 1.0)
                 vias += top_vias(plate, regions)
 
     # TopVia2 from the rails and the channel bus to the VSS strips
@@ -356,7 +345,7 @@ def build(name, var, par, buffer, latch):
     vias += via_area("via4", magic.Rect(0.5, top + 0.8, width - 0.5, top + 2.2))
     vias += via_area("via5", magic.Rect(0.5, top + 1.4, width - 0.5, top + 3.4))
     for (bank, bit, index), (x, y) in var_places.items():
-        for bar in source_bars(var):
+        for bar in anchor(var, "bars"):
             if y == high_y:
                 cell.paint("metal4", x + bar.x1, y + bar.y2 - 1.0, x + bar.x2, top + 1.0)
             else:
@@ -394,20 +383,6 @@ def top_vias(area, regions):
             found.append(("via6", magic.Rect(x1, y1, x2, y2)))
     return found
 
-
-def source_bars(cell):
-    """The Metal4 VSS bars of a branch, beside its switch rows."""
-    bars = [rect for layer, rect in cell.shapes if layer == "metal4" and rect.height > 20.0 and rect.width < 10.0]
-    if len(bars) != 2:
-        raise magic.LayoutError(f"{cell.name} has {len(bars)} source bars on Metal4, not 2")
-    return bars
-
-
-def branch_side(cell):
-    for child, x, y, instance in cell.uses:
-        if instance.startswith("c") and instance[1:].isdigit():
-            return float(child.rsplit("_", 1)[-1].replace("p", "."))
-    raise magic.LayoutError(f"{cell.name} has no main units")
 
 
 def pin_centre(cell, port):
