@@ -138,36 +138,43 @@ def optimum_c2(t, rl, f):
     return c2, reduce(t, c2, rl, f).il_db
 
 
-def network(t, c2, rl, freq, l3, q3, y_var, y_par, f3=FREQ):
-    """Zin at RFP and the loss of the whole network over freq.
+def solve(t, c2, rl, freq, l3, q3, y11, y12, y22, f3=FREQ):
+    """Zin at RFP, the loss, and V(RFV)/V(RFP) of the network around a bank given as a two-port.
 
-    y_var and y_par are the bank admittances at RFV and RFP (arrays over freq,
-    or scalars). L3 carries a fixed series resistance of 2 pi f3 L3 / q3.
+    Port 1 of the bank is RFV and port 2 is RFP, both against VSS, and the
+    arrays y11, y12 (taken as Y21 too) and y22 broadcast against freq. L3
+    carries a fixed series resistance of 2 pi f3 L3 / q3.
     """
     freq = np.asarray(freq, dtype=float)
     w = 2 * math.pi * freq
     z_x, i2, load = transformer_impedance(t, c2, rl, freq)
-    z_v = 1 / (y_var + 1 / z_x)
-    z3 = 2 * math.pi * f3 * l3 / q3 + 1j * w * l3
-    i3 = 1 / (z3 + z_v)
-    y_in = y_par + i3
-    zin = 1 / y_in
+    y3 = 1 / (2 * math.pi * f3 * l3 / q3 + 1j * w * l3)
+
+    # nodal equations with nothing driven at RFV
+    at_rfv = y11 + y3 + 1 / z_x
+    across = y12 - y3
+    ratio = -across / at_rfv
+    y_in = y22 + y3 + across * ratio
 
     # with 1 V at RFP: power into the port, and into RL
-    i_primary = i3 * z_v / z_x
-    p_load = np.abs(i_primary * i2) ** 2 * load.real
+    p_load = np.abs(ratio / z_x * i2) ** 2 * load.real
     p_in = y_in.real
-    return zin, 10 * np.log10(p_in / p_load)
+    return 1 / y_in, 10 * np.log10(p_in / p_load), ratio
+
+
+def network(t, c2, rl, freq, l3, q3, y_var, y_par, f3=FREQ):
+    """Zin at RFP and the loss of the whole network over freq, with uncoupled banks.
+
+    y_var and y_par are the bank admittances at RFV and RFP (arrays over freq,
+    or scalars).
+    """
+    zin, loss, _ = solve(t, c2, rl, freq, l3, q3, y_var, 0.0, y_par, f3)
+    return zin, loss
 
 
 def rfv_ratio(t, c2, rl, freq, l3, q3, y_var, f3=FREQ):
     """V(RFV)/V(RFP) of the network, with the same L3 loss as network()."""
-    freq = np.asarray(freq, dtype=float)
-    w = 2 * math.pi * freq
-    z_x, _, _ = transformer_impedance(t, c2, rl, freq)
-    z_v = 1 / (y_var + 1 / z_x)
-    z3 = 2 * math.pi * f3 * l3 / q3 + 1j * w * l3
-    return z_v / (z3 + z_v)
+    return solve(t, c2, rl, freq, l3, q3, y_var, 0.0, 0.0, f3)[2]
 
 
 def pi_sweep(t, c2, rl, f, l3, q3, cvar, q_var=math.inf):

@@ -1,12 +1,14 @@
 Review of the plan
 ==================
 
-Two reviews of the plan of cahtune are recorded here. The first, made before
+The reviews of the plan of cahtune are recorded here. The first, made before
 design work began, worked concrete cases through the plan with hand
 calculation, a numpy model of the lumped network and small ngspice runs, one
 reviewer for each kind of failure (operation at tt, limits and mode changes,
 budgets). The second read the plan and the specification only and simulated
-nothing. No limit of the specification was changed by either.
+nothing. The third and fourth worked cases through the changed plan with
+ngspice runs of one branch and of the extracted bank. No limit of the
+specification was changed by any of them.
 
 Each row gives the failing case, its severity, the fix taken into the plan,
 and the test or run that covers it. Where that test does not exist yet, the
@@ -60,8 +62,15 @@ First review
        tunebank of the CI run of 2026-12-23, ``doc/studies/tunebank_bits.py``
        (outside signoff, RFP shorted) gave bit Q of 18.6, 18.2 and 15.0 for
        Cvar bits 0, 1 and 2 and a code-7 Q of 19.0 at ss, so the MSB sits at
-       the limit with its VSS return (``doc/tunebank.md``). The bit_q and
-       bank_q rows at ss come with the sparam bench.
+       the limit with its VSS return (``doc/tunebank.md``). The sparam bench
+       of ``signoff run`` now takes the bit_q, bank_q_var and bank_q_par rows
+       on the extracted bank at tt, ss and ff and over 40 mismatch samples.
+       In the run of 2026-12-23 the bank Q at ss was 19.08 (Cvar) and 22.49
+       (Cpar), and the least bit Q was 14.998 at ss, the Cvar MSB, so the
+       bit_q row stands in ``signoff/pending`` until the layout revision.
+       ``tests/test_sparam.py::test_lsb_bit_q_against_omega_c_r_of_the_switch``
+       holds the LSB bit Q of each bank under the Q that the switch's Ron
+       and Coff give with the plan's capacitance.
    * - 3
      - The transient benches did not fit the CI time.
      - A stand-in of 846 fingers took 0.76 s per simulated ns at 20 ps steps.
@@ -108,8 +117,10 @@ First review
        extracted nsw has 0.77 fF/um of off capacitance and the wiring budget
        widens the switches. ``tests/test_tpmn.py`` checks the network model
        against ngspice, and ``test_grid_agrees_with_ngspice`` one code of the
-       grid. Tuning_ratio at tt, ss and ff on the extracted bank comes with
-       tunebank.
+       grid. On the extracted bank, the sparam bench of the ``signoff run``
+       of 2026-12-23 found 14, 11 and 15 real codes and a tuning ratio of
+       4.60, 4.13 and 4.04 at tt, ss and ff, and 14 codes and at least 4.60
+       over the 40 mismatch samples.
    * - 6
      - Cbias lifts the gate of an off switch.
      - At 10 dBm the highest real Re(Zin) puts about 0.69 V on X of an off
@@ -139,8 +150,15 @@ First review
      - The trade is recorded in ``doc/sizing.md`` by ``make sizing`` for a
        Cvar bit Q of 18.5 to 22.5 at ss. The chosen plan aims at 21 and
        loses at most 2.79 dB at its real code of lowest Re(Zin), at ss, in
-       the lumped model with the wiring budget. The il_db row at ss on the
-       extracted bank comes with tunebank.
+       the lumped model with the wiring budget. On the extracted bank the
+       sparam bench of the ``signoff run`` of 2026-12-23 gave a worst loss
+       over the real codes of 2.96, 3.00 and 2.91 dB at tt, ss and ff, so
+       the insertion_loss stretch row is missed by 0.002 dB at ss (code 5/2,
+       Cvar bank Q 19.1 at ss against the 21 aimed at).
+       ``tests/test_sparam.py::test_loss_matches_the_power_ratio_of_the_direct_run``
+       compares the figure of code 5/2 with P(RL)/P(RFP) from the node
+       voltages and current of an AC run of the whole network, within
+       0.02 dB.
 
 Checked and found to hold in the first review: the wake budget (gate charging
 settles in about 1.5 time constants, about 50 ns), the sleep budget of a
@@ -219,3 +237,38 @@ edge. Every switch row of tunebank keeps its own ring.
 switches with one ring open in both orders, and the guard_ring_opened fault
 of ``signoff run`` opens one ring inside tunebank by 0.5 um, which the check
 names (``signoff run`` of 2026-12-23).
+
+Fourth round
+------------
+
+The fourth round changed the methods of the tunebank benches after the first
+layout was extracted and its simulation cost measured. The row below records
+the sparam method. The rows of its numbered findings come with the layout
+revision and the compress, wake and sleep benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 12 30 26
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - method
+     - The sparam bench of one operating point a code did not fit the CI
+       time.
+     - One operating point and AC point of the extracted bank cost about
+       12 s, so the 64 codes cost about 13 minutes a run, 43 runs a row.
+     - breaks CI
+     - The bench takes two-port ``sp`` points at the eight codes k/k in one
+       ngspice process, composes code v/p from Y11 of v/v, Y22 of p/p and
+       the mean of their Y12 and Y21, and solves the lumped network in
+       Python.
+     - ``tests/test_sparam.py::test_composed_zin_matches_the_direct_network_run``
+       holds the composed Zin of code 5/2 within 0.5 % and 0.5 degrees of an
+       AC run of the whole network with the extracted bank at tt, over the
+       band. ``doc/studies/sparam_composition.py`` compares all 64 codes at
+       tt (``doc/tunebank.md``). A sparam run took 72 s at ss in the
+       ``signoff run`` of 2026-12-23, with eight runs sharing the 8 cores.

@@ -2,7 +2,7 @@ import importlib
 
 import pytest
 
-BENCHES = ["switch", "branch", "inv_buf", "latch6", "mirror", "diffpair"]
+BENCHES = ["switch", "branch", "inv_buf", "latch6", "mirror", "diffpair", "bias", "sparam"]
 
 
 @pytest.mark.parametrize("name", BENCHES)

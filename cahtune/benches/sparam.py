@@ -1,0 +1,175 @@
+"""Sparam bench: the small-signal figures of tunebank in the lumped network, over all 64 codes.
+
+One ngspice process loads the eight codes k/k through the latch (LD and EN
+high) and takes a two-port `sp` analysis at each, RFV as port 1 and RFP as
+port 2. The 64 codes are composed from those eight points and the network is
+solved in Python (cahtune.figures).
+"""
+
+import argparse
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+from cahtune import figures, sizing, spice
+from cahtune.benches import common
+
+CODES = range(figures.CODES)
+DATA = "sparam.data"
+# per row: frequency and code, then frequency, real and imaginary part of Y11, Y12, Y21 and Y22
+COLUMNS = 14
+
+
+def read_data(text, freq=figures.BAND):
+    """Two-port Y of the codes k/k, shape (8, F, 2, 2), from the rows that the deck writes."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise spice.SimulationError(f"{DATA} line {number} is not numbers: {line.strip()[:80]!r}") from None
+        if len(values) != COLUMNS or not all(math.isfinite(value) for value in values):
+            raise spice.SimulationError(f"{DATA} line {number} has {len(values)} values, not {COLUMNS} finite ones")
+        rows.append(values)
+
+    expected = figures.CODES * len(freq)
+    if len(rows) != expected:
+        raise spice.SimulationError(f"{DATA} has {len(rows)} rows, not {expected}")
+    table = np.array(rows).reshape(figures.CODES, len(freq), COLUMNS)
+    for code in CODES:
+        block = table[code]
+        if not np.all(block[:, 1] == code):
+            raise spice.SimulationError(f"{DATA} block {code} holds code {block[0, 1]:g}")
+        for column in (0, 2, 5, 8, 11):
+            if not np.allclose(block[:, column], freq, rtol=0, atol=1.0):
+                raise spice.SimulationError(f"{DATA} block {code} is not at the frequencies of the band")
+
+    y = np.empty((figures.CODES, len(freq), 2, 2), dtype=complex)
+    for (row, column), start in zip([(0, 0), (0, 1), (1, 0), (1, 1)], (3, 6, 9, 12)):
+        y[:, :, row, column] = table[:, :, start] + 1j * table[:, :, start + 1]
+    return y
+
+
+def simulate(folder, header, netlist, cell="tunebank"):
+    """Y of the eight codes k/k from one ngspice run, shape (8, F, 2, 2)."""
+    data = folder / DATA
+    data.unlink(missing_ok=True)
+    freq = figures.BAND
+    spice.run_template("sparam.sp.j2", folder, timeout=1800, header=header, netlist=netlist, cell=cell,
+                       codes=list(CODES), points=len(freq), fstart=freq[0], fstop=freq[-1], data=data.name)
+    if not data.is_file():
+        raise spice.SimulationError(f"ngspice wrote no {DATA}")
+    return read_data(data.read_text(), freq)
+
+
+def direct(folder, corner, netlist, codes, network=None, freq=figures.BAND, cell="tunebank"):
+    """AC runs of the extracted bank at a corner, one ngspice process, as a check of the composition.
+
+    With a network, each code v/p is driven at RFP inside it, and the result is
+    {(v, p): (Zin over freq, P(RFP), P(RL))}; without, the Cvar code v alone is
+    driven at RFV with RFP shorted, and the result is {v: Y11 over freq}.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(spice.header(corner))
+    data = folder / "direct.data"
+    data.unlink(missing_ok=True)
+    lumped = {}
+    if network:
+        t = network.transformer
+        lumped = dict(l1=t.l1, l2=t.l2, r1=t.r1, r2=t.r2, km=t.km, c2=network.c2, rl=network.rl, l3=network.l3,
+                      r3=2 * math.pi * figures.FREQ * network.l3 / network.q3)
+    codes = [(code, 0) if isinstance(code, int) else tuple(code) for code in codes]
+    spice.run_template("tunebank_direct.sp.j2", folder, timeout=3600, header=header, netlist=netlist, cell=cell,
+                       vdd=corner.vdd, network=bool(network), codes=codes, points=len(freq), fstart=freq[0], fstop=freq[-1],
+                       data=data.name, **lumped)
+    try:
+        table = np.loadtxt(data, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"no direct.data from ngspice: {error}") from None
+    width = 11 if network else 5
+    if table.shape != (len(codes) * len(freq), width) or not np.all(np.isfinite(table)):
+        raise spice.SimulationError(f"direct.data of shape {table.shape} for {len(codes)} codes")
+    found = {}
+    for (var, par), block in zip(codes, table.reshape(len(codes), len(freq), width)):
+        if not np.allclose(block[:, 0], freq, rtol=0, atol=1.0) or np.any(block[:, 1] != var):
+            raise spice.SimulationError(f"direct.data block of code {var}/{par} is out of order")
+        if network:
+            found[(var, par)] = (block[:, 5] + 1j * block[:, 6], block[:, 8], block[:, 10])
+        else:
+            found[var] = block[:, 3] + 1j * block[:, 4]
+    return found
+
+
+def write_touchstone(folder, freq, y, network):
+    """The bank's two-port at the codes k/k, and Zin of every code in the network, as Touchstone files.
+
+    The files hold S parameters against 50 ohm, because scikit-rf 2.3 reads its
+    own Y-form files back scaled by the reference impedance.
+    """
+    place = folder / "touchstone"
+    place.mkdir(exist_ok=True)
+    frequency = skrf.Frequency.from_f(freq, unit="Hz")
+    for code in CODES:
+        bank = skrf.Network(frequency=frequency, s=skrf.network.y2s(y[code], 50.0), z0=50.0)
+        bank.write_touchstone(f"bank_{code}_{code}", dir=place)
+    zin, _ = figures.network_zin(network, freq, figures.compose(y))
+    for var in CODES:
+        for par in CODES:
+            z = zin[var, par][:, None, None]
+            port = skrf.Network(frequency=frequency, s=skrf.network.z2s(z, 50.0), z0=50.0)
+            port.write_touchstone(f"zin_{var}_{par}", dir=place)
+
+
+def code_table(found):
+    lines = ["real codes (var/par), Re(Zin) at 2 GHz, worst phase over the band, loss at 2 GHz"]
+    lines += [f"  {v}/{p}  {re:8.3f} ohm  {phase:5.2f} deg  {loss:5.3f} dB" for v, p, re, phase, loss in found.real]
+    return lines
+
+
+def report(found, seconds):
+    """The printed figures; the notes go to standard error."""
+    notes = code_table(found)
+    bank, step = found.worst_step
+    notes.append(f"least bit Q at D{found.least_bit}, worst step {step - 1} to {step} of the {bank} bank, "
+                 f"il_db at {found.loss_code[0]}/{found.loss_code[1]}")
+    if found.stand_in:
+        notes.append(f"no real code: il_db taken at {found.loss_code[0]}/{found.loss_code[1]}, "
+                     "the code of least worst-case phase")
+    lines = [f"real_codes = {found.real_codes}", f"tuning_ratio = {found.tuning_ratio:.6g}",
+             f"q_var = {found.q_var:.6g}", f"q_par = {found.q_par:.6g}", f"bit_q = {found.bit_q:.6g}",
+             f"cap_dnl = {found.cap_dnl:.6g}", f"il_db = {found.il_db:.6g}", f"seconds = {seconds:.1f}"]
+    return lines, notes
+
+
+def main(argv=None):
+    start = time.monotonic()
+    parser = argparse.ArgumentParser(description="small-signal figures of tunebank in the lumped network")
+    common.add_arguments(parser)
+    args = parser.parse_args(argv)
+    try:
+        run = common.setup(args)
+        y = simulate(run.folder, run.header, run.netlist, args.cell or "tunebank")
+        network = figures.Network.of(sizing.read_plan())
+        found = figures.figures(figures.BAND, y, network)
+        write_touchstone(run.folder, figures.BAND, y, network)
+        lines, notes = report(found, time.monotonic() - start)
+    except (spice.SimulationError, figures.FigureError, sizing.SizingError) as error:
+        print(f"sparam bench failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(notes), file=sys.stderr)
+    (run.folder / "sparam_codes.txt").write_text("\n".join(notes) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

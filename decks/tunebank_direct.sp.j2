@@ -1,0 +1,53 @@
+* tunebank direct: {{ 'the lumped network driven at RFP' if network else 'the bank at RFV with RFP shorted' }}, codes loaded through the latch
+.include {{ header }}
+.include {{ netlist }}
+.options klu
+
+vdd vdd 0 dc {vdd}
+vld ld  0 dc {vdd}
+ven en  0 dc {vdd}
+{% for bit in range(6) %}vd{{ bit }} d{{ bit }} 0 dc 0
+{% endfor %}
+{% if network %}
+x1 rfp rfv d0 d1 d2 d3 d4 d5 ld en vdd 0 {{ cell }}
+vin in 0 dc 0 ac 1
+vprobe in rfp dc 0
+
+l3  rfp x3  {{ l3 }}
+r3  x3  rfv {{ r3 }}
+r1  rfv p1  {{ r1 }}
+l1  p1  0   {{ l1 }}
+l2  s1  0   {{ l2 }}
+r2  s1  out {{ r2 }}
+k1  l1  l2  {{ km }}
+c2  out 0   {{ c2 }}
+rl  out 0   {{ rl }}
+{% else %}
+x1 rfp rfv d0 d1 d2 d3 d4 d5 ld en vdd 0 {{ cell }}
+vin rfv 0 dc 0 ac 1
+vrp rfp 0 dc 0
+{% endif %}
+.control
+set numdgt=10
+set appendwrite
+{% for var, par in codes %}
+{% for bit in range(3) %}alter vd{{ bit }} dc={{ vdd if var // 2 ** bit % 2 else 0 }}
+alter vd{{ bit + 3 }} dc={{ vdd if par // 2 ** bit % 2 else 0 }}
+{% endfor %}
+ac lin {{ points }} {{ fstart }} {{ fstop }}
+{% if network %}
+let var = real(frequency) * 0 + {{ var }}
+let par = real(frequency) * 0 + {{ par }}
+let iin = i(vprobe)
+let zin = v(rfp) / iin
+let p_in = 0.5 * real(v(rfp) * conj(iin))
+let p_load = 0.5 * mag(v(out)) ^ 2 / {{ rl }}
+wrdata {{ data }} var par zin p_in p_load
+{% else %}
+let var = real(frequency) * 0 + {{ var }}
+let y = -i(vin)
+wrdata {{ data }} var y
+{% endif %}
+{% endfor %}
+.endc
+.end
