@@ -14,7 +14,7 @@ import numpy as np
 
 from cahtune import tpmn, yparams
 
-FREQ = 2e9
+FREQ = tpmn.FREQ
 BAND = np.linspace(1.95e9, 2.05e9, 11)
 PHASE_LIMIT_DEG = 8.0
 CODES = 8

@@ -15,7 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from cahtune import sizing_doc, spice, tpmn, yparams
+from cahtune import figures, sizing_doc, spice, tpmn, yparams
+from cahtune.figures import BAND, CODES, PHASE_LIMIT_DEG, WEIGHTS, least, tuning_ratio
 
 ROOT = Path(__file__).resolve().parent.parent
 PLAN_FILE = ROOT / "cahtune" / "plan.toml"
@@ -24,10 +25,6 @@ NSW_SCHEMATIC = ROOT / "cells" / "nsw.spice"
 NSW_EXTRACTED = ROOT / "build" / "extracted" / "nsw.spice"
 
 FREQ = tpmn.FREQ
-BAND = np.linspace(1.95e9, 2.05e9, 11)
-PHASE_LIMIT_DEG = 8.0
-WEIGHTS = (1, 2, 4)
-CODES = 8
 SIZING_CORNERS = ("tt", "ss", "ff")
 
 # cap_cmim of the kit: area capacitance scaled by the cap corner, perimeter not
@@ -173,15 +170,6 @@ def bit_q(y_codes):
     return [float((y[1 << bit] - y[0]).imag / (y[1 << bit] - y[0]).real) for bit in range(len(WEIGHTS))]
 
 
-def least(values):
-    """(index, value) of the least value; refuses an empty or non-finite list."""
-    values = list(values)
-    if not values or not all(math.isfinite(value) for value in values):
-        raise SizingError(f"no least of {values!r}")
-    index = min(range(len(values)), key=values.__getitem__)
-    return index, values[index]
-
-
 def width_for_q(plan, name, device, target):
     """The least LSB switch width, in whole finger pairs, whose least bit Q at the device reaches target."""
     bank = plan.bank(name)
@@ -233,14 +221,6 @@ class Condition:
         return self.lowest[3] if self.real else math.inf
 
 
-def tuning_ratio(re_zin):
-    """Greatest over least Re(Zin) of the real codes, 1 when fewer than two are real."""
-    values = list(re_zin)
-    if any(not (math.isfinite(value) and value > 0) for value in values):
-        raise SizingError(f"Re(Zin) must be positive and finite: {values!r}")
-    return max(values) / min(values) if len(values) >= 2 else 1.0
-
-
 def grid(plan, device, wiring, l3_values):
     """Zin over the band and at 2 GHz, and the loss at 2 GHz, for every L3 and code.
 
@@ -262,7 +242,7 @@ def conditions(plan, device, wiring, l3_values):
     found = []
     for index, l3 in enumerate(l3_values):
         condition = Condition(device.corner, wiring, float(l3))
-        for var, par in np.argwhere(worst[index] <= PHASE_LIMIT_DEG):
+        for var, par in np.argwhere(figures.real_mask(worst[index])):
             condition.real.append((int(var), int(par), float(re_zin[index, var, par]),
                                    float(loss[index, var, par])))
         found.append(condition)
@@ -550,7 +530,7 @@ def main(argv=None):
             if not report.failures:
                 write_plan(best.plan, args.plan, report.swings)
                 Path(args.doc).write_text(sizing_doc.render(report, devices, best, trade(found)))
-    except (SizingError, spice.SimulationError, tpmn.NetworkError) as error:
+    except (SizingError, figures.FigureError, spice.SimulationError, tpmn.NetworkError) as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 1
     for line in report.failures:

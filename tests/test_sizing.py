@@ -79,25 +79,6 @@ def test_lowest_real_code_in_both_orders():
         assert c.lowest == (6, 2, 4.0, 2.5) and c.il_lowest == 2.5
 
 
-def test_tuning_ratio_of_one_or_no_real_code_is_one():
-    assert sizing.tuning_ratio([7.0]) == 1.0 and sizing.tuning_ratio([]) == 1.0
-    assert sizing.tuning_ratio([4.0, 10.0]) == sizing.tuning_ratio([10.0, 4.0]) == 2.5
-
-
-@pytest.mark.parametrize("values", [[-1.0, 4.0], [math.nan, 4.0], [0.0, 3.0]])
-def test_tuning_ratio_refuses_garbled_values(values):
-    with pytest.raises(sizing.SizingError):
-        sizing.tuning_ratio(values)
-
-
-def test_least_in_both_orders():
-    assert sizing.least([19.0, 18.2, 25.0]) == (1, 18.2)
-    assert sizing.least([25.0, 18.2, 19.0]) == (1, 18.2)
-    for bad in ([], [1.0, math.nan]):
-        with pytest.raises(sizing.SizingError):
-            sizing.least(bad)
-
-
 def plan():
     return sizing.Plan(430e-12, 12.0, sizing.Bank("var", 15, 1445.0), sizing.Bank("par", 3, 235.0), 3.78e-12)
 
