@@ -161,17 +161,18 @@ def cells(name, sizes):
     cell.paint("metal2", x_top.x1 - 0.1, x_top.y1 - 0.1, landing.x2, x_top.y2 + 0.1)
     parts.via_stack(cell, landing, 2, 5, enclosure=0.1, later=vias)
 
-    # switch rows: drains up to the X plate, sources out to both VSS bars on Metal3, gates to the gate bar
+    # switch rows: drains up to the X plate, sources out to both VSS bars on Metal3 and Metal4, gates to the gate bar
     gates = []
     for anchors in placed:
         drain, source, gate, row_ring = anchors["drain"], anchors["source"], anchors["gate"], anchors["ring"]
         stack = drain.grown(-0.3)
-        for area, top_level in ((stack, 5), (source.grown(-0.3), 3)):
+        for area, top_level in ((stack, 5), (source.grown(-0.3), 4)):
             for level in range(1, top_level + 1):
                 cell.paint(f"metal{level}", area.x1 - 0.06, area.y1 - 0.06, area.x2 + 0.06, area.y2 + 0.06)
             for strip in strips(area):
                 parts.via_stack(cell, strip, 1, top_level, later=vias)
-        cell.paint("metal3", left_bar.x1, source.y1 + 0.24, right_bar.x2, stack.y1 - 0.06 - 0.45)
+        for level in (3, 4):
+            cell.paint(f"metal{level}", left_bar.x1, source.y1 + 0.24, right_bar.x2, stack.y1 - 0.06 - 0.45)
         via("via1", magic.Rect(row_ring.x2 - 0.28, row_ring.y1 + 0.4, row_ring.x2 - 0.08, row_ring.y2 - 0.4))
         cell.paint("metal2", gate_bar.x1, gate.y1, gate.x1 + 0.5, gate.y2)
         gates.append(gate)

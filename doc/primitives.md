@@ -44,7 +44,7 @@ A second measurement in `tests/test_switch.py` takes Ron from a DC operating poi
 
 ## branch
 
-A branch is one LSB of a bank. The bank repeats it once for bit 0, twice for bit 1 and four times for bit 2, so every bit has the same Q and its off capacitance scales with its weight. The capacitor runs from RF (TopMetal1) to X (the Metal5 plate), and the switch rows sit under the MIM units, so each drain bus climbs through a via stack straight to the plate. The sources leave on Metal3 to a VSS bar on each side of the rows and down to a Metal1 to Metal4 rail along the bottom edge, which carries the VSS label. The gate of every row is strapped on Metal2 to a 2 um gate bar, which a 2 um strap joins to the Metal5 bottom plates of Cbias. The top plates of Cbias reach VSS through TopVia1 at the rail. Rbias, Rx and Rx2 are folded rppd chains in one guard ring at the left, with G on Metal2 and GB on Metal3 at the left edge.
+A branch is one LSB of a bank. The bank repeats it once for bit 0, twice for bit 1 and four times for bit 2, so every bit has the same Q and its off capacitance scales with its weight. The capacitor runs from RF (TopMetal1) to X (the Metal5 plate), and the switch rows sit under the MIM units, so each drain bus climbs through a via stack straight to the plate. The sources leave on Metal3 and Metal4 sheets to a VSS bar on each side of the rows and down to a Metal1 to Metal4 rail along the bottom edge, which carries the VSS label. The gate of every row is strapped on Metal2 to a 2 um gate bar, which a 2 um strap joins to the Metal5 bottom plates of Cbias. The top plates of Cbias reach VSS through TopVia1 at the rail. Rbias, Rx and Rx2 are folded rppd chains in one guard ring at the left, with G on Metal2 and GB on Metal3 at the left edge.
 
 | element | branch_var | branch_par | reason |
 |---|---|---|---|
