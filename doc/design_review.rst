@@ -65,9 +65,12 @@ First review
        the limit with its VSS return (``doc/tunebank.md``). The sparam bench
        of ``signoff run`` now takes the bit_q, bank_q_var and bank_q_par rows
        on the extracted bank at tt, ss and ff and over 40 mismatch samples.
-       In the run of 2026-12-23 the bank Q at ss was 19.08 (Cvar) and 22.49
-       (Cpar), and the least bit Q was 14.998 at ss, the Cvar MSB, so the
-       bit_q row stands in ``signoff/pending`` until the layout revision.
+       On the first layout the least bit Q at ss was 14.998 (the Cvar MSB),
+       and 15.005 on some extractions of the same GDS. With Metal4 sheets
+       over the switch sources, the ``.ci/run`` of commit 5d3f2c0 gave a
+       bank Q at ss of 19.71 (Cvar) and 22.75 (Cpar) and a least bit Q of
+       15.11, so every row is met, with 0.7 % of margin on bit_q at ss
+       against the 20 % that the sizing planned.
        ``tests/test_sparam.py::test_lsb_bit_q_against_omega_c_r_of_the_switch``
        holds the LSB bit Q of each bank under the Q that the switch's Ron
        and Coff give with the plan's capacitance.
@@ -117,9 +120,9 @@ First review
        extracted nsw has 0.77 fF/um of off capacitance and the wiring budget
        widens the switches. ``tests/test_tpmn.py`` checks the network model
        against ngspice, and ``test_grid_agrees_with_ngspice`` one code of the
-       grid. On the extracted bank, the sparam bench of the ``signoff run``
-       of 2026-12-23 found 14, 11 and 15 real codes and a tuning ratio of
-       4.60, 4.13 and 4.04 at tt, ss and ff, and 14 codes and at least 4.60
+       grid. On the extracted bank, the sparam bench of the ``.ci/run`` of
+       commit 5d3f2c0 found 12, 11 and 16 real codes and a tuning ratio of
+       4.54, 4.08 and 4.75 at tt, ss and ff, and 12 codes and at least 4.54
        over the 40 mismatch samples.
    * - 6
      - Cbias lifts the gate of an off switch.
@@ -151,10 +154,10 @@ First review
        Cvar bit Q of 18.5 to 22.5 at ss. The chosen plan aims at 21 and
        loses at most 2.79 dB at its real code of lowest Re(Zin), at ss, in
        the lumped model with the wiring budget. On the extracted bank the
-       sparam bench of the ``signoff run`` of 2026-12-23 gave a worst loss
-       over the real codes of 2.96, 3.00 and 2.91 dB at tt, ss and ff, so
-       the insertion_loss stretch row is missed by 0.002 dB at ss (code 5/2,
-       Cvar bank Q 19.1 at ss against the 21 aimed at).
+       sparam bench of the ``.ci/run`` of commit 5d3f2c0 gave a worst loss
+       over the real codes of 2.95, 2.99 and 2.89 dB at tt, ss and ff, so
+       the insertion_loss stretch row is met by 0.008 dB at ss (code 5/2,
+       Cvar bank Q 19.7 at ss against the 21 aimed at).
        ``tests/test_sparam.py::test_loss_matches_the_power_ratio_of_the_direct_run``
        compares the figure of code 5/2 with P(RL)/P(RFP) from the node
        voltages and current of an AC run of the whole network, within
@@ -270,5 +273,6 @@ revision and the compress, wake and sleep benches.
        holds the composed Zin of code 5/2 within 0.5 % and 0.5 degrees of an
        AC run of the whole network with the extracted bank at tt, over the
        band. ``doc/studies/sparam_composition.py`` compares all 64 codes at
-       tt (``doc/tunebank.md``). A sparam run took 72 s at ss in the
-       ``signoff run`` of 2026-12-23, with eight runs sharing the 8 cores.
+       tt (``doc/tunebank.md``). A sparam run took 64 s at ss in the
+       ``.ci/run`` of commit 5d3f2c0, with the runs of the spec group
+       sharing the 8 cores.

@@ -44,18 +44,21 @@ The latch and the twelve drivers sit in one closed p+ ring in the fourth slot of
 
 ## Sign-off figures
 
-From the `.ci/run` on a clean clone of 2026-12-23 (commit "tunebank laid out whole through DRC, LVS and extraction, with the own guard-ring check, its faults and the bias bench"):
+From the `.ci/run` on a clean clone of commit 5d3f2c0 ("branch: the switch sources reach the VSS bars on Metal4 as well as Metal3"), 2026-12-23:
 
 | figure | value |
 |---|---|
 | area (bounding box), tunebank.area_um2 | 86,919 um2, against the 50,000 um2 of the bank_area stretch row |
-| wiring capacitance, tunebank.wiring_fF | 6,011 fF, of which about 4,880 fF is inside the fourteen branches |
+| wiring capacitance, tunebank.wiring_fF | 6,617 fF, of which about 5,490 fF is inside the fourteen branches |
 | devices in the extracted netlist | 3,158: 2,685 sg13_lv_nmos, 165 sg13_lv_pmos, 210 cap_cmim, 98 rppd |
-| parasitic elements in the extracted netlist | 23,959 resistors and 4,058 capacitors |
-| signoff extract of tunebank alone | 48 s |
-| DRC, LVS and pex of all eleven cells in `signoff run` | 35 s, 18 s and 52 s |
-| whole `signoff run` and `make test` | 178 s and 265 s |
+| parasitic elements in the extracted netlist | 21,202 resistors and about 4,080 capacitors |
+| DRC, LVS and pex of all eleven cells in `signoff run` | 35 s, 18 s and 61 s |
+| whole `signoff run` and `make test` | 899 s and 1,071 s, with four bench runs outside CI sharing the 8 cores during the spec group |
 | own guard-ring check | 80 nmos regions, all inside closed p+ rings |
+
+The first layout (commit "tunebank laid out whole through DRC, LVS and extraction, with the own guard-ring check, its faults and the bias bench") had 6,011 fF of wiring capacitance and 23,861 wiring resistors. The Metal4 sheets over the switch sources took the resistor count down and added about 600 fF, most of it from X (the Metal5 plate) to VSS.
+
+Magic's extraction of one GDS is not the same from run to run. Eleven extractions of the first layout's tunebank, each a different file, held the same 23,861 wiring resistors and the same 6.011 pF in all, but 4,058 to 4,099 capacitors, tied to differently numbered nodes of the resistor networks. The sparam bench at ss gave the Cvar MSB a bit Q of 14.998 on nine of them and 15.005 on two, on either side of the bit_q row. With ASLR off, two extractions in one folder agreed byte for byte, but a second folder or another environment gave a third netlist, so the spread is fixed by memory addresses inside Magic rather than by anything in the layout.
 
 The 2,685 nmos of the extracted netlist are single 5 um fingers of the switches and the dummies, and the logic's transistors.
 
@@ -86,43 +89,45 @@ At ff and 85 C the leakage of the fast transistors pulls an off X of the Cvar ba
 
 The sparam bench (`python3 -m cahtune.benches.sparam`, `cahtune/benches/sparam.py` with `decks/sparam.sp.j2`) measures the bank in the lumped network of the sizing (transformer, C2, RL and L3 with its Q of 10, read from `cahtune/plan.toml`). One ngspice process loads the eight codes k/k through the latch, with LD and EN high, and takes a two-port `sp` analysis at each, RFV as port 1 and RFP as port 2, at 11 points from 1.95 to 2.05 GHz. Code v/p is composed from Y11 of v/v, Y22 of p/p and the mean of their Y12 and Y21 (`cahtune/figures.py`), and the network is solved in Python for all 64 codes. A run costs eight operating points and writes the bank's two-port at the eight codes and Zin of every code as Touchstone files into its run folder, and its list of real codes into `sparam_codes.txt`.
 
-Figures of the `signoff run` of 2026-12-23 on the first layout, and the worst of the 40 mismatch samples at tt:
+Figures of the `.ci/run` of commit 5d3f2c0 on a clean clone (2026-12-23), and the worst of the 40 mismatch samples at tt:
 
 | figure | row | tt | ss | ff | worst sample |
 |---|---|---|---|---|---|
-| real codes | at least 4 | 14 | 11 | 15 | 14 in every sample |
-| tuning ratio | at least 3 (5, stretch) | 4.60 | 4.13 | 4.04 | 4.600 (sample 16) |
-| Cvar bank Q, code 7/7 | at least 15 | 24.39 | 19.08 | 29.52 | 24.38 (sample 20) |
-| Cpar bank Q, code 7/7 | at least 15 | 29.59 | 22.49 | 36.53 | 29.58 (sample 33) |
-| least bit Q | at least 15 | 19.32 | 14.998 | 23.59 | 19.31 (sample 20) |
-| step error (LSB) | at most 0.5 | 0.0026 | 0.0023 | 0.0029 | 0.0077 (sample 12) |
-| worst loss of a real code (dB) | at most 3, stretch | 2.96 | 3.002 | 2.91 | no row |
-| seconds of the run | | 52 | 72 | 40 | 41 to 80 |
+| real codes | at least 4 | 12 | 11 | 16 | 12 in every sample |
+| tuning ratio | at least 3 (5, stretch) | 4.54 | 4.08 | 4.75 | 4.535 (sample 16) |
+| Cvar bank Q, code 7/7 | at least 15 | 25.33 | 19.71 | 30.77 | 25.32 (sample 20) |
+| Cpar bank Q, code 7/7 | at least 15 | 30.01 | 22.75 | 37.10 | 30.00 (sample 33) |
+| least bit Q | at least 15 | 19.51 | 15.11 | 23.86 | 19.50 (sample 20) |
+| step error (LSB) | at most 0.5 | 0.0025 | 0.0023 | 0.0029 | 0.0077 (sample 12) |
+| worst loss of a real code (dB) | at most 3, stretch | 2.95 | 2.99 | 2.89 | no row |
+| seconds of the run | | 54.5 | 64.2 | 46.2 | 47.9 to 76.8 |
 
-The least bit Q is the Cvar MSB (D2) at every corner, and it misses the bit_q row at ss by 0.002. The series resistance of that bit is mostly in the VSS return of the branch rows. A study of Y11 at RFV with RFP shorted (`doc/studies/tunebank_bits.py`), run at ss on copies of the extracted netlist of the first CI run of this layout, gave the MSB a Q of 15.0 as drawn, 23.2 with every VSS node joined to the pin, and 16.3 with every RFV node joined to its pin. The source bars of each branch are 6 um of Metal2 to Metal4, and Magic's extraction gives Via1 to Via4 9 ohm a cut. The revision of the layout for the VSS return is the cure; the row stands in `signoff/pending` until then.
+The least bit Q is the Cvar MSB (D2) at every corner, and at ss it clears the bit_q row by 0.7 %. The series resistance of that bit is mostly in the VSS return of the branch rows. On the first layout, a study of Y11 at RFV with RFP shorted (`doc/studies/tunebank_bits.py`), run at ss on copies of the extracted netlist of its first CI run, gave the MSB a Q of 15.0 as drawn, 23.2 with every VSS node joined to the pin, and 16.3 with every RFV node joined to its pin. Dividing the VSS resistors of that netlist by 100 in groups, in AC runs at ss with RFV driven and RFP shorted (14.98 as drawn), gave 23.1 with those under 16.1 ohm divided, 19.9 with those over 16.3 ohm, and 15.0 with the 1,571 resistors of 16.2 ohm alone, so the loss is not held by one group of resistors such as the vias. Adding a Metal4 sheet over the Metal3 sheet that carries the sources of each switch row to the VSS bars, with Via3 on every source bus, took the MSB from 15.00 to 15.11 at ss (the sparam bench at ss on one extraction of each gave 14.998 and 15.109). It also lowered the resistor count, and it added 4 to 5 % of off capacitance to each branch (branch_var 0.866 to 0.905 pF at tt), which took the tuning ratio at ss from 4.13 to 4.08. The planned bit Q of 18 at ss needs the revision of the VSS return, which is the next step of the layout.
 
-The worst step is at code 3 to 4 of the Cpar bank at every corner, far inside the row. The loss row is missed by 0.002 dB at ss, at code 5/2, the real code of lowest Re(Zin). Over the 40 mismatch samples the step error moved by at most 0.005 LSB and every other figure by less than 0.1 %.
+The worst step is at code 3 to 4 of the Cpar bank at every corner, far inside the row. The worst loss of a real code is at the real code of lowest Re(Zin) at each corner (6/3, 5/2 and 7/3). Over the 40 mismatch samples the step error moved by at most 0.006 LSB and every other figure by less than 0.1 %.
 
-Real codes with Re(Zin) at 2 GHz in ohm, from the same run (var/par, highest first):
+On the first layout, before the Metal4 sheets, the `signoff run` of 2026-12-23 gave 14, 11 and 15 real codes, tuning ratios of 4.60, 4.13 and 4.04, Cvar bank Q of 24.39, 19.08 and 29.52, Cpar bank Q of 29.59, 22.49 and 36.53, a least bit Q of 19.32, 14.998 and 23.59, and a worst loss of 2.96, 3.002 and 2.91 dB at tt, ss and ff.
+
+Real codes with Re(Zin) at 2 GHz in ohm, from the same CI run (var/par, highest first):
 
 | corner | codes |
 |---|---|
-| tt | 0/6 18.91, 1/4 15.40, 1/5 15.27, 2/2 12.16, 2/1 12.13, 2/3 12.05, 3/0 9.33, 3/1 9.27, 3/2 9.15, 4/0 6.97, 4/1 6.91, 5/0 5.28, 6/2 4.11, 6/3 4.11 |
-| ss | 0/5 18.37, 1/3 14.54, 1/4 14.40, 2/1 11.08, 2/0 11.06, 2/2 10.98, 3/0 8.14, 3/1 8.05, 4/0 5.94, 5/1 4.46, 5/2 4.45 |
-| ff | 1/5 16.25, 1/6 16.21, 2/3 13.29, 2/4 13.23, 3/1 10.62, 3/0 10.61, 3/2 10.56, 3/3 10.44, 4/0 8.27, 4/1 8.21, 4/2 8.13, 5/0 6.39, 6/0 5.01, 6/1 4.99, 7/3 4.02 |
+| tt | 0/6 18.55, 1/4 15.10, 1/5 14.91, 2/1 11.93, 2/2 11.92, 2/3 11.79, 3/0 9.17, 3/1 9.10, 4/0 6.87, 5/0 5.23, 6/2 4.09, 6/3 4.09 |
+| ss | 0/5 18.00, 1/3 14.24, 1/4 14.03, 2/0 10.86, 2/1 10.85, 2/2 10.73, 3/0 7.99, 3/1 7.89, 4/0 5.85, 5/1 4.42, 5/2 4.41 |
+| ff | 0/7 19.06, 1/5 15.97, 1/6 15.87, 2/3 13.06, 2/2 13.04, 2/4 12.97, 3/0 10.46, 3/1 10.45, 3/2 10.38, 3/3 10.24, 4/0 8.16, 4/1 8.10, 5/0 6.33, 6/0 4.98, 7/2 4.02, 7/3 4.01 |
 
 ### Corner crossings
 
-The bench was run outside CI at the crossings of the corner ranges on the same netlist, each with `python3 -m cahtune.benches.sparam --corner NAME --dir FOLDER --netlist build/extracted/tunebank.spice` on 2026-12-23:
+The bench was run outside CI at the crossings of the corner ranges on the netlist of commit 5d3f2c0, each with `python3 -m cahtune.benches.sparam --corner NAME --dir FOLDER --netlist build/extracted/tunebank.spice` on 2026-12-23:
 
 | crossing | real codes | tuning ratio | Cvar bank Q | Cpar bank Q | least bit Q | step error | worst loss (dB) |
 |---|---|---|---|---|---|---|---|
-| ss_cold (ss at -40 C) | 11 | 3.30 | 20.86 | 24.98 | 16.53 | 0.0024 | 2.96 |
-| ff_hot_low (ff at 85 C and 1.08 V) | 17 | 3.96 | 24.30 | 28.91 | 18.96 | 0.0028 | 2.99 |
-| ss_passive_bcs (ss transistors, res and cap bcs) | 19 | 4.67 | 23.26 | 27.46 | 17.80 | 0.0027 | 3.01 |
-| ff_passive_wcs (ff transistors, res and cap wcs) | 11 | 4.21 | 24.21 | 29.91 | 19.66 | 0.0025 | 2.89 |
+| ss_cold (ss at -40 C) | 12 | 4.12 | 21.61 | 25.31 | 16.70 | 0.0024 | 2.95 |
+| ff_hot_low (ff at 85 C and 1.08 V) | 18 | 4.65 | 25.14 | 29.27 | 19.08 | 0.0028 | 2.98 |
+| ss_passive_bcs (ss transistors, res and cap bcs) | 17 | 4.60 | 24.03 | 27.78 | 17.90 | 0.0026 | 3.000 |
+| ff_passive_wcs (ff transistors, res and cap wcs) | 11 | 4.19 | 25.24 | 30.39 | 19.95 | 0.0024 | 2.87 |
 
-Every binding row holds at the crossings. The least margin is the tuning ratio at ss_cold, where code 0/5 of the ss corner is no longer real and the highest real Re(Zin) is 14.6 ohm at 1/3.
+Every binding row holds at the crossings, and none is worse than the ss corner. On the first layout the same runs gave a tuning ratio of 3.30 at ss_cold, where code 0/5 was not real and the highest real Re(Zin) was 14.6 ohm; with the Metal4 sheets 0/5 is real there again (18.1 ohm, 6.2 degrees). The loss at ss_passive_bcs is 2.99984 dB, at the stretch row.
 
 ### Composition
 
@@ -132,12 +137,14 @@ Composing code v/p from the diagonal codes leaves out only the coupling through 
 
 ### Faults
 
+Both faults of the sparam rows were caught in the `.ci/run` of commit 5d3f2c0:
+
 | fault | change | caught by |
 |---|---|---|
-| msb_finger_open_spec | the layout change of msb_finger_open_lvs: one of the four branches of the Cvar MSB off RFV | spec:cap_dnl, 1.0006 LSB at ss, 0.9993 to 1.0006 over tt, ss and ff |
-| lsb_switch_half | the Cvar LSB switch halved to 725 um (2.5 um fingers) in schematic and layout | not caught: spec:bit_q already fails at ss without it, so signoff does not run it |
+| msb_finger_open_spec | the layout change of msb_finger_open_lvs: one of the four branches of the Cvar MSB off RFV | spec:cap_dnl, 1.0007 LSB at ss, 0.9993 to 1.0007 over tt, ss and ff |
+| lsb_switch_half | the Cvar LSB switch halved to 725 um (2.5 um fingers) in schematic and layout | spec:bit_q, 11.24 at ss (11.24 to 20.59 over tt, ss and ff) |
 
-On the patched copy of lsb_switch_half the bench prints a least bit Q of 15.86 at tt, 11.28 at ss and 20.64 at ff, all at D0 (`python3 -m cahtune.benches.sparam --corner CORNER` on the extracted netlist of the patched copy, 2026-12-23). Once bit_q is met at ss, the figure of 11.28 at ss catches it.
+Signoff extracts and simulates the patched copy of msb_finger_open_spec although its LVS fails. On the first layout, where bit_q at ss sat at 14.998, signoff did not run lsb_switch_half, because its row failed without the fault too.
 
 ## Guard rings
 
