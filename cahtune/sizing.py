@@ -232,7 +232,7 @@ def grid(plan, device, wiring, l3_values):
     l3 = np.asarray(l3_values, dtype=float)[:, None, None, None]
     zin, loss = tpmn.network(plan.transformer, plan.c2, plan.rl, freq, l3, plan.q3,
                              y_var[None, :, None, :], y_par[None, None, :, :])
-    worst = np.degrees(np.abs(np.angle(zin[..., :-1]))).max(axis=-1)
+    worst = figures.worst_phase(zin[..., :-1], BAND)
     return worst, zin[..., -1].real, loss[..., -1]
 
 

@@ -1,7 +1,9 @@
 * tunebank direct: {{ 'the lumped network driven at RFP' if network else 'the bank at RFV with RFP shorted' }}, codes loaded through the latch
 .include {{ header }}
 .include {{ netlist }}
-.options klu
+* without the 1 Tohm shunt from every node, the operating point of some extractions of the bank inside the
+* network fails every gmin and source stepping; 1 pS is far below any admittance of the bank at 2 GHz
+.options klu rshunt=1e12
 
 vdd vdd 0 dc {vdd}
 vld ld  0 dc {vdd}

@@ -2,7 +2,9 @@
 
 tests/cases/sparam_tt.data is the sparam.data of a bench run at tt on the
 extracted tunebank of commit 85ea588 (`python3 -m cahtune.benches.sparam
---corner tt`). The tests marked live run the bench and the direct AC runs on
+--corner tt`), and tests/cases/direct_*_tt.data are the direct.data of
+sparam.direct() on the same netlist, code 5/2 in the network and codes 0, 3,
+4 and 7 of the bank alone. The tests marked live run the bench and the direct AC runs on
 build/extracted/tunebank.spice, so they follow the layout as it is now.
 """
 
@@ -18,7 +20,8 @@ from cahtune import figures, sizing, spice, tpmn, yparams
 from cahtune.benches import sparam
 
 ROOT = Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests" / "cases" / "sparam_tt.data"
+CASES = ROOT / "tests" / "cases"
+CASE = CASES / "sparam_tt.data"
 NETLIST = ROOT / "build" / "extracted" / "tunebank.spice"
 NETWORK = figures.Network.of(sizing.read_plan())
 AT = figures.index_of(figures.BAND, figures.FREQ)
@@ -70,6 +73,35 @@ def test_missing_short_or_garbled_output_fails(damage):
         lines[3] = " ".join(words)
     with pytest.raises(spice.SimulationError):
         sparam.read_data("\n".join(lines))
+
+
+def test_recorded_direct_runs_read_back():
+    network = sparam.read_direct((CASES / "direct_network_tt.data").read_text(), [DIRECT_CODE], True)
+    zin, p_in, p_load = network[DIRECT_CODE]
+    assert zin.shape == (11,) and np.all(p_in > p_load) and np.all(p_load > 0)
+    bank = sparam.read_direct((CASES / "direct_bank_tt.data").read_text(), [(code, 0) for code in BANK_CODES], False)
+    assert sorted(bank) == list(BANK_CODES) and all(np.all(y.imag > 0) for y in bank.values())
+
+
+@pytest.mark.parametrize("damage", ["empty", "short", "word", "nan", "par"])
+def test_missing_short_or_garbled_direct_output_fails(damage):
+    lines = (CASES / "direct_network_tt.data").read_text().splitlines()
+    if damage == "empty":
+        lines = []
+    elif damage == "short":
+        lines = lines[:-1]
+    elif damage == "word":
+        lines[4] = lines[4].replace("e", "x", 1)
+    elif damage == "nan":
+        words = lines[4].split()
+        words[5] = "nan"
+        lines[4] = " ".join(words)
+    else:
+        words = lines[4].split()
+        words[3] = "3"
+        lines[4] = " ".join(words)
+    with pytest.raises(spice.SimulationError):
+        sparam.read_direct("\n".join(lines), [DIRECT_CODE], True)
 
 
 # printout

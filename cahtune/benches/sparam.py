@@ -91,16 +91,26 @@ def direct(folder, corner, netlist, codes, network=None, freq=figures.BAND, cell
     spice.run_template("tunebank_direct.sp.j2", folder, timeout=3600, header=header, netlist=netlist, cell=cell,
                        vdd=corner.vdd, network=bool(network), codes=codes, points=len(freq), fstart=freq[0], fstop=freq[-1],
                        data=data.name, **lumped)
+    if not data.is_file():
+        raise spice.SimulationError("ngspice wrote no direct.data")
+    return read_direct(data.read_text(), codes, bool(network), freq)
+
+
+def read_direct(text, codes, network, freq=figures.BAND):
+    """The result of direct() from the rows that its deck writes; a missing, short or garbled file raises."""
     try:
-        table = np.loadtxt(data, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise spice.SimulationError(f"no direct.data from ngspice: {error}") from None
+        table = np.array([[float(word) for word in line.split()] for line in text.splitlines() if line.strip()])
+    except ValueError as error:
+        raise spice.SimulationError(f"direct.data is not numbers: {error}") from None
     width = 11 if network else 5
     if table.shape != (len(codes) * len(freq), width) or not np.all(np.isfinite(table)):
         raise spice.SimulationError(f"direct.data of shape {table.shape} for {len(codes)} codes")
     found = {}
     for (var, par), block in zip(codes, table.reshape(len(codes), len(freq), width)):
-        if not np.allclose(block[:, 0], freq, rtol=0, atol=1.0) or np.any(block[:, 1] != var):
+        in_order = np.allclose(block[:, 0], freq, rtol=0, atol=1.0) and np.all(block[:, 1] == var)
+        if network:
+            in_order = in_order and np.all(block[:, 3] == par)
+        if not in_order:
             raise spice.SimulationError(f"direct.data block of code {var}/{par} is out of order")
         if network:
             found[(var, par)] = (block[:, 5] + 1j * block[:, 6], block[:, 8], block[:, 10])

@@ -131,9 +131,9 @@ Every binding row holds at the crossings, and none is worse than the ss corner. 
 
 ### Composition
 
-Composing code v/p from the diagonal codes leaves out only the coupling through the shared VSS return, which depends on both codes. `tests/test_sparam.py` holds the composed Zin of code 5/2 within 0.5 % and 0.5 degrees of an AC run of the whole network with the extracted bank at tt (`decks/tunebank_direct.sp.j2`), its loss within 0.02 dB of P(RL)/P(RFP) from the same run, Re(Zin) and the Cpar that resonates it within 1 % of `tpmn.pi_sweep` fed with the C and Q of Y11, and the Cvar capacitances within 0.1 % of AC runs of the bank alone with RFP shorted.
+Composing code v/p from the diagonal codes leaves out only the coupling through the shared VSS return, which depends on both codes. The direct deck shunts every node to ground with 1 Tohm (`.options rshunt`), because without it the operating point of code 5/2 inside the network failed every gmin and source stepping on one extraction of the revised layout while it converged on others. `tests/test_sparam.py` holds the composed Zin of code 5/2 within 0.5 % and 0.5 degrees of an AC run of the whole network with the extracted bank at tt (`decks/tunebank_direct.sp.j2`), its loss within 0.02 dB of P(RL)/P(RFP) from the same run, Re(Zin) and the Cpar that resonates it within 1 % of `tpmn.pi_sweep` fed with the C and Q of Y11, and the Cvar capacitances within 0.1 % of AC runs of the bank alone with RFP shorted.
 
-`doc/studies/sparam_composition.py` runs every one of the 64 codes in the network by its own AC run and compares it with the composition of the same netlist. Run on 2026-12-23 at tt on the first layout (`python3 doc/studies/sparam_composition.py tt build/extracted/tunebank.spice FOLDER 8`, 12 minutes on 8 cores), the largest error of Zin over the band was 0.145 % of |Zin| and 0.046 degrees, both at code 0/7. The composed and the direct runs found the same 14 real codes. On the layout with the Metal4 source sheets the same study did not finish: the operating point of code 0/0 inside the network failed dynamic gmin, true gmin and source stepping, and after 27 minutes seven of the eight workers had not finished their first code, so it was stopped. The operating points of the sparam bench itself, with the bank alone between its two ports, converged at every corner and sample of the CI run. Which drive of the D inputs is used also decides whether the extracted bank's operating point converges (six independent controlled sources failed where three shared ones, or plain sources, converged in 3 s), so the operating point of the extracted bank is fragile in general.
+`doc/studies/sparam_composition.py` runs every one of the 64 codes in the network by its own AC run and compares it with the composition of the same netlist. Run on 2026-12-23 at tt on the first layout (`python3 doc/studies/sparam_composition.py tt build/extracted/tunebank.spice FOLDER 8`, 12 minutes on 8 cores), the largest error of Zin over the band was 0.145 % of |Zin| and 0.046 degrees, both at code 0/7. The composed and the direct runs found the same 14 real codes. On the layout with the Metal4 source sheets the same study did not finish: the operating point of code 0/0 inside the network failed dynamic gmin, true gmin and source stepping, and after 27 minutes seven of the eight workers had not finished their first code, so it was stopped. A second try, with the 1 Tohm shunt from every node that the direct deck now carries, was stopped after 7 minutes in the same state. The operating points of the sparam bench itself, with the bank alone between its two ports, converged at every corner and sample of the CI run. Which drive of the D inputs is used also decides whether the extracted bank's operating point converges (six independent controlled sources failed where three shared ones, or plain sources, converged in 3 s), so the operating point of the extracted bank is fragile in general.
 
 ### Faults
 
