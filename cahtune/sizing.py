@@ -36,7 +36,7 @@ CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 # Metal5 bottom plate to substrate, from Magic's extraction rules of the kit
 PLATE_AREA = 7.136e-18    # F/um2
 
-FINGER = 5.0              # um
+FINGER = 10.0             # um
 # nsw fingers come in pairs, so that both outer diffusion stripes are source
 WIDTH_STEP = 2 * FINGER
 # wiring from the RF port through the Cvar MSB and back to VSS; every other bit

@@ -95,7 +95,7 @@ def render(report, devices, best, trade_rows):
             rows.append([f"{label} bit {sizing.WEIGHTS.index(weight)}", weight, weight * bank.units,
                          _pf(weight * bank.units * unit), f"{weight * bank.width:g}",
                          f"{weight * bank.width / sizing.FINGER:.0f}", f"{wire / weight * 1e3:.0f}"])
-    out.append(_table(["bit", "LSB branches", "cmim units", "C at typ (pF)", "switch W (um)", "5 um fingers",
+    out.append(_table(["bit", "LSB branches", "cmim units", "C at typ (pF)", "switch W (um)", f"{sizing.FINGER:g} um fingers",
                        "wiring budget (mOhm)"], rows))
     out.append("")
     total = sum(sizing.WEIGHTS) * (plan.var.width + plan.par.width)

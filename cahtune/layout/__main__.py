@@ -8,7 +8,7 @@ from cahtune.sizing import read_plan
 from . import branch, cmim_array, cmim_unit, diffpair, inv_buf, latch6, magic, mirror, nsw, rbias, tunebank
 
 CELLS = {
-    "nsw": lambda: [nsw.build("nsw", fingers=20, width=5.0)],
+    "nsw": lambda: [nsw.build("nsw", fingers=10, width=10.0)],
     "cmim_unit": lambda: [cmim_unit.build(10.0)],
     "cmim_array": lambda: cmim_array.build(10.0, lsb_units=1),
     "rbias": lambda: [rbias.build(5000.0, width=0.5)],

@@ -13,7 +13,7 @@ The two 3-bit banks of tunebank are sized by `cahtune/sizing.py` on the lumped T
 | C2 (greatest M of equation 6) | 3.778 pF |
 | RL | 50 ohm |
 | loaded transformer at 2 GHz | 11.12 ohm in parallel with 630.6 pH, loss 1.86 dB |
-| L3 | 420 pH, Q of 10 at 2 GHz as a fixed series resistance |
+| L3 | 430 pH, Q of 10 at 2 GHz as a fixed series resistance |
 
 ## Device figures
 
@@ -21,32 +21,32 @@ Ron times W comes from a DC operating point with 1 mA into the drain and the gat
 
 | corner | Ron W (ohm um) | Coff (fF/um) | Cgate on (fF/um) | cap_cmim scale | unit C (fF) |
 |---|---|---|---|---|---|
-| tt | 693.4 | 0.769 | 1.547 | 1 | 217.9 |
-| ss | 934.3 | 0.784 | 1.488 | 1.1 | 239.5 |
-| ff | 571.6 | 0.755 | 1.610 | 0.9 | 196.3 |
+| tt | 698.7 | 0.758 | 1.522 | 1 | 217.9 |
+| ss | 922.3 | 0.773 | 1.463 | 1.1 | 239.5 |
+| ff | 585.4 | 0.744 | 1.585 | 0.9 | 196.3 |
 
 ## Chosen plan
 
 The unit capacitor is a square cap_cmim of 12 um (217.9 fF at typ). Each bank is built by repeating its LSB branch, once for bit 0, twice for bit 1 and four times for bit 2. The switches are sized at ss with VDD of 1.08 V and cap wcs, with the Cvar bit Q aimed at 21 and the Cpar bit Q at 21. The wiring of each bit is budgeted at 40 mOhm for the Cvar MSB and at the resistance that costs every other bit the same Q, which is inverse to its capacitance.
 
-| bit | LSB branches | cmim units | C at typ (pF) | switch W (um) | 5 um fingers | wiring budget (mOhm) |
+| bit | LSB branches | cmim units | C at typ (pF) | switch W (um) | 10 um fingers | wiring budget (mOhm) |
 |---|---|---|---|---|---|---|
-| Cvar bit 0 | 1 | 15 | 3.27 | 1450 | 290 | 160 |
-| Cvar bit 1 | 2 | 30 | 6.54 | 2900 | 580 | 80 |
-| Cvar bit 2 | 4 | 60 | 13.08 | 5800 | 1160 | 40 |
-| Cpar bit 0 | 1 | 3 | 0.65 | 290 | 58 | 800 |
-| Cpar bit 1 | 2 | 6 | 1.31 | 580 | 116 | 400 |
-| Cpar bit 2 | 4 | 12 | 2.62 | 1160 | 232 | 200 |
+| Cvar bit 0 | 1 | 15 | 3.27 | 1420 | 142 | 160 |
+| Cvar bit 1 | 2 | 30 | 6.54 | 2840 | 284 | 80 |
+| Cvar bit 2 | 4 | 60 | 13.08 | 5680 | 568 | 40 |
+| Cpar bit 0 | 1 | 3 | 0.65 | 300 | 30 | 800 |
+| Cpar bit 1 | 2 | 6 | 1.31 | 600 | 60 | 400 |
+| Cpar bit 2 | 4 | 12 | 2.62 | 1200 | 120 | 200 |
 
-The banks hold 126 units (18144 um2 of MIM) and 12.18 mm of switch. The Cvar MSB has 5800 um of gate, 8.97 pF at tt with the gate at VDD, which with its Cbias sets the wake time constant through Rbias. Drawn by the cmim_unit and nsw generators as one unit cell for each unit and one switch for each LSB branch, the MIM and the switches alone take 34508 um2 before Cbias, the resistors, the latch, the drivers and the wiring, against 50000 um2 in the bank_area stretch row.
+The banks hold 126 units (18144 um2 of MIM) and 12.04 mm of switch. The Cvar MSB has 5680 um of gate, 8.65 pF at tt with the gate at VDD, which with its Cbias sets the wake time constant through Rbias. Drawn by the cmim_unit and nsw generators as one unit cell for each unit and one switch for each LSB branch, the MIM and the switches alone take 31652 um2 before Cbias, the resistors, the latch, the drivers and the wiring, against 50000 um2 in the bank_area stretch row.
 
 ### Ranges
 
 | corner | Cvar (pF) | Cvar Q, code 7 | Cvar least bit Q | Cpar (pF) | Cpar Q, code 7 | Cpar least bit Q |
 |---|---|---|---|---|---|---|
-| tt | 5.93 to 22.99 | 38.1 | 28.7 | 1.19 to 4.60 | 38.1 | 28.7 |
-| ss | 6.16 to 25.26 | 27.5 | 21.1 | 1.23 to 5.05 | 27.5 | 21.1 |
-| ff | 5.70 to 20.72 | 48.7 | 36.1 | 1.14 to 4.14 | 48.7 | 36.1 |
+| tt | 5.77 to 22.99 | 37.3 | 28.4 | 1.20 to 4.60 | 38.9 | 29.2 |
+| ss | 5.99 to 25.26 | 27.4 | 21.1 | 1.25 to 5.05 | 28.6 | 21.8 |
+| ff | 5.55 to 20.72 | 47.2 | 35.2 | 1.15 to 4.14 | 49.0 | 36.2 |
 
 ## Margins
 
@@ -54,18 +54,18 @@ The plan is checked on the 3-bit grid with the lossy banks at each corner and wi
 
 | corner | wiring at RFP (pF) | real codes | tuning ratio | lowest Re(Zin) (ohm) | loss there (dB) | worst loss (dB) |
 |---|---|---|---|---|---|---|
-| tt | -0.1 | 13 | 4.74 | 4.16 | 2.77 | 2.77 |
-| tt | +0.0 | 11 | 4.73 | 4.16 | 2.77 | 2.77 |
-| tt | +0.1 | 12 | 4.71 | 4.16 | 2.76 | 2.76 |
-| ss | -0.1 | 10 | 4.23 | 4.53 | 2.79 | 2.79 |
-| ss | +0.0 | 9 | 4.23 | 4.53 | 2.79 | 2.79 |
-| ss | +0.1 | 10 | 4.22 | 4.53 | 2.79 | 2.79 |
-| ff | -0.1 | 16 | 4.16 | 4.07 | 2.72 | 2.72 |
-| ff | +0.0 | 13 | 4.16 | 4.07 | 2.72 | 2.72 |
-| ff | +0.1 | 12 | 4.15 | 4.07 | 2.72 | 2.72 |
+| tt | -0.1 | 13 | 4.81 | 4.20 | 2.79 | 2.79 |
+| tt | +0.0 | 12 | 4.81 | 4.20 | 2.79 | 2.79 |
+| tt | +0.1 | 11 | 4.79 | 4.21 | 2.78 | 2.78 |
+| ss | -0.1 | 13 | 4.31 | 4.58 | 2.81 | 2.81 |
+| ss | +0.0 | 11 | 4.31 | 4.57 | 2.81 | 2.81 |
+| ss | +0.1 | 10 | 4.29 | 4.59 | 2.80 | 2.80 |
+| ff | -0.1 | 15 | 4.21 | 4.11 | 2.75 | 2.75 |
+| ff | +0.0 | 15 | 4.21 | 4.11 | 2.75 | 2.75 |
+| ff | +0.1 | 13 | 4.21 | 4.10 | 2.75 | 2.75 |
 
-At ss the least bit Q is 21.06 for Cvar and 21.06 for Cpar, and the Q of code 7 is 27.53 and 27.53. Every margin holds.
-Of the stretch aims, the tuning ratio of 1:5 is not reached at every corner (least 4.15), and the loss at the lowest real Re(Zin) is within 3 dB (greatest 2.79 dB).
+At ss the least bit Q is 21.09 for Cvar and 21.77 for Cpar, and the Q of code 7 is 27.36 and 28.57. Every margin holds.
+Of the stretch aims, the tuning ratio of 1:5 is not reached at every corner (least 4.21), and the loss at the lowest real Re(Zin) is within 3 dB (greatest 2.81 dB).
 
 ## Swing at 10 dBm
 
@@ -73,9 +73,9 @@ The large-signal benches drive each bank with the swing of the real code of high
 
 | corner | code | Re(Zin) (ohm) | RFP peak (V) | RFV peak (V) |
 |---|---|---|---|---|
-| tt | 0/7 | 19.67 | 0.628 | 0.450 |
-| ss | 0/6 | 19.15 | 0.619 | 0.449 |
-| ff | 1/6 | 16.91 | 0.582 | 0.454 |
+| tt | 0/7 | 20.20 | 0.636 | 0.450 |
+| ss | 0/6 | 19.70 | 0.628 | 0.448 |
+| ff | 1/6 | 17.30 | 0.588 | 0.453 |
 
 ## Real codes
 
@@ -85,49 +85,54 @@ Re(Zin) and loss at 2 GHz of every real code, written var/par, with no wiring ad
 
 | code | Re(Zin) (ohm) | loss (dB) |
 |---|---|---|
-| 0/7 | 19.67 | 2.26 |
-| 1/5 | 16.03 | 2.21 |
-| 2/2 | 12.73 | 2.20 |
-| 2/3 | 12.66 | 2.21 |
-| 3/0 | 9.78 | 2.27 |
-| 3/1 | 9.72 | 2.27 |
-| 3/2 | 9.60 | 2.28 |
-| 4/0 | 7.27 | 2.39 |
-| 5/0 | 5.42 | 2.56 |
-| 6/1 | 4.16 | 2.76 |
-| 6/2 | 4.16 | 2.77 |
+| 0/7 | 20.20 | 2.28 |
+| 1/5 | 16.42 | 2.22 |
+| 2/2 | 12.96 | 2.21 |
+| 2/3 | 12.92 | 2.22 |
+| 3/0 | 9.92 | 2.27 |
+| 3/1 | 9.88 | 2.28 |
+| 3/2 | 9.77 | 2.29 |
+| 4/0 | 7.37 | 2.40 |
+| 4/1 | 7.30 | 2.41 |
+| 5/0 | 5.49 | 2.57 |
+| 6/2 | 4.21 | 2.78 |
+| 6/3 | 4.20 | 2.79 |
 
 ### ss
 
 | code | Re(Zin) (ohm) | loss (dB) |
 |---|---|---|
-| 0/6 | 19.15 | 2.29 |
-| 1/4 | 15.18 | 2.24 |
-| 2/1 | 11.63 | 2.26 |
-| 2/2 | 11.57 | 2.27 |
-| 3/0 | 8.55 | 2.38 |
-| 3/1 | 8.45 | 2.39 |
-| 4/0 | 6.15 | 2.56 |
-| 5/0 | 4.54 | 2.78 |
-| 5/1 | 4.53 | 2.79 |
+| 0/6 | 19.70 | 2.30 |
+| 1/4 | 15.56 | 2.25 |
+| 2/1 | 11.85 | 2.26 |
+| 2/2 | 11.82 | 2.28 |
+| 2/3 | 11.63 | 2.29 |
+| 3/0 | 8.68 | 2.38 |
+| 3/1 | 8.60 | 2.39 |
+| 4/0 | 6.23 | 2.57 |
+| 5/0 | 4.59 | 2.79 |
+| 5/1 | 4.59 | 2.80 |
+| 5/2 | 4.57 | 2.81 |
 
 ### ff
 
 | code | Re(Zin) (ohm) | loss (dB) |
 |---|---|---|
-| 1/6 | 16.91 | 2.19 |
-| 2/3 | 13.84 | 2.17 |
-| 2/4 | 13.83 | 2.18 |
-| 3/1 | 11.09 | 2.20 |
-| 3/0 | 11.05 | 2.20 |
-| 3/2 | 11.04 | 2.21 |
-| 3/3 | 10.92 | 2.22 |
-| 4/0 | 8.65 | 2.28 |
-| 4/1 | 8.58 | 2.29 |
-| 5/0 | 6.63 | 2.40 |
-| 6/0 | 5.13 | 2.55 |
-| 7/1 | 4.07 | 2.72 |
-| 7/2 | 4.07 | 2.72 |
+| 1/6 | 17.30 | 2.20 |
+| 2/4 | 14.10 | 2.19 |
+| 2/3 | 14.09 | 2.18 |
+| 2/5 | 13.95 | 2.20 |
+| 3/1 | 11.25 | 2.21 |
+| 3/2 | 11.22 | 2.22 |
+| 3/0 | 11.19 | 2.20 |
+| 3/3 | 11.12 | 2.23 |
+| 4/0 | 8.76 | 2.29 |
+| 4/1 | 8.70 | 2.30 |
+| 4/2 | 8.61 | 2.30 |
+| 5/0 | 6.70 | 2.41 |
+| 6/0 | 5.18 | 2.56 |
+| 7/2 | 4.11 | 2.75 |
+| 7/3 | 4.11 | 2.75 |
 
 ## Trade between loss and tuning ratio
 
@@ -135,10 +140,10 @@ A wider Cvar switch raises the Q of the bank, which lowers the loss at the low e
 
 | Cvar bit Q aimed at | L3 (pH) | unit, LSB units var/par | Cvar switch (mm) | least tuning ratio | greatest loss at lowest Re(Zin) (dB) |
 |---|---|---|---|---|---|
-| 18.5 | 400 | 16 um, 9/2 | 8.96 | 4.10 | 2.93 |
-| 19.5 | 430 | 16 um, 8/2 | 8.40 | 4.01 | 3.02 |
-| 21 | 420 | 12 um, 15/3 | 10.15 | 4.13 | 2.81 |
-| 22.5 | 440 | 12 um, 15/3 | 11.41 | 4.02 | 2.82 |
+| 18.5 | 440 | 12 um, 17/3 | 9.52 | 3.92 | 2.83 |
+| 19.5 | 450 | 16 um, 8/2 | 8.26 | 4.08 | 3.04 |
+| 21 | 430 | 12 um, 15/3 | 9.94 | 4.20 | 2.82 |
+| 22.5 | 430 | 12 um, 16/3 | 12.18 | 3.93 | 2.94 |
 
 ## Pi sweep
 
