@@ -1,4 +1,4 @@
-* branch_var: Cvar LSB branch, 15 cap_cmim units of 12 um from RF to X, 1450 um switch from X to VSS in five rows of 58 fingers, Rbias 2 kohm, Cbias of ten units from the gate to VSS, Rx and Rx2 of 15 kohm
+* branch_var: Cvar LSB branch, 15 cap_cmim units of 12 um from RF to X, 1420 um switch from X to VSS in three rows of 48, 48 and 46 fingers, Rbias 2 kohm, Cbias of ten units from the gate to VSS, Rx and Rx2 of 15 kohm
 .subckt branch_var RF G GB VSS
 XC1 RF X cap_cmim w=12u l=12u
 XC2 RF X cap_cmim w=12u l=12u
@@ -15,21 +15,15 @@ XC12 RF X cap_cmim w=12u l=12u
 XC13 RF X cap_cmim w=12u l=12u
 XC14 RF X cap_cmim w=12u l=12u
 XC15 RF X cap_cmim w=12u l=12u
-XM1 X GATE VSS VSS sg13_lv_nmos w=290u l=0.13u ng=58
-XM2 X GATE VSS VSS sg13_lv_nmos w=290u l=0.13u ng=58
-XM3 X GATE VSS VSS sg13_lv_nmos w=290u l=0.13u ng=58
-XM4 X GATE VSS VSS sg13_lv_nmos w=290u l=0.13u ng=58
-XM5 X GATE VSS VSS sg13_lv_nmos w=290u l=0.13u ng=58
-XMD1 VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XMD2 VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XMD3 VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XMD4 VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XMD5 VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XMD6 VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XMD7 VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XMD8 VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XMD9 VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XMD10 VSS VSS VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XM1 X GATE VSS VSS sg13_lv_nmos w=480u l=0.13u ng=48
+XM2 X GATE VSS VSS sg13_lv_nmos w=480u l=0.13u ng=48
+XM3 X GATE VSS VSS sg13_lv_nmos w=460u l=0.13u ng=46
+XMD1 VSS VSS VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
+XMD2 VSS VSS VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
+XMD3 VSS VSS VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
+XMD4 VSS VSS VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
+XMD5 VSS VSS VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
+XMD6 VSS VSS VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
 XCB1 VSS GATE cap_cmim w=12u l=12u
 XCB2 VSS GATE cap_cmim w=12u l=12u
 XCB3 VSS GATE cap_cmim w=12u l=12u

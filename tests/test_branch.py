@@ -35,11 +35,14 @@ def waves(vx=0.6, vpk=0.4, k=0.2, on_x=0.02, on_gate=1.2):
 
 # layout
 
-def test_switch_rows_are_whole():
-    assert branch.Sizes(15, 1450.0, 10, 2e3, 15e3, 15e3).rows == 5
-    assert branch.Sizes(3, 290.0, 2, 2e3, 15e3, 15e3).rows == 1
-    with pytest.raises(magic.LayoutError):
-        branch.Sizes(3, 300.0, 2, 2e3, 15e3, 15e3).rows
+def test_switch_rows_are_even_and_nearly_equal():
+    assert branch.Sizes(15, 1420.0, 10, 2e3, 15e3, 15e3).rows == [48, 48, 46]
+    assert branch.Sizes(15, 1160.0, 10, 2e3, 15e3, 15e3).rows == [58, 58]
+    assert branch.Sizes(15, 1180.0, 10, 2e3, 15e3, 15e3).rows == [40, 40, 38]
+    assert branch.Sizes(3, 300.0, 2, 2e3, 15e3, 15e3).rows == [30]
+    for width in (290.0, 10.0, 0.0):
+        with pytest.raises(magic.LayoutError):
+            branch.Sizes(3, width, 2, 2e3, 15e3, 15e3).rows
 
 
 def test_branches_follow_the_plan():
@@ -57,7 +60,10 @@ def test_schematics_hold_the_sizes():
         text = (ROOT / "cells" / f"branch_{bank}.spice").read_text()
         assert text.count("RF X cap_cmim") == sizes.units
         assert text.count("VSS GATE cap_cmim") == sizes.cbias_units
-        assert text.count("X GATE VSS VSS sg13_lv_nmos w=290u") == sizes.rows
+        for fingers in set(sizes.rows):
+            line = f"X GATE VSS VSS sg13_lv_nmos w={fingers * branch.FINGER:g}u l=0.13u ng={fingers}"
+            assert text.count(line) == sizes.rows.count(fingers)
+        assert text.count("VSS VSS VSS VSS sg13_lv_nmos w=10u") == 2 * len(sizes.rows)
 
 
 def test_via_strips_stay_small_and_fill_the_area():

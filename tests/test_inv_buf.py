@@ -21,10 +21,10 @@ def output(rise, fall, out_rise, out_fall):
 
 def test_figures_from_a_recorded_run():
     found = figures((CASES / "inv_buf_tt.out").read_text())
-    assert found["rise_ns"] == pytest.approx(5.448206, rel=1e-5)
-    assert found["fall_ns"] == pytest.approx(6.635041, rel=1e-5)
-    assert found["out_rise_ns"] == pytest.approx(0.2535204, rel=1e-5)
-    assert found["out_fall_ns"] == pytest.approx(0.3474184, rel=1e-5)
+    assert found["rise_ns"] == pytest.approx(6.109952, rel=1e-5)
+    assert found["fall_ns"] == pytest.approx(7.259634, rel=1e-5)
+    assert found["out_rise_ns"] == pytest.approx(0.2535695, rel=1e-5)
+    assert found["out_fall_ns"] == pytest.approx(0.3474256, rel=1e-5)
 
 
 @pytest.mark.parametrize("name", ["inv_buf_missing.out", "inv_buf_garbled.out"])
@@ -54,7 +54,7 @@ def test_delays_against_the_hand_calculation():
     cgate = 1.6e-15 * bench.SWITCH_WIDTH
     cbias = 1.5e-15 * bench.CBIAS_UNITS * bench.CBIAS_SIDE ** 2
     branch_ns = math.log(2) * bench.RBIAS_OHM * (cgate + cbias) * 1e9
-    assert branch_ns == pytest.approx(5.6, abs=0.1)
+    assert branch_ns == pytest.approx(6.1, abs=0.1)
     assert found["rise_ns"] == pytest.approx(branch_ns + found["out_rise_ns"], rel=0.25)
     assert found["fall_ns"] == pytest.approx(branch_ns + found["out_fall_ns"], rel=0.25)
 
@@ -63,9 +63,9 @@ def test_deck_holds_the_msb_gate_network(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", lambda deck, timeout=600: Path(deck).read_text())
     text = bench.simulate(tmp_path, "header.spice", "netlist.spice")
     lines = text.splitlines()
-    assert sum("cap_cmim w=12.0u l=12.0u" in line for line in lines) == 4 * 8
+    assert sum("cap_cmim w=12.0u l=12.0u" in line for line in lines) == 4 * 10
     assert sum(" rppd w=0.5u l=3.575u " in line for line in lines) == 4
-    assert sum("sg13_lv_nmos w=1450u l=0.13u ng=290" in line for line in lines) == 4
+    assert sum("sg13_lv_nmos w=1420.0u l=0.13u ng=142" in line for line in lines) == 4
     assert "xdut a y vdd 0 inv_buf" in lines
 
 

@@ -1,24 +1,26 @@
 """inv_buf bench: delay of the buffer into the gate network of the Cvar MSB.
 
-The load is four branches in parallel, each an rppd of 2 kOhm from Y to a
-gate node, with eight 12 x 12 um cap_cmim (Cbias) and the gate of the MSB
-switch from that node to VSS.
+The load is four branches in parallel, each the Rbias rppd of the Cvar
+branch from Y to a gate node, with its Cbias units and the gate of its
+switch from that node to VSS, sized as the plan sizes the branch.
 """
 
 import math
 import sys
 
-from cahtune import spice
+from cahtune import sizing, spice
 from cahtune.benches import common
-from cahtune.layout import rbias
+from cahtune.layout import branch, rbias
 
+# the gate network of one Cvar branch as the plan and the branch generator draw it
+MSB = branch.sizes_for(sizing.read_plan(), "var")
 BRANCHES = 4
-RBIAS_OHM = 2000.0
-RBIAS_WIDTH = 0.5
-CBIAS_UNITS = 8
-CBIAS_SIDE = 12.0
-SWITCH_WIDTH = 1450
-SWITCH_FINGERS = 290
+RBIAS_OHM = MSB.rbias
+RBIAS_WIDTH = branch.RES_WIDTH
+CBIAS_UNITS = MSB.cbias_units
+CBIAS_SIDE = MSB.side
+SWITCH_WIDTH = MSB.width
+SWITCH_FINGERS = round(MSB.width / branch.FINGER)
 EDGE = 100e-12
 RISE_AT = 2e-9
 HOLD = 80e-9

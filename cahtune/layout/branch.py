@@ -11,8 +11,8 @@ from dataclasses import dataclass
 from . import cmim_unit, magic, nsw, parts, rbias
 from . import rules as r
 
-ROW_FINGERS = 58          # 5 um fingers of one switch row, 290 um
-FINGER = 5.0
+ROW_FINGERS = 58          # most fingers of one switch row, as wide as the three columns of MIM above it
+FINGER = 10.0
 BUS = 2.0                 # drain and source buses of a row
 RAIL = 3.0                # VSS rail along the bottom edge
 ROW_GAP = 0.60            # between the guard rings of two rows
@@ -21,13 +21,17 @@ MIM_GAP = 1.40            # between MIM edges of neighbouring units
 RES_WIDTH = 0.5
 VIA_STRIP = 1.40          # tallest via area of one strip
 GATE_BAR = 2.0           # Metal2 of the gate between Cbias and the rows
-BAR = 6.0                 # VSS bars on both sides of the switch rows
+SHEET_SPACE = 0.65        # M3.f and M4.f: the source sheet of a 10 um row is wide metal
+BAR = 7.0                 # VSS bars on both sides of the switch rows, the full height of the branch
 
 # Cbias of about 1.5 fF for each um of switch holds k near 0.2; Rx = Rx2 puts an off X at VDD/2
 BIAS = {
     "var": {"cbias_units": 10, "rbias": 2000.0, "rx": 15000.0, "rx2": 15000.0},
     "par": {"cbias_units": 2, "rbias": 2000.0, "rx": 15000.0, "rx2": 15000.0},
 }
+# drain and source buses of a row: Via1 to Via4 cost 9 ohm a cut in the kit's extraction, so the rows of
+# the Cvar branch, which carry 480 um of switch each, take buses of twice the height and twice the cuts
+BUSES = {"var": 4.4, "par": 2.0}
 
 
 @dataclass(frozen=True)
@@ -41,14 +45,17 @@ class Sizes:
     side: float = 12.0
     columns: int = 3      # of the main capacitor
     res_segments: int = 3
+    bus: float = BUS      # um, drain and source buses of each switch row
 
     @property
     def rows(self):
-        rows = self.width / (ROW_FINGERS * FINGER)
-        if rows < 1 or abs(rows - round(rows)) > 1e-9:
-            raise magic.LayoutError(f"a switch of {self.width} um is no whole number of "
-                                    f"{ROW_FINGERS * FINGER:g} um rows")
-        return round(rows)
+        """Fingers of each switch row, even counts as equal as the total allows, widest first."""
+        pairs = self.width / (2 * FINGER)
+        if pairs < 1 or abs(pairs - round(pairs)) > 1e-9:
+            raise magic.LayoutError(f"a switch of {self.width} um is no whole number of {FINGER:g} um finger pairs")
+        pairs = round(pairs)
+        count = math.ceil(2 * pairs / ROW_FINGERS)
+        return [2 * (pairs // count + (1 if index < pairs % count else 0)) for index in range(count)]
 
 
 def unit_grid(count, columns):
@@ -104,7 +111,8 @@ def cells(name, sizes):
     """The unit, the switch row, the resistors and the branch itself, children first."""
     side = sizes.side
     unit = cmim_unit.build(side)
-    row = nsw.build(f"{name}_sw", fingers=ROW_FINGERS, width=FINGER, bus=BUS)
+    row_cells = {fingers: nsw.build(f"{name}_sw{fingers}", fingers=fingers, width=FINGER, bus=sizes.bus)
+                 for fingers in sorted(set(sizes.rows), reverse=True)}
     resistors = rbias.group(f"{name}_res", [("rbias", sizes.rbias, 1), ("rx", sizes.rx, sizes.res_segments),
                                             ("rx2", sizes.rx2, sizes.res_segments)], RES_WIDTH)
     cell = magic.Cell(name)
@@ -132,14 +140,15 @@ def cells(name, sizes):
     xc = gate_plate.x2 + ZONE_GAP + 0.5
     gate_bar = magic.Rect(xc + 1.2, 0.0, xc + 1.2 + GATE_BAR, 1.0)
     left_bar_x = xc + 1.2
-    ring_row = row.anchors["ring"]
-    row_dx = left_bar_x + BAR + 0.5 - ring_row.x1
-    pitch = ring_row.height + ROW_GAP
     placed = []
-    for index in range(sizes.rows):
-        dy = base - ring_row.y1 + index * pitch
+    y = base
+    for index, fingers in enumerate(sizes.rows):
+        row = row_cells[fingers]
+        ring_row = row.anchors["ring"]
+        row_dx, dy = left_bar_x + BAR + 0.5 - ring_row.x1, y - ring_row.y1
         cell.place(row, row_dx, dy, f"sw{index}")
         placed.append({key: moved(rect, row_dx, dy) for key, rect in row.anchors.items()})
+        y += ring_row.height + ROW_GAP
     top = placed[-1]["ring"].y2
     left_bar = magic.Rect(left_bar_x, 0.0, left_bar_x + BAR, top)
     right_bar = magic.Rect(placed[0]["ring"].x2 - r.TAP_WIDTH, 0.0, placed[0]["ring"].x2 - r.TAP_WIDTH + BAR, top)
@@ -149,6 +158,8 @@ def cells(name, sizes):
     span = right_bar.x2 - (xc - 0.5)
     x_units = xc - 0.5 + r.MIM_M5_ENC + max(0.0, (span - grid_width - 2 * r.MIM_M5_ENC) / 2)
     corners, cap_plate = place_units(cell, unit, x_units, base + r.MIM_M5_ENC, sizes.units, columns, side, "c")
+    left_bar = magic.Rect(left_bar.x1, 0.0, left_bar.x2, max(top, cap_plate.y2))
+    right_bar = magic.Rect(right_bar.x1, 0.0, right_bar.x2, max(top, cap_plate.y2))
 
     # X: both resistor tops on a Metal2 strap to a landing under the X plate
     x_top, x2_top = centre_via(pad["rx_end"]), centre_via(pad["rx2_end"])
@@ -172,8 +183,12 @@ def cells(name, sizes):
             for strip in strips(area):
                 parts.via_stack(cell, strip, 1, top_level, later=vias)
         for level in (3, 4):
-            cell.paint(f"metal{level}", left_bar.x1, source.y1 + 0.24, right_bar.x2, stack.y1 - 0.06 - 0.45)
-        via("via1", magic.Rect(row_ring.x2 - 0.28, row_ring.y1 + 0.4, row_ring.x2 - 0.08, row_ring.y2 - 0.4))
+            cell.paint(f"metal{level}", left_bar.x1, source.y1 + 0.24, right_bar.x2, stack.y1 - 0.06 - SHEET_SPACE)
+        # a row narrower than the widest reaches the right bar with its ring's Metal1
+        tap = magic.Rect(right_bar.x1 + 0.08, row_ring.y1 + 0.4, right_bar.x1 + 0.28, row_ring.y2 - 0.4)
+        if row_ring.x2 < right_bar.x1 + r.TAP_WIDTH - 1e-9:
+            cell.paint("metal1", row_ring.x2 - r.TAP_WIDTH, tap.y1 - 0.05, right_bar.x1 + r.TAP_WIDTH, tap.y2 + 0.05)
+        via("via1", tap)
         cell.paint("metal2", gate_bar.x1, gate.y1, gate.x1 + 0.5, gate.y2)
         gates.append(gate)
     for level in (3, 4):
@@ -238,11 +253,21 @@ def cells(name, sizes):
     cell.anchors["main_units"] = [magic.Rect(x, y, x + side, y + side) for x, y in corners]
     cell.anchors["cbias_units"] = [magic.Rect(x, y, x + side, y + side) for x, y in cbias]
     cell.anchors["bars"] = [left_bar, right_bar]
-    return [unit, row, resistors, cell]
+    # where the block labels the nets of each placed branch: G and GB at their pins, the switch gate on the
+    # gate bar between the rows, X on the Metal5 landing of the resistors
+    middle_y = round((low + high) / 2 / magic.GRID) * magic.GRID
+    cell.anchors["nets"] = {
+        "g": ("metal2", magic.Rect(0.0, g_strap.y1, 0.4, g_strap.y2)),
+        "gb": ("metal3", magic.Rect(0.0, gb_strap.y1, 0.4, gb_strap.y2)),
+        "gate": ("metal2", magic.Rect(gate_bar.x1, middle_y - 0.1, gate_bar.x2, middle_y + 0.1)),
+        "x": ("metal5", landing),
+    }
+    return [unit, *row_cells.values(), resistors, cell]
 
 
 def sizes_for(plan, bank):
     """The LSB branch of a bank of the plan, with the bias network chosen for it."""
     chosen = getattr(plan, bank)
     return Sizes(units=chosen.units, width=chosen.width, cbias_units=BIAS[bank]["cbias_units"],
-                 rbias=BIAS[bank]["rbias"], rx=BIAS[bank]["rx"], rx2=BIAS[bank]["rx2"], side=plan.side)
+                 rbias=BIAS[bank]["rbias"], rx=BIAS[bank]["rx"], rx2=BIAS[bank]["rx2"], side=plan.side,
+                 bus=BUSES[bank])

@@ -58,6 +58,7 @@ class Cell:
     name: str
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    names: list = field(default_factory=list)
     uses: list = field(default_factory=list)
     hints: dict = field(default_factory=dict)
     anchors: dict = field(default_factory=dict)
@@ -82,6 +83,15 @@ class Cell:
         if any(label[0] == name for label in self.labels):
             raise LayoutError(f"port {name} is labelled twice in {self.name}")
         self.labels.append((name, layer, rect, direction))
+
+    def name_net(self, name, layer, rect):
+        """A label that is no port, so that the extraction keeps the net's name inside the block.
+
+        One net may carry its name at several places; a port's name is refused.
+        """
+        if any(label[0] == name for label in self.labels):
+            raise LayoutError(f"{name} is a port of {self.name}")
+        self.names.append((name, layer, rect))
 
     def hint(self, layer, x1, y1, x2, y2):
         """A GDS layer that Magic writes only as a mask hint, such as EXTBLOCK over rppd."""
@@ -114,6 +124,8 @@ class Cell:
         for index, (name, layer, rect, direction) in enumerate(self.labels, start=1):
             lines += [rect.tcl_box(), f"label {name} c {layer}",
                       f"port make {index}", f"port class {direction}"]
+        for name, layer, rect in self.names:
+            lines += [rect.tcl_box(), f"label {name} c {layer}"]
         lines += ["select clear", f"save {self.name}"]
         return "\n".join(lines) + "\n"
 

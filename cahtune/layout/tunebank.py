@@ -29,9 +29,10 @@ LANDING = 0.1             # metal around a single cut, for Mn.d
 TM1_SPACE = 1.64          # TM1.b
 TM2_SPACE = 5.0           # TM2.bR, wide lines with a long parallel run
 STRIP = 28.0              # TopMetal2 strips, header and footer, under the 30 um of Slt.c
+HEADER = 28.0             # RF header along the top edge
 VSS_GAP = 2.0             # footer to the lower Cvar row
 FOOTER_LOW = 3.0          # TopMetal1 of the footer starts here, so it and the rail above stay under 30 um
-TOP_BUS = 4.0             # VSS bus above the MSB row, fed by the tops of its source bars
+TOP_BUS = 9.0             # VSS bus above the MSB row, fed by the tops of its source bars
 SIDE_STRIP = 11.5         # VSS strip over the drops and resistors of a column
 STRIP_GAP = 5.0           # TM2.bR between two VSS strips of one column
 TV2_LEAST = 1.9           # Magic's least TopVia2 area, a 0.9 um cut with 0.5 um of border
@@ -127,6 +128,23 @@ class Bit:
 
 
 BITS = [Bit("var", 0, 1), Bit("var", 1, 2), Bit("var", 2, 4), Bit("par", 3, 1), Bit("par", 4, 2), Bit("par", 5, 4)]
+
+
+def net_names(bank, bit, index):
+    """The extracted names of G, GB, the switch gate and X of branch index of a bit.
+
+    The switch gate and X take the schematic's flattened name (instance
+    XV2_3, net X: xv2_3_x), which is the name the extraction keeps where
+    the layout and the schematic match uniquely. G and GB of every branch of
+    one bit are one net, the driver's output, so they carry the bit's name.
+    """
+    branch_name = f"x{bank[0]}{bit}_{index}"
+    return {"g": f"g{bit}", "gb": f"gb{bit}", "gate": f"{branch_name}_gate", "x": f"{branch_name}_x"}
+
+
+def branches():
+    """(bank, bit, index) of the fourteen branches, in the schematic's order."""
+    return [(bit.bank, bit.index, index) for bit in BITS for index in range(bit.weight)]
 
 
 def cells(name="tunebank", var_sizes=None, par_sizes=None):
@@ -252,9 +270,10 @@ def build(name, var, par, buffer, latch):
             for segment in ((x - GAP + 0.5, x + 14.0), (x + 19.0, x + width_v - 0.5)):
                 for strip in branch.strips(magic.Rect(segment[0], y + 0.3, segment[1], y + 2.7)):
                     vias += via_area("via4", strip)
-    for x, y in rows["low"]:
-        vias += via_area("via5", magic.Rect(x + 0.5, low_y + 0.4, x + 14.0, low_y + 2.2))
-        vias += via_area("via5", magic.Rect(x + 19.0, low_y + 0.4, x + width_v - 1.0, low_y + 2.2))
+    for x, y in rows["low"] + rows["high"]:
+        cap = y + 2.2 if y == low_y else y + 1.95
+        vias += via_area("via5", magic.Rect(x + 0.5, y + 0.4, x + 14.0, cap))
+        vias += via_area("via5", magic.Rect(x + 19.0, y + 0.4, x + width_v - 1.0, cap))
     tm1_bus = magic.Rect(0.0, channel[0] + 1.6, columns[3] + width_v, high_y + 2.4)
     cell.paint("metal6", tm1_bus.x1, tm1_bus.y1, tm1_bus.x2, tm1_bus.y2)
     vias += (via_area("via5", magic.Rect(0.5, channel[0] + 2.0, columns[3] + width_v - 0.5,
@@ -265,15 +284,17 @@ def build(name, var, par, buffer, latch):
     var_main, var_cbias = anchor(var, "main_units"), anchor(var, "cbias_units")
     rf_at = min(unit.x1 for unit in var_main) + 4.4
     vss_at = min(unit.x1 for unit in var_cbias) - 1.0
-    header = magic.Rect(0.0, edge - STRIP, columns[3] + width_v, edge)
+    # the Cbias strip keeps to the RF strip, so that it also covers the left VSS bar of the branch
+    cbias_at = max(vss_at, rf_at - TM2_SPACE - STRIP)
+    header = magic.Rect(0.0, edge - HEADER, columns[3] + width_v, edge)
     rf_regions, vss_regions = [header], []
     for column, x in enumerate(columns):
         bottom = low_y if column < 3 else high_y
         rf_regions.append(magic.Rect(x + rf_at, bottom + 3.7, x + rf_at + STRIP, edge))
-        vss_regions.append(magic.Rect(x + vss_at, 0.0, x + vss_at + STRIP, header.y1 - 2.0))
+        vss_regions.append(magic.Rect(x + cbias_at, 0.0, x + cbias_at + STRIP, header.y1 - 2.0))
     footer = magic.Rect(0.0, 0.0, par_x + width_p, STRIP)
     vss_regions.append(footer)
-    slot = columns[3] + vss_at + STRIP + TM2_SPACE
+    slot = columns[3] + cbias_at + STRIP + TM2_SPACE
     vss_regions.append(magic.Rect(slot, 0.0, slot + STRIP, high_y - 3.0))
 
     par_main, par_cbias = anchor(par, "main_units"), anchor(par, "cbias_units")
@@ -286,9 +307,17 @@ def build(name, var, par, buffer, latch):
     vss_regions.append(par_vss)
 
     # a second VSS strip over the gate drops and resistors of each column, on TopMetal2 and TopMetal1
-    for x, strip_top, tm1_top in [(x, header.y1 - 2.0, edge) for x in columns] + [(par_x, top - 2.0, top - 2.0)]:
+    # TopMetal2 of a Cvar side strip reaches out to its neighbour's RF strip, to take the VSS of that
+    # neighbour's right bar from the rails and the channel
+    for index, (x, strip_top, tm1_top) in enumerate([(x, header.y1 - 2.0, edge) for x in columns]
+                                                     + [(par_x, top - 2.0, top - 2.0)]):
         side_strip = magic.Rect(x + vss_at - STRIP_GAP - SIDE_STRIP, 0.0, x + vss_at - STRIP_GAP, strip_top)
-        vss_regions.append(side_strip)
+        reach = side_strip.x1
+        if 0 < index < len(columns):
+            reach = columns[index - 1] + rf_at + STRIP + TM2_SPACE
+        elif index == 0:
+            reach = max(0.0, side_strip.x1 - (STRIP - SIDE_STRIP))
+        vss_regions.append(magic.Rect(min(reach, side_strip.x1), 0.0, side_strip.x2, strip_top))
         cell.paint("metal6", side_strip.x1, FOOTER_LOW, side_strip.x2 + 4.3, tm1_top)
         vias.append(("via6", magic.Rect(side_strip.x1, FOOTER_LOW + 0.5, side_strip.x2, strip_top)))
     for region in rf_regions + vss_regions:
@@ -340,10 +369,10 @@ def build(name, var, par, buffer, latch):
     # tops of the source bars: the MSB row's to a bus above it, the lower row's into the channel
     width = columns[3] + width_v
     for level in (4, 5):
-        cell.paint(f"metal{level}", 0.3, top + 0.6, width - 0.3, top + 3.6)
+        cell.paint(f"metal{level}", 0.3, top + 0.6, width - 0.3, edge - 0.4)
     cell.paint("metal6", 0.0, top + 1.0, width, edge)
-    vias += via_area("via4", magic.Rect(0.5, top + 0.8, width - 0.5, top + 2.2))
-    vias += via_area("via5", magic.Rect(0.5, top + 1.4, width - 0.5, top + 3.4))
+    vias += via_area("via4", magic.Rect(0.5, top + 0.8, width - 0.5, edge - 0.6))
+    vias += via_area("via5", magic.Rect(0.5, top + 1.4, width - 0.5, edge - 0.6))
     for (bank, bit, index), (x, y) in var_places.items():
         for bar in anchor(var, "bars"):
             if y == high_y:
@@ -356,6 +385,12 @@ def build(name, var, par, buffer, latch):
     # the logic ring to the VSS rail of bit 0
     ring = logic["ring"]
     cell.paint("metal1", columns[2] + width_v - 1.0, low_y, ring.x1 + r.TAP_WIDTH, low_y + branch.RAIL)
+
+    # the bias nets of every branch, named as the schematic names them (cahtune.layout.tunebank.net_names)
+    for places, child in ((var_places, var), (par_places, par)):
+        for (bank, bit, index), (x, y) in places.items():
+            for pin, (layer, rect) in child.anchors["nets"].items():
+                cell.name_net(net_names(bank, bit, index)[pin], layer, branch.moved(rect, x, y))
 
     wiring.finish()
     for layer, rect in vias:
@@ -374,14 +409,22 @@ def build(name, var, par, buffer, latch):
 
 
 def top_vias(area, regions):
-    """TopVia2 areas where area meets each TopMetal2 region, dropping any under Magic's least area."""
-    found = []
+    """TopVia2 areas where area meets each TopMetal2 region, dropping any under Magic's least area.
+
+    Where two regions overlap over the area only the larger meeting is kept,
+    because Magic cuts two overlapping via areas on grids of their own.
+    """
+    meetings = []
     for region in regions:
         x1, y1 = max(area.x1, region.x1), max(area.y1, region.y1)
         x2, y2 = min(area.x2, region.x2), min(area.y2, region.y2)
         if x2 - x1 >= TV2_LEAST and y2 - y1 >= TV2_LEAST:
-            found.append(("via6", magic.Rect(x1, y1, x2, y2)))
-    return found
+            meetings.append(magic.Rect(x1, y1, x2, y2))
+    kept = []
+    for rect in sorted(meetings, key=lambda rect: -rect.width * rect.height):
+        if all(_gap(rect, other) > 0 for other in kept):
+            kept.append(rect)
+    return [("via6", rect) for rect in kept]
 
 
 
