@@ -132,48 +132,121 @@ def test_via_strips_keep_to_one_cut_row():
 # bias bench
 
 def recorded():
-    return {name: (CASES / f"tunebank_bias_{name}.out").read_text() for name in bias.STATES}
+    return (CASES / "tunebank_bias_tt.out").read_text()
 
 
-def figures(lines):
+def figures(text):
+    lines, _ = bias.report(text, 0.0)
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
 
 
+def set_value(text, name, value):
+    changed, count = re.subn(rf"^{name} = \S+$", f"{name} = {value}", text, flags=re.M)
+    assert count == 1
+    return changed
+
+
 def test_bias_matches_the_divider():
-    found = figures(bias.report(recorded()))
+    found = bias.read(recorded())
     sizes = branch.BIAS["var"]
     vdd = spice.CORNERS["tt"].vdd
     share = sizes["rx2"] / (sizes["rx"] + sizes["rx2"])
-    assert found["x_var_off_v"] == pytest.approx(share * vdd, rel=0.03)
-    assert found["x_par_off_v"] == pytest.approx(share * vdd, rel=0.03)
-    assert abs(found["x_var_on_v"]) < 1e-3 and abs(found["x_var_sleep_v"]) < 1e-3
-    assert found["idd_off_ua"] == pytest.approx(14 * vdd / (sizes["rx"] + sizes["rx2"]) * 1e6, rel=0.03)
+    for net in bias.probes():
+        assert found["off"][net] == pytest.approx(share * vdd, rel=0.03), net
+        assert abs(found["on"][net]) < 1e-3 and abs(found["sleep"][net]) < 1e-3, net
+    assert figures(recorded())["idd_off_ua"] == pytest.approx(14 * vdd / (sizes["rx"] + sizes["rx2"]) * 1e6, rel=0.03)
 
 
-def test_bias_needs_every_operating_point():
-    states = recorded()
-    del states["sleep"]
-    with pytest.raises(spice.SimulationError, match="sleep"):
-        bias.report(states)
+def test_bias_prints_every_figure_once():
+    names = [f"x_{bank}_{state}_{end}_v" for state in bias.STATES for bank in bias.BANKS for end in ("min", "max")]
+    lines, notes = bias.report(recorded(), 12.34)
+    assert [line.split(" = ")[0] for line in lines] == names + ["idd_off_ua", "idd_on_ua", "idd_sleep_na", "seconds"]
+    assert lines[-1] == "seconds = 12.3"
+    assert len(notes) == 15 and all(any(line.startswith(net) for line in notes) for net in bias.probes())
 
 
-def test_bias_refuses_a_garbled_value():
-    states = recorded()
-    states["on"] = states["on"].replace("x_par = ", "x_par = nan")
-    with pytest.raises(spice.SimulationError):
-        bias.report(states)
-    states = recorded()
-    states["off"] = states["off"].replace("x_var = ", "x_var_missing = ")
-    with pytest.raises(spice.SimulationError, match="x_var"):
-        bias.report(states)
+@pytest.mark.parametrize("bank, low, high", [("var", "xv0_0_x", "xv2_3_x"), ("var", "xv2_3_x", "xv0_0_x"),
+                                             ("par", "xp3_0_x", "xp5_2_x"), ("par", "xp5_2_x", "xp3_0_x")])
+def test_bias_takes_the_least_and_greatest_of_a_bank(bank, low, high):
+    text = set_value(set_value(recorded(), f"{low}_off", 0.25), f"{high}_off", 0.95)
+    found = figures(text)
+    assert found[f"x_{bank}_off_min_v"] == 0.25 and found[f"x_{bank}_off_max_v"] == 0.95
+    other = "par" if bank == "var" else "var"
+    assert 0.5 < found[f"x_{other}_off_min_v"] < found[f"x_{other}_off_max_v"] < 0.7
 
 
+def test_bias_needs_the_probe_of_every_branch():
+    text = re.sub(r"^xp5_2_x_sleep = .*\n", "", recorded(), flags=re.M)
+    with pytest.raises(spice.SimulationError, match="xp5_2_x_sleep"):
+        bias.report(text, 0.0)
+
+
+def test_bias_names_a_net_that_the_netlist_lacks(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+
+    def fails(template, folder, **values):
+        (folder / "tunebank_bias.log").write_text(
+            "Warning from checkvalid: vector x1.xv2_3_x is not available or has zero length.\n"
+            'Error: RHS "v(x1.xv2_3_x)" invalid\n')
+        raise spice.SimulationError("ngspice on tunebank_bias.sp: Error")
+
+    monkeypatch.setattr(spice, "run_template", fails)
+    with pytest.raises(spice.SimulationError, match="no net xv2_3_x in tunebank.spice"):
+        bias.simulate(tmp_path, header, tmp_path / "tunebank.spice")
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "converged", "1e999"])
+def test_bias_refuses_a_garbled_value(value):
+    with pytest.raises(spice.SimulationError, match="xv1_1_x_on"):
+        bias.report(set_value(recorded(), "xv1_1_x_on", value), 0.0)
+
+
+@pytest.mark.parametrize("state", list(bias.STATES))
 @pytest.mark.parametrize("vdd, fails", [(0.89, True), (0.91, False), (1.49, False), (1.51, True)])
-def test_bias_refuses_a_supply_outside_the_range(vdd, fails):
-    states = recorded()
-    states["off"] = re.sub(r"vdd_v = \S+", f"vdd_v = {vdd}", states["off"])
+def test_bias_refuses_a_supply_outside_the_range(state, vdd, fails):
+    text = set_value(recorded(), f"vdd_v_{state}", vdd)
     if fails:
         with pytest.raises(spice.SimulationError, match="vdd_v"):
-            bias.report(states)
+            bias.report(text, 0.0)
     else:
-        bias.report(states)
+        bias.report(text, 0.0)
+
+
+# names of the bias nets in the extracted netlist
+
+NETLIST = ROOT / "build" / "extracted" / "tunebank.spice"
+
+
+def labelled(text, names):
+    """The names of names that are nodes of the extracted netlist; each must stand as a node of its own."""
+    nodes = set()
+    for line in text.splitlines():
+        if line[:1] in ("R", "C", "X"):
+            nodes.update(word for word in line.split()[1:] if "=" not in word)
+    return {name for name in names if name in nodes}
+
+
+def wanted():
+    return [(place, pin, tunebank.net_names(*place)[pin]) for place in tunebank.branches()
+            for pin in ("g", "gb", "gate", "x")]
+
+
+def test_every_branch_has_four_named_nets():
+    names = wanted()
+    assert len(names) == 56 and len(tunebank.branches()) == 14
+    assert len({name for _, _, name in names}) == 12 + 28
+    assert tunebank.net_names("var", 2, 3) == {"g": "g2", "gb": "gb2", "gate": "xv2_3_gate", "x": "xv2_3_x"}
+
+
+def test_extracted_netlist_keeps_the_56_names():
+    assert NETLIST.is_file(), "build/extracted/tunebank.spice is missing; run make netlists"
+    text = NETLIST.read_text()
+    found = labelled(text, {name for _, _, name in wanted()})
+    missing = [f"{place} {pin}: {name}" for place, pin, name in wanted() if name not in found]
+    assert not missing, f"not in the extracted netlist: {missing}"
+
+
+def test_a_missing_name_is_found():
+    text = "Xa xv2_3_x xv2_3_gate VSS VSS sg13_lv_nmos w=10u\nR1 g2 gb2__a_1_2t3 1\n"
+    assert labelled(text, {"xv2_3_x", "xv2_3_gate", "g2", "gb2"}) == {"xv2_3_x", "xv2_3_gate", "g2"}

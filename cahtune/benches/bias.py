@@ -1,59 +1,98 @@
-"""Bias bench: X of the Cvar and Cpar LSB branches and the VDD current of tunebank at three operating points.
+"""Bias bench: X of the fourteen branches and the VDD current of tunebank at three operating points.
 
 The code is set with LD high, so the latch is transparent and every
 operating point is decided. Off and active, X sits on the divider of Rx
-and Rx2; on or asleep, it sits at VSS.
+and Rx2; on or asleep, it sits at VSS. One ngspice process takes the three
+points in turn, altering the sources on D and EN between them.
 """
 
+import argparse
 import math
+import re
 import sys
+import time
+from pathlib import Path
 
 from cahtune import spice
 from cahtune.benches import common
+from cahtune.layout import tunebank
 
-# the branches of bits 0 and 3 are the only ones of their bit, so their X keeps its schematic name
-PROBES = {"var": "xv0_0_x", "par": "xp3_0_x"}
 STATES = {"off": {"code": 0, "en": True}, "on": {"code": 7, "en": True}, "sleep": {"code": 7, "en": False}}
-PRINTED = ["x_var", "x_par", "idd", "vdd_v"]
+BANKS = ("var", "par")
+PROBES = {bank: [tunebank.net_names(bank, bit, index)["x"] for owner, bit, index in tunebank.branches() if owner == bank]
+          for bank in BANKS}
 
 
-def read_state(text, name):
-    found = spice.values(text, PRINTED)
-    for key, value in found.items():
-        if not math.isfinite(value):
-            raise spice.SimulationError(f"{key} = {value} at the {name} operating point")
-    if not 0.9 < found["vdd_v"] < 1.5:
-        raise spice.SimulationError(f"vdd_v = {found['vdd_v']} V at the {name} operating point")
+def probes():
+    return [net for bank in BANKS for net in PROBES[bank]]
+
+
+def read(text):
+    """{state: {net or idd or vdd_v: value}} from the ngspice output; a missing, garbled or odd value raises."""
+    found = {}
+    for state in STATES:
+        names = probes() + ["idd", "vdd_v"]
+        values = spice.values(text, [f"{name}_{state}" for name in names])
+        for key, value in values.items():
+            if not math.isfinite(value):
+                raise spice.SimulationError(f"{key} = {value} is not finite")
+        found[state] = dict(zip(names, values.values()))
+        if not 0.9 < found[state]["vdd_v"] < 1.5:
+            raise spice.SimulationError(f"vdd_v = {found[state]['vdd_v']} V at the {state} operating point")
     return found
 
 
-def report(states):
-    """The bench's printed lines from the ngspice output of each operating point."""
-    missing = [name for name in STATES if name not in states]
-    if missing:
-        raise spice.SimulationError(f"no operating point for {', '.join(missing)}")
-    found = {name: read_state(states[name], name) for name in STATES}
-    lines = []
-    for name in STATES:
-        lines += [f"x_var_{name}_v = {found[name]['x_var']:.6g}", f"x_par_{name}_v = {found[name]['x_par']:.6g}"]
-    lines += [f"idd_off_ua = {found['off']['idd'] * 1e6:.6g}", f"idd_on_ua = {found['on']['idd'] * 1e6:.6g}",
-              f"idd_sleep_na = {found['sleep']['idd'] * 1e9:.6g}"]
+def table(found):
+    lines = ["branch  " + "".join(f"{state + ' (V)':>14}" for state in STATES)]
+    lines += [f"{net:<8}" + "".join(f"{found[state][net]:>14.6g}" for state in STATES) for net in probes()]
     return lines
 
 
+def report(text, seconds):
+    """The printed figures, and the table of X of every branch for standard error."""
+    found = read(text)
+    lines = []
+    for state in STATES:
+        for bank in BANKS:
+            x = [found[state][net] for net in PROBES[bank]]
+            lines += [f"x_{bank}_{state}_min_v = {min(x):.6g}", f"x_{bank}_{state}_max_v = {max(x):.6g}"]
+    lines += [f"idd_off_ua = {found['off']['idd'] * 1e6:.6g}", f"idd_on_ua = {found['on']['idd'] * 1e6:.6g}",
+              f"idd_sleep_na = {found['sleep']['idd'] * 1e9:.6g}", f"seconds = {seconds:.1f}"]
+    return lines, table(found)
+
+
 def simulate(folder, header, netlist, cell="tunebank"):
-    outputs = {}
-    for name, state in STATES.items():
-        place = folder / name
-        place.mkdir(parents=True, exist_ok=True)
-        bits = [(state["code"] >> (bit % 3)) & 1 for bit in range(6)]
-        outputs[name] = spice.run_template("tunebank_bias.sp.j2", place, timeout=1200, header=header,
-                                           netlist=netlist, cell=cell, probes=PROBES, bits=bits, **state)
-    return outputs
+    """The ngspice output of the three operating points, from one run."""
+    states = [{"name": name, "en": state["en"], "bits": [(state["code"] >> (bit % 3)) & 1 for bit in range(6)]}
+              for name, state in STATES.items()]
+    log = Path(folder) / "tunebank_bias.log"
+    log.unlink(missing_ok=True)
+    try:
+        return spice.run_template("tunebank_bias.sp.j2", folder, timeout=1200, header=header, netlist=netlist,
+                                  cell=cell, vdd=spice.header_vdd(header), states=states, probes=probes())
+    except spice.SimulationError:
+        # a net the extraction renamed shows only as a bare error line, so name it from the log
+        lost = re.findall(r"vector x1\.(\S+) is not available", log.read_text()) if log.is_file() else []
+        if lost:
+            raise spice.SimulationError(f"no net {', '.join(sorted(set(lost)))} in {Path(netlist).name}") from None
+        raise
 
 
 def main(argv=None):
-    return common.main(argv, "bias", "tunebank", "X bias and VDD current of tunebank", simulate, report)
+    start = time.monotonic()
+    parser = argparse.ArgumentParser(description="X of every branch and VDD current of tunebank")
+    common.add_arguments(parser)
+    args = parser.parse_args(argv)
+    try:
+        run = common.setup(args)
+        text = simulate(run.folder, run.header, run.netlist, args.cell or "tunebank")
+        lines, notes = report(text, time.monotonic() - start)
+    except spice.SimulationError as error:
+        print(f"bias bench failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(notes), file=sys.stderr)
+    print("\n".join(lines))
+    return 0
 
 
 if __name__ == "__main__":
