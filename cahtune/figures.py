@@ -183,6 +183,7 @@ class Figures:
     worst_step: tuple     # (bank, k) of the step from k-1 to k
     loss_code: tuple      # (var, par) of il_db
     stand_in: bool        # no real code, so il_db is taken at the code of least worst phase
+    bit_qs: tuple = ()    # D0 to D5
 
 
 def figures(freq, y, network):
@@ -201,9 +202,11 @@ def figures(freq, y, network):
     steps = {name: step_errors(capacitances(freq, y, name)) for name in BANKS}
     worst_bank = max(BANKS, key=lambda name: steps[name].max())
     worst_k = int(np.argmax(steps[worst_bank])) + 1
-    least_bit, bit_q = least(bit_qs(freq, y))
+    each_bit = tuple(bit_qs(freq, y))
+    least_bit, bit_q = least(each_bit)
 
     return Figures(real_codes=len(real), tuning_ratio=tuning_ratio([row[2] for row in real]),
                    q_var=bank_q(freq, y, "var"), q_par=bank_q(freq, y, "par"), bit_q=bit_q,
                    cap_dnl=float(steps[worst_bank].max()), il_db=float(loss[code + (at,)]), real=real,
-                   least_bit=least_bit, worst_step=(worst_bank, worst_k), loss_code=code, stand_in=stand_in)
+                   least_bit=least_bit, worst_step=(worst_bank, worst_k), loss_code=code, stand_in=stand_in,
+                   bit_qs=each_bit)

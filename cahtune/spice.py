@@ -79,6 +79,20 @@ def header(corner):
     ]) + "\n"
 
 
+def header_vdd(header):
+    """VDD of a run from the last '.param vdd=' of its header, for decks that alter sources by number."""
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise SimulationError(f"no header {header}: {error.strerror}") from None
+    found = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*(\S+)", text)
+    if not found:
+        raise SimulationError(f"{header} sets no vdd")
+    if not re.fullmatch(NUMBER, found[-1]) or not 0.5 < float(found[-1]) < 2.0:
+        raise SimulationError(f"{header} sets vdd to {found[-1]!r}")
+    return float(found[-1])
+
+
 def render(template, out, search=DECKS, **values):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(search), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)

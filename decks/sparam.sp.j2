@@ -7,10 +7,8 @@ vdd vdd 0 dc {vdd}
 vld ld  0 dc {vdd}
 ven en  0 dc {vdd}
 
-* bit b of the code sets D(b) of Cvar and D(b + 3) of Cpar
-{% for bit in range(3) %}vc{{ bit }} c{{ bit }} 0 dc 0
-{% endfor %}
-{% for bit in range(6) %}ed{{ bit }} d{{ bit }} 0 c{{ bit % 3 }} 0 {vdd}
+* plain sources on D: controlled sources made the operating point of some extractions fail every stepping
+{% for bit in range(6) %}vd{{ bit }} d{{ bit }} 0 dc 0
 {% endfor %}
 x1 rfp rfv d0 d1 d2 d3 d4 d5 ld en vdd 0 {{ cell }}
 vrv rfv 0 dc 0 ac 1 portnum 1 z0 50
@@ -20,10 +18,8 @@ vrp rfp 0 dc 0 ac 1 portnum 2 z0 50
 set numdgt=10
 set appendwrite
 {% for code in codes %}
-alter vc0 dc={{ code % 2 }}
-alter vc1 dc={{ code // 2 % 2 }}
-alter vc2 dc={{ code // 4 % 2 }}
-sp lin {{ points }} {{ fstart }} {{ fstop }}
+{% for bit in range(6) %}alter vd{{ bit }} dc={{ vdd if code // 2 ** (bit % 3) % 2 else 0 }}
+{% endfor %}sp lin {{ points }} {{ fstart }} {{ fstop }}
 let code = real(frequency) * 0 + {{ code }}
 wrdata {{ data }} code Y_1_1 Y_1_2 Y_2_1 Y_2_2
 echo "sp done for code {{ code }}"

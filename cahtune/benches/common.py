@@ -60,3 +60,32 @@ def main(argv, bench, cell, description, simulate, report):
         return 1
     print("\n".join(lines))
     return 0
+
+
+def logic_levels(bits, en):
+    """Levels (0 or 1) of the named logic nets of tunebank with LD high, for bits D0 to D5 and EN.
+
+    The kit's transistor models carry no voltage limiting, so the Newton
+    iteration from 0 V diverges through the latch and the drivers; these
+    levels, given to ngspice as start values (.nodeset), let it converge
+    directly. A net that floats between two off transistors in a state is
+    left out.
+    """
+    levels = {"xl_ldb": 0, "xl_ldp": 1, "xl_enb": int(not en)}
+    for bit, high in enumerate(bool(value) for value in bits):
+        gate, complement = high and en, (not high) and en
+        levels |= {f"xl_q{bit}": int(high), f"xl_qb{bit}": int(not high), f"xl_dn{bit}": int(not high),
+                   f"xl_dp{bit}": int(not high), f"q{bit}": int(gate), f"qb{bit}": int(complement),
+                   f"g{bit}": int(gate), f"gb{bit}": int(complement), f"xdg{bit}_mid": int(not gate),
+                   f"xdb{bit}_mid": int(not complement)}
+        if high:
+            levels[f"xl_fn{bit}"] = 0
+            levels[f"xl_gp{bit}"] = 1
+            if en:
+                levels[f"xl_hp{bit}"] = 0
+        else:
+            levels[f"xl_fp{bit}"] = 1
+            levels[f"xl_hp{bit}"] = 1
+            if en:
+                levels[f"xl_gp{bit}"] = 0
+    return levels

@@ -63,7 +63,7 @@ def simulate(folder, header, netlist, cell="tunebank"):
     data.unlink(missing_ok=True)
     freq = figures.BAND
     spice.run_template("sparam.sp.j2", folder, timeout=1800, header=header, netlist=netlist, cell=cell,
-                       codes=list(CODES), points=len(freq), fstart=freq[0], fstop=freq[-1], data=data.name)
+                       vdd=spice.header_vdd(header), codes=list(CODES), points=len(freq), fstart=freq[0], fstop=freq[-1], data=data.name)
     if not data.is_file():
         raise spice.SimulationError(f"ngspice wrote no {DATA}")
     return read_data(data.read_text(), freq)
@@ -151,6 +151,7 @@ def report(found, seconds):
     bank, step = found.worst_step
     notes.append(f"least bit Q at D{found.least_bit}, worst step {step - 1} to {step} of the {bank} bank, "
                  f"il_db at {found.loss_code[0]}/{found.loss_code[1]}")
+    notes.append("bit Q, D0 to D5: " + ", ".join(f"{q:.3f}" for q in found.bit_qs))
     if found.stand_in:
         notes.append(f"no real code: il_db taken at {found.loss_code[0]}/{found.loss_code[1]}, "
                      "the code of least worst-case phase")
