@@ -49,16 +49,17 @@ First review
      - Ron times W is 866 ohm um at ss, 85 C and 1.08 V, not 731. With cap
        wcs and the loss from the off capacitance, a 3.0 mm Cvar bank gives a
        bit Q of 14.0 and a bank Q of 13.6 at ss before wiring.
+     - blocks bit_q and bank_q at ss
      - Switches are sized at each corner's own VDD, with C times 1.1 and the
        factor (1 - Coff/Con). Cvar needs 3.6 to 4 mm with 20 to 40 mOhm of
        wiring.
      - ``tests/test_sizing.py::test_committed_plan_holds_its_margins`` takes
        Ron times W from an ngspice operating point of the extracted nsw at
-       each corner's own VDD (934 ohm um at ss, 1.08 V and 85 C) and fails
+       each corner's own VDD (922 ohm um at ss, 1.08 V and 85 C, on the nsw of 10 um fingers) and fails
        unless the least bit Q and the code-7 Q of each bank reach 18 at ss
        with cap wcs, the off capacitance and the wiring budget. The plan of
-       ``make sizing`` gives a bit Q of 21.1 for both banks at ss, with
-       10.15 mm of Cvar switch (``doc/sizing.md``). On the extracted
+       ``make sizing`` gives a bit Q of 21.1 (Cvar) and 21.8 (Cpar) at ss, with
+       9.94 mm of Cvar switch (``doc/sizing.md``). On the extracted
        tunebank of the CI run of 2026-12-23, ``doc/studies/tunebank_bits.py``
        (outside signoff, RFP shorted) gave bit Q of 18.6, 18.2 and 15.0 for
        Cvar bits 0, 1 and 2 and a code-7 Q of 19.0 at ss, so the MSB sits at
@@ -246,8 +247,9 @@ Fourth round
 
 The fourth round changed the methods of the tunebank benches after the first
 layout was extracted and its simulation cost measured. The row below records
-the sparam method. The rows of its numbered findings come with the layout
-revision and the compress, wake and sleep benches.
+the sparam method, and the rows of findings 14 and 16 come with the layout
+revision. The rows of its other numbered findings come with the compress,
+wake and sleep benches.
 
 .. list-table::
    :header-rows: 1
@@ -276,3 +278,36 @@ revision and the compress, wake and sleep benches.
        tt (``doc/tunebank.md``). A sparam run took 64 s at ss in the
        ``.ci/run`` of commit 5d3f2c0, with the runs of the spec group
        sharing the 8 cores.
+   * - 14
+     - The wake bench held the driver side of Rbias.
+     - In the extracted branch_var at ss, 6 ns after G steps to VDD, holding
+       G and X gives the final C and Q, because the free switch gate settles
+       to G in the operating point; holding the switch gate and X gives the
+       true state.
+     - a slow bank passes the wake row
+     - The top cell labels G, GB, the switch gate behind Rbias and X of every
+       branch, so the extraction keeps them (``xv2_3_gate``, ``xv2_3_x``;
+       G and GB of one bit are the driver's net, ``g2`` and ``gb2``). The
+       holds of the wake bench come with that bench.
+     - ``tests/test_tunebank.py::test_extracted_netlist_keeps_the_56_names``
+       fails, naming the branch and the pin, when one of the 56 names is not
+       a node of the extracted netlist; the bias bench reads X of all
+       fourteen branches by these names. The tests of the wake bench that
+       finding 14 names are not built yet.
+   * - 16
+     - The sleep bench cost twice its budget, so the layout revision must
+       make the netlist 2 times cheaper to simulate, with an operating point
+       that converges without gmin stepping.
+     - A transient took 4.1 s a simulated ns and an operating point 5 s on
+       the first layout, with dynamic gmin stepping.
+     - CI time
+     - The revision draws the switches as 10 um fingers (1,425 nmos against
+       2,685, 9,240 equations against 14,593). Start values on the named
+       logic nets let the operating point converge directly, because the
+       Newton iteration from 0 V diverges through the latch and drivers,
+       whose transistor models carry no voltage limiting.
+     - ``doc/studies/netlist_cost.py`` (``doc/tunebank.md``, Simulation
+       cost) measured a ratio of 1.77 for the 10 ns transient and 1.68 for
+       the operating point, 3.17 with the start values, at ss on one thread
+       on 2026-12-23; the transient misses the ratio of 2.
+       ``tests/test_cost.py`` covers its reader of ``rusage``.

@@ -43,6 +43,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed
 | `cahtune/tpmn.py` | the transformer reduction, the C2 of least loss and the Pi sweep (`python3 -m cahtune.tpmn`) |
 | `cahtune/yparams.py` | equivalent L, C and Q from Y11 |
 | `cahtune/figures.py` | the bank's figures from its two-port Y against code and frequency, and the composition of the 64 codes from the eight codes k/k |
+| `cahtune/cost.py` | the reader of ngspice's `rusage` and the netlist counts of the cost study (`doc/studies/netlist_cost.py`) |
 | `cahtune/sizing.py` | the bank sizing search and its margin check, writing `cahtune/plan.toml` (generated, committed) |
 | `cells/` | schematics, one .spice a cell |
 | `decks/` | Jinja2 SPICE templates of the benches |

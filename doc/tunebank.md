@@ -29,7 +29,7 @@ A bit coded on has its gate driven to VDD through Rbias, and its GB and X at 0 V
 
 ## Floorplan
 
-The block is 472.9 um wide and 183.8 um high. From left to right:
+The block is 454.0 um wide and 188.8 um high. From left to right:
 
 | region | contents |
 |---|---|
@@ -38,33 +38,52 @@ The block is 472.9 um wide and 183.8 um high. From left to right:
 | gate lines | six Metal5 lines beside the Cpar column, which carry G and GB of bits 3 to 5 |
 | Cpar bank | a column of seven branch_par, the four of the MSB (bit 5) on top, then bit 4 and bit 3 |
 
-The MSB of each bank is nearest its RF pin. A TopMetal2 header runs along the top edge of the Cvar bank, and TopMetal2 strips drop from it over the main capacitors of each column, with a TopVia2 on every unit. The Cpar bank has one such strip. VSS rises from the rail of every branch row through Via4 and TopVia1 to TopMetal1, and runs to the footer on TopMetal2 strips over the Cbias units and over the gate drops and resistors of each column, with TopMetal1 under the latter. The source bars of each branch are also tapped at their top end: the MSB row into a Metal4, Metal5 and TopMetal1 bus along the top edge, the lower row into the channel between the two rows. No TopMetal2 shape is wider than 28 um, because wider TopMetal2 needs slits.
+The MSB of each bank is nearest its RF pin. A TopMetal2 header runs along the top edge of the Cvar bank, and TopMetal2 strips drop from it over the main capacitors of each column, with a TopVia2 on every unit. The Cpar bank has one such strip. VSS rises from the rail of every branch row through Via4 and TopVia1 to TopMetal1, and runs to the footer on TopMetal2 strips over the Cbias units and over the gate drops and resistors of each column, with TopMetal1 under the latter. The strip over the resistors of a column reaches across the gap to 5 um from the RF strip of the column on its left, so that it also takes the VSS of that column's right source bars where it crosses the rails and the channel. The source bars of each branch are also tapped at their top end: the MSB row into a Metal4, Metal5 and TopMetal1 bus 8.4 um high along the top edge, the lower row into the channel between the two rows. No TopMetal2 shape is wider than 28 um, because wider TopMetal2 needs slits.
+
+Each branch carries its switch under its main capacitor as rows of 10 um fingers, three rows of 48, 48 and 46 fingers in branch_var and one row of 30 in branch_par. The drain and source buses of a Cvar row are 4.4 um high, which leaves room for three strips of three rows of Via1 to Via4 cuts each, and those of a Cpar row 2 um. The sources leave each row on a Metal3 and Metal4 sheet to a VSS bar of 7 um at each side, and both bars run the full height of the branch on Metal3 and Metal4 (Metal2 as well on the right), down to the rail and up to the top edge of the branch.
 
 The latch and the twelve drivers sit in one closed p+ ring in the fourth slot of the lower row, at the far edge from both RF pins. Driver outputs reach the Cvar branches on Metal4 tracks in the 9 um channel between the two rows, under a Metal5 VSS shield where the RF strips cross, and drop to each branch on Metal2 (G) and Metal3 (GB) in the gap at its left edge. The Cpar branches take their lines from the Metal5 lines through via stacks. Every switch row keeps the closed p+ ring of its nsw.
 
+## Named nets of the branches
+
+The top cell labels G, GB, the switch gate behind Rbias and X of every branch (`cahtune.layout.tunebank.net_names`), so a bench reaches them in the extracted netlist as `x1.NAME` when the block is instanced as x1. The switch gate is the net between Rbias and the switch, held by Cbias, never the driver side. The extraction names a net after the schematic where the layout and the schematic match it uniquely, so the switch gate and X carry the schematic's flattened names (instance XV2_3, net X: `xv2_3_x`). G and GB of all branches of one bit are one net, the output of that bit's driver, so they carry the bit's name. The 56 names are 40 nets:
+
+| branch | G | GB | switch gate | X |
+|---|---|---|---|---|
+| Cvar bit 0 | g0 | gb0 | xv0_0_gate | xv0_0_x |
+| Cvar bit 1, branch k = 0, 1 | g1 | gb1 | xv1_k_gate | xv1_k_x |
+| Cvar bit 2, branch k = 0 to 3 | g2 | gb2 | xv2_k_gate | xv2_k_x |
+| Cpar bit 3 | g3 | gb3 | xp3_0_gate | xp3_0_x |
+| Cpar bit 4, branch k = 0, 1 | g4 | gb4 | xp4_k_gate | xp4_k_x |
+| Cpar bit 5, branch k = 0 to 3 | g5 | gb5 | xp5_k_gate | xp5_k_x |
+
+`tests/test_tunebank.py::test_extracted_netlist_keeps_the_56_names` reads build/extracted/tunebank.spice and fails, naming the branch and the pin, when one of them is not a node of its own. A per-branch name for G or GB cannot exist in this netlist, because one net has one name; a label of another name on the driver's net is dropped by the extraction.
+
 ## Sign-off figures
 
-From the `.ci/run` on a clean clone of commit 5d3f2c0 ("branch: the switch sources reach the VSS bars on Metal4 as well as Metal3"), 2026-12-23:
+From the `.ci/run` on a clean clone of commit 650d8bb ("netlist cost study and the DC study of the return paths"), 2026-12-23:
 
 | figure | value |
 |---|---|
-| area (bounding box), tunebank.area_um2 | 86,919 um2, against the 50,000 um2 of the bank_area stretch row |
-| wiring capacitance, tunebank.wiring_fF | 6,617 fF, of which about 5,490 fF is inside the fourteen branches |
-| devices in the extracted netlist | 3,158: 2,685 sg13_lv_nmos, 165 sg13_lv_pmos, 210 cap_cmim, 98 rppd |
-| parasitic elements in the extracted netlist | 21,202 resistors and about 4,080 capacitors |
-| DRC, LVS and pex of all eleven cells in `signoff run` | 35 s, 18 s and 61 s |
-| whole `signoff run` and `make test` | 899 s and 1,071 s, with four bench runs outside CI sharing the 8 cores during the spec group |
-| own guard-ring check | 80 nmos regions, all inside closed p+ rings |
+| area (bounding box), tunebank.area_um2 | 85,723 um2 (86,919 um2 before the revision), against the 50,000 um2 of the bank_area stretch row, which stays missed |
+| wiring capacitance, tunebank.wiring_fF | 5,947 fF |
+| devices in the extracted netlist | 1,898: 1,425 sg13_lv_nmos, 165 sg13_lv_pmos, 210 cap_cmim, 98 rppd |
+| parasitic elements in the extracted netlist | 16,807 resistors and about 4,090 capacitors, 9,240 circuit equations |
+| DRC, LVS and pex of all eleven cells in `signoff run` | 36 s, 18 s and 53 s |
+| whole `signoff run` and `make test` | 373 s and 480 s |
+| own guard-ring check | 66 nmos regions, all inside closed p+ rings |
 
-The first layout (commit "tunebank laid out whole through DRC, LVS and extraction, with the own guard-ring check, its faults and the bias bench") had 6,011 fF of wiring capacitance and 23,861 wiring resistors. The Metal4 sheets over the switch sources took the resistor count down and added about 600 fF, most of it from X (the Metal5 plate) to VSS.
+The revision halved the device count and cut the resistors by a fifth (commit 5d3f2c0 had 2,685 nmos of 5 um fingers, 21,202 resistors and 6,617 fF of wiring capacitance). The 1,425 nmos are single 10 um fingers of the switches and their dummies, and the logic's transistors.
 
-Magic's extraction of one GDS is not the same from run to run. Eleven extractions of the first layout's tunebank, each a different file, held the same 23,861 wiring resistors and the same 6.011 pF in all, but 4,058 to 4,099 capacitors, tied to differently numbered nodes of the resistor networks. The sparam bench at ss gave the Cvar MSB a bit Q of 14.998 on nine of them and 15.005 on two, on either side of the bit_q row. With ASLR off, two extractions in one folder agreed byte for byte, but a second folder or another environment gave a third netlist, so the spread is fixed by memory addresses inside Magic rather than by anything in the layout.
-
-The 2,685 nmos of the extracted netlist are single 5 um fingers of the switches and the dummies, and the logic's transistors.
+Magic's extraction of one GDS is not the same from run to run. Eleven extractions of the first layout's tunebank, each a different file, held the same 23,861 wiring resistors and the same 6.011 pF in all, but 4,058 to 4,099 capacitors, tied to differently numbered nodes of the resistor networks. The sparam bench at ss gave the Cvar MSB a bit Q of 14.998 on nine of them and 15.005 on two. With ASLR off, two extractions in one folder agreed byte for byte, but a second folder or another environment gave a third netlist, so the spread is fixed by memory addresses inside Magic rather than by anything in the layout. On the revised layout the bit Q at ss of the Cvar MSB read 18.241 in CI and 18.241 on an extraction outside it.
 
 ## Bias of X
 
-The bias bench (`python3 -m cahtune.benches.bias`, a `signoff run` bench with stretch rows) takes three operating points of the extracted block with LD high, so the latch is decided: code 0/0 with EN high (every branch off), code 7/7 with EN high (every branch on), and code 7/7 with EN low (asleep). It probes X of the LSB branch of each bank. Figures from the same CI run:
+The bias bench (`python3 -m cahtune.benches.bias`, a `signoff run` bench with stretch rows) takes three operating points of the extracted block with LD high, so the latch is transparent and every state is decided: code 0/0 with EN high (every branch off), code 7/7 with EN high (every branch on), and code 7/7 with EN low (asleep). One ngspice process reads the netlist once and solves the three points in turn. D, LD and EN are driven by plain voltage sources, which are altered between the points, because controlled sources on D made the operating point of some extractions fail.
+
+The bench probes X of all fourteen branches by the names that the extraction keeps (`cahtune.layout.tunebank.net_names`, for example `xv2_3_x` for the fourth Cvar MSB branch). For each state and bank it prints the least and the greatest X over the seven branches of the bank (`x_var_off_min_v`, `x_var_off_max_v` and so on to `x_par_sleep_max_v`), then the VDD current of each state (`idd_off_ua`, `idd_on_ua` and `idd_sleep_na`) and the wall time of the run in seconds (`seconds`). A table of X of every branch in every state is written to standard error. The bench exits 1 and prints no figure when the probe of any branch is missing from the output, when a value is not a finite number, or when VDD is outside 0.9 to 1.5 V.
+
+The CI run of commit 5d3f2c0 took the bench when it probed only the LSB branch of each bank (`xv0_0_x` and `xp3_0_x`) in three ngspice processes. Its figures:
 
 | corner | X of an off branch, Cvar and Cpar | X on | X asleep | VDD current, every branch off | every branch on | EN low, LD high |
 |---|---|---|---|---|---|---|
@@ -85,66 +104,125 @@ The bias bench is the shortest bench of tunebank, and it was run outside CI at t
 
 At ff and 85 C the leakage of the fast transistors pulls an off X of the Cvar bank 22 mV below the divider, and the block draws 475 nA with EN low. The sleep rows of the specification are taken at 27 C, where the same state draws 21.7 nA at ff, but a transmitter that sleeps hot at the fast corner draws several times the sleep row.
 
+The bench as described, with all fourteen branches in one process, was run outside CI on 2026-12-23 at tt, ss and ff (`--corner NAME`) on a copy of `build/extracted/tunebank.spice`. The layout was being revised at the time, so that netlist belongs to no commit. The X columns give the least and the greatest value over the seven branches of the bank, and the on and asleep columns the greatest over both banks.
+
+| corner | X off, Cvar | X off, Cpar | X on | X asleep | VDD current, every branch off | every branch on | EN low, LD high | seconds |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C | 0.582 to 0.592 V | 0.584 to 0.592 V | 0.03 uV | 0.05 uV | 558 uA | 0.45 uA | 11.3 nA | 10.7 |
+| ss, 1.08 V, 85 C | 0.524 to 0.533 V | 0.525 to 0.533 V | 0.01 uV | 0.15 uV | 454 uA | 0.09 uA | 23.2 nA | 9.7 |
+| ff, 1.32 V, -40 C | 0.641 to 0.651 V | 0.642 to 0.651 V | 0.13 uV | 0.07 uV | 685 uA | 2.03 uA | 21.7 nA | 9.7 |
+
+The LSB branches read as in the CI run. The off X of the other branches falls with the weight of their bit, because one driver output biases every branch of a bit and carries 40 uA for each off branch. At tt GB of bit 2 sat at 1.166 V and GB of bit 0 at 1.185 V, which put X of the Cvar MSB branches 8 to 10 mV below that of the LSB branch. The least off X at ss (0.524 V) is 3.0 % below VDD/2.
+
 ## Small-signal figures
 
 The sparam bench (`python3 -m cahtune.benches.sparam`, `cahtune/benches/sparam.py` with `decks/sparam.sp.j2`) measures the bank in the lumped network of the sizing (transformer, C2, RL and L3 with its Q of 10, read from `cahtune/plan.toml`). One ngspice process loads the eight codes k/k through the latch, with LD and EN high, and takes a two-port `sp` analysis at each, RFV as port 1 and RFP as port 2, at 11 points from 1.95 to 2.05 GHz. Code v/p is composed from Y11 of v/v, Y22 of p/p and the mean of their Y12 and Y21 (`cahtune/figures.py`), and the network is solved in Python for all 64 codes. A run costs eight operating points and writes the bank's two-port at the eight codes and Zin of every code as Touchstone files into its run folder, and its list of real codes into `sparam_codes.txt`.
 
-Figures of the `.ci/run` of commit 5d3f2c0 on a clean clone (2026-12-23), and the worst of the 40 mismatch samples at tt:
+Figures of the `.ci/run` of commit 650d8bb on a clean clone (2026-12-23), and the worst of the 40 mismatch samples at tt:
 
 | figure | row | tt | ss | ff | worst sample |
 |---|---|---|---|---|---|
-| real codes | at least 4 | 12 | 11 | 16 | 12 in every sample |
-| tuning ratio | at least 3 (5, stretch) | 4.54 | 4.08 | 4.75 | 4.535 (sample 16) |
-| Cvar bank Q, code 7/7 | at least 15 | 25.33 | 19.71 | 30.77 | 25.32 (sample 20) |
-| Cpar bank Q, code 7/7 | at least 15 | 30.01 | 22.75 | 37.10 | 30.00 (sample 33) |
-| least bit Q | at least 15 | 19.51 | 15.11 | 23.86 | 19.50 (sample 20) |
-| step error (LSB) | at most 0.5 | 0.0025 | 0.0023 | 0.0029 | 0.0077 (sample 12) |
-| worst loss of a real code (dB) | at most 3, stretch | 2.95 | 2.99 | 2.89 | no row |
-| seconds of the run | | 54.5 | 64.2 | 46.2 | 47.9 to 76.8 |
+| real codes | at least 4 | 15 | 11 | 14 | 15 |
+| tuning ratio | at least 3 (5, stretch) | 4.64 | 4.17 | 4.06 | 4.642 |
+| Cvar bank Q, code 7/7 | at least 15 | 28.34 | 21.87 | 34.62 | 28.33 |
+| Cpar bank Q, code 7/7 | at least 15 | 29.91 | 23.08 | 36.54 | 29.89 |
+| least bit Q | at least 15 | 24.24 | 18.24 | 30.36 | 24.21 |
+| step error (LSB) | at most 0.5 | 0.0027 | 0.0025 | 0.0030 | 0.0065 |
+| worst loss of a real code (dB) | at most 3, stretch | 2.92 | 2.94 | 2.87 | no row |
+| seconds of the run | | 33.4 | 31.6 | 27.1 | |
 
-The least bit Q is the Cvar MSB (D2) at every corner, and at ss it clears the bit_q row by 0.7 %. The series resistance of that bit is mostly in the VSS return of the branch rows. On the first layout, a study of Y11 at RFV with RFP shorted (`doc/studies/tunebank_bits.py`), run at ss on copies of the extracted netlist of its first CI run, gave the MSB a Q of 15.0 as drawn, 23.2 with every VSS node joined to the pin, and 16.3 with every RFV node joined to its pin. Dividing the VSS resistors of that netlist by 100 in groups, in AC runs at ss with RFV driven and RFP shorted (14.98 as drawn), gave 23.1 with those under 16.1 ohm divided, 19.9 with those over 16.3 ohm, and 15.0 with the 1,571 resistors of 16.2 ohm alone, so the loss is not held by one group of resistors such as the vias. Adding a Metal4 sheet over the Metal3 sheet that carries the sources of each switch row to the VSS bars, with Via3 on every source bus, took the MSB from 15.00 to 15.11 at ss (the sparam bench at ss on one extraction of each gave 14.998 and 15.109). It also lowered the resistor count, and it added 4 to 5 % of off capacitance to each branch (branch_var 0.866 to 0.905 pF at tt), which took the tuning ratio at ss from 4.13 to 4.08. The planned bit Q of 18 at ss needs the revision of the VSS return, which is the next step of the layout.
+The Q of each bit, D0 to D5, from the notes of the same runs:
 
-The worst step is at code 3 to 4 of the Cpar bank at every corner, far inside the row. The worst loss of a real code is at the real code of lowest Re(Zin) at each corner (6/3, 5/2 and 7/3). Over the 40 mismatch samples the step error moved by at most 0.006 LSB and every other figure by less than 0.1 %.
+| corner | Cvar bit 0 | bit 1 | bit 2 | Cpar bit 3 | bit 4 | bit 5 |
+|---|---|---|---|---|---|---|
+| tt | 27.08 | 26.09 | 24.24 | 35.29 | 33.99 | 32.72 |
+| ss | 19.93 | 19.35 | 18.24 | 23.29 | 22.68 | 22.08 |
+| ff | 34.55 | 33.09 | 30.36 | 54.66 | 51.81 | 49.04 |
 
-On the first layout, before the Metal4 sheets, the `signoff run` of 2026-12-23 gave 14, 11 and 15 real codes, tuning ratios of 4.60, 4.13 and 4.04, Cvar bank Q of 24.39, 19.08 and 29.52, Cpar bank Q of 29.59, 22.49 and 36.53, a least bit Q of 19.32, 14.998 and 23.59, and a worst loss of 2.96, 3.002 and 2.91 dB at tt, ss and ff.
+Every bit reaches the bit Q of 18 at ss that the sizing planned, the Cvar MSB by 1.3 %. Against commit 5d3f2c0 (real codes 12, 11 and 16, tuning ratios 4.54, 4.08 and 4.75, Cvar bank Q 25.33, 19.71 and 30.77, Cpar bank Q 30.01, 22.75 and 37.10, least bit Q 19.51, 15.11 and 23.86, worst loss 2.95, 2.99 and 2.89 dB at tt, ss and ff) every figure is as good or better except at ff, where the tuning ratio fell from 4.75 to 4.06 and the real codes from 16 to 14. The least tuning ratio over the three corners, the figure of the tuning_ratio row, went from 4.08 (ss) to 4.06 (ff). At ff code 0/7 misses the phase limit by 0.3 degrees (8.3 degrees at 19.5 ohm), so the highest real code there is 1/5 at 16.3 ohm. The sizing's rerun on the 10 um nsw moved L3 from 420 to 430 pH, and the Cvar bank's off capacitance is a little higher than the sizing's model, which together move the top of the Cpar range at ff. This is listed as a miss of the revision.
+
+The worst step is at code 3 to 4 of the Cpar bank at every corner, far inside the row. The worst loss of a real code is at the real code of lowest Re(Zin) (6/4, 5/2 and 7/4).
 
 Real codes with Re(Zin) at 2 GHz in ohm, from the same CI run (var/par, highest first):
 
 | corner | codes |
 |---|---|
-| tt | 0/6 18.55, 1/4 15.10, 1/5 14.91, 2/1 11.93, 2/2 11.92, 2/3 11.79, 3/0 9.17, 3/1 9.10, 4/0 6.87, 5/0 5.23, 6/2 4.09, 6/3 4.09 |
-| ss | 0/5 18.00, 1/3 14.24, 1/4 14.03, 2/0 10.86, 2/1 10.85, 2/2 10.73, 3/0 7.99, 3/1 7.89, 4/0 5.85, 5/1 4.42, 5/2 4.41 |
-| ff | 0/7 19.06, 1/5 15.97, 1/6 15.87, 2/3 13.06, 2/2 13.04, 2/4 12.97, 3/0 10.46, 3/1 10.45, 3/2 10.38, 3/3 10.24, 4/0 8.16, 4/1 8.10, 5/0 6.33, 6/0 4.98, 7/2 4.02, 7/3 4.01 |
+| tt | 0/6 19.03, 1/4 15.46, 1/5 15.30, 2/1 12.15, 2/2 12.17, 2/3 12.05, 3/0 9.31, 3/1 9.25, 3/2 9.14, 4/0 6.95, 4/1 6.89, 5/0 5.25, 5/1 5.23, 6/3 4.11, 6/4 4.10 |
+| ss | 0/5 18.50, 1/3 14.60, 1/4 14.43, 2/0 11.06, 2/1 11.08, 2/2 10.98, 3/0 8.12, 3/1 8.04, 4/0 5.91, 5/1 4.44, 5/2 4.43 |
+| ff | 1/5 16.33, 1/6 16.25, 2/3 13.32, 2/4 13.24, 3/0 10.60, 3/1 10.61, 3/2 10.55, 3/3 10.43, 4/0 8.26, 4/1 8.20, 5/0 6.37, 6/0 4.99, 6/1 4.98, 7/4 4.02 |
+
+### Bit Q of the revision
+
+On the first layout the Cvar MSB reached a bit Q of 15.0 at ss, against 23.2 with every VSS node of its netlist joined to the pin, and a Metal4 sheet over the source sheets of every row took it to 15.11 (commit 5d3f2c0). The revision was measured step by step with the sparam bench at ss outside CI, each on one extraction, and with `doc/studies/return_paths.py`, which solves Magic's resistor network of the extraction at DC with the current spread evenly over the terminals of a bit:
+
+| step | change | bit Q at ss, D0 to D5 | tuning ratio at ss | VSS of the MSB (mohm) |
+|---|---|---|---|---|
+| 5d3f2c0 | as landed | 19.04, 18.46, 15.13, 23.03, 22.40, 21.80 | 4.08 | 83 |
+| attempt 1 | 10 um fingers, three Cvar rows, 2 um buses, sizing rerun | 17.43, 16.99, 13.70, 23.30, 22.67, 22.15 | 4.14 | 105 |
+| attempt 2 | VSS bars of 7 um the full height of the branch, top bus of 8.4 um, TopVia1 on the upper rail, side strips out to the neighbour's RF strip | 17.37, 16.92, 15.96, 23.24, 22.62, 22.02 | 4.16 | 62 |
+| attempt 3 | Cvar buses of 4 um | 19.50, 18.94, 17.81, 23.28, 22.66, 22.06 | 4.17 | 51 |
+| landed | Cvar buses of 4.4 um | 19.94, 19.36, 18.19, 23.29, 22.68, 22.08 | 4.17 | 49 |
+
+Two further tries were measured and dropped. Metal2 straps over every drain and source finger took Ron W of the nsw from 922 to 907 ohm um but Coff from 0.773 to 0.959 fF/um. Straps over the source fingers alone gave Coff of 0.791 fF/um and moved the MSB from 17.81 to 17.83 at ss while the tuning ratio fell from 4.169 to 4.152. A header of 22 um instead of 28 um left the VSS of the MSB at 51 mohm and raised the RF path of bit 0 from 65 to 72 mohm.
+
+The 10 um fingers alone lost Q, because each row then carries 480 um of switch through the Via1 to Via4 stacks of its buses, at 9 ohm a cut in the kit's extraction. Magic cuts a via area in strips of at most 1.4 um, and a strip of 1.05 um or more holds three rows of cuts where one of 0.93 um holds two. A bus of 4.4 um gives three strips of three rows each, where one of 4 um gives three strips of two, so the last step added half the cuts of every bus stack for 0.4 um of height. The study gives, on the landed layout (`python3 doc/studies/return_paths.py`, 2026-12-23):
+
+| bit | branches | RF path (mohm) | X of one branch (mohm) | VSS (mohm) |
+|---|---|---|---|---|
+| Cvar bit 0 | 1 | 65.1 | 74.7 | 110.9 |
+| Cvar bit 1 | 2 | 38.7 | 74.7 | 60.6 |
+| Cvar bit 2 | 4 | 15.4 | 74.7 | 48.5 |
+| Cpar bit 3 | 1 | 92.1 | 543.8 | 710.2 |
+| Cpar bit 4 | 2 | 63.2 | 543.8 | 382.2 |
+| Cpar bit 5 | 4 | 22.7 | 543.8 | 235.3 |
+
+With the VSS nodes below 113 um (the rail of the upper row) joined to the pin, the VSS of the MSB falls from 48.5 to 21.3 mohm, and below 28 um (the footer) to 41.6 mohm. So the return of the MSB is now held about equally by its own rows and bars and by the path from its rail down to the footer. The MSB as a whole has about 90 mohm of wiring (VSS, RF and a quarter of its X) against the 40 mohm of the sizing's budget. Its Q at ss now clears the planned 18, and the next steps, if a larger margin is wanted, are a VSS pin or TopMetal2 return nearer the upper row and bus stacks with more cuts.
 
 ### Corner crossings
 
-The bench was run outside CI at the crossings of the corner ranges on the netlist of commit 5d3f2c0, each with `python3 -m cahtune.benches.sparam --corner NAME --dir FOLDER --netlist build/extracted/tunebank.spice` on 2026-12-23:
+The bench was run outside CI at the crossings of the corner ranges on a netlist of the landed layout, each with `python3 -m cahtune.benches.sparam --corner NAME --dir FOLDER --netlist NETLIST` on 2026-12-23:
 
 | crossing | real codes | tuning ratio | Cvar bank Q | Cpar bank Q | least bit Q | step error | worst loss (dB) |
 |---|---|---|---|---|---|---|---|
-| ss_cold (ss at -40 C) | 12 | 4.12 | 21.61 | 25.31 | 16.70 | 0.0024 | 2.95 |
-| ff_hot_low (ff at 85 C and 1.08 V) | 18 | 4.65 | 25.14 | 29.27 | 19.08 | 0.0028 | 2.98 |
-| ss_passive_bcs (ss transistors, res and cap bcs) | 17 | 4.60 | 24.03 | 27.78 | 17.90 | 0.0026 | 3.000 |
-| ff_passive_wcs (ff transistors, res and cap wcs) | 11 | 4.19 | 25.24 | 30.39 | 19.95 | 0.0024 | 2.87 |
+| ss_cold (ss at -40 C) | 11 | 4.21 | 24.34 | 25.69 | 20.66 | 0.0025 | 2.90 |
+| ff_hot_low (ff at 85 C and 1.08 V) | 19 | 4.76 | 27.78 | 29.35 | 23.27 | 0.0030 | 2.96 |
+| ss_passive_bcs (ss transistors, res and cap bcs) | 18 | 4.71 | 26.67 | 28.17 | 21.79 | 0.0028 | 2.98 |
+| ff_passive_wcs (ff transistors, res and cap wcs) | 10 | 3.38 | 28.39 | 29.94 | 25.03 | 0.0026 | 2.84 |
 
-Every binding row holds at the crossings, and none is worse than the ss corner. On the first layout the same runs gave a tuning ratio of 3.30 at ss_cold, where code 0/5 was not real and the highest real Re(Zin) was 14.6 ohm; with the Metal4 sheets 0/5 is real there again (18.1 ohm, 6.2 degrees). The loss at ss_passive_bcs is 2.99984 dB, at the stretch row.
+Every row holds at the crossings, but the tuning ratio at ff_passive_wcs fell from 4.19 on commit 5d3f2c0 to 3.38, the lowest figure of the bench, 13 % above the tuning_ratio row and below the sizing's margin of 3.6. It is the same effect as at ff: the highest codes of the Cpar range are no longer real there. This is listed as a miss of the revision.
 
 ### Composition
 
 Composing code v/p from the diagonal codes leaves out only the coupling through the shared VSS return, which depends on both codes. The direct deck shunts every node to ground with 1 Tohm (`.options rshunt`), because without it the operating point of code 5/2 inside the network failed every gmin and source stepping on one extraction of the revised layout while it converged on others. `tests/test_sparam.py` holds the composed Zin of code 5/2 within 0.5 % and 0.5 degrees of an AC run of the whole network with the extracted bank at tt (`decks/tunebank_direct.sp.j2`), its loss within 0.02 dB of P(RL)/P(RFP) from the same run, Re(Zin) and the Cpar that resonates it within 1 % of `tpmn.pi_sweep` fed with the C and Q of Y11, and the Cvar capacitances within 0.1 % of AC runs of the bank alone with RFP shorted.
 
-`doc/studies/sparam_composition.py` runs every one of the 64 codes in the network by its own AC run and compares it with the composition of the same netlist. Run on 2026-12-23 at tt on the first layout (`python3 doc/studies/sparam_composition.py tt build/extracted/tunebank.spice FOLDER 8`, 12 minutes on 8 cores), the largest error of Zin over the band was 0.145 % of |Zin| and 0.046 degrees, both at code 0/7. The composed and the direct runs found the same 14 real codes. On the layout with the Metal4 source sheets the same study did not finish: the operating point of code 0/0 inside the network failed dynamic gmin, true gmin and source stepping, and after 27 minutes seven of the eight workers had not finished their first code, so it was stopped. A second try, with the 1 Tohm shunt from every node that the direct deck now carries, was stopped after 7 minutes in the same state. The operating points of the sparam bench itself, with the bank alone between its two ports, converged at every corner and sample of the CI run. Which drive of the D inputs is used also decides whether the extracted bank's operating point converges (six independent controlled sources failed where three shared ones, or plain sources, converged in 3 s), so the operating point of the extracted bank is fragile in general.
+`doc/studies/sparam_composition.py` runs every one of the 64 codes in the network by its own AC run and compares it with the composition of the same netlist. Run on 2026-12-23 at tt on the first layout (`python3 doc/studies/sparam_composition.py tt build/extracted/tunebank.spice FOLDER 8`, 12 minutes on 8 cores), the largest error of Zin over the band was 0.145 % of |Zin| and 0.046 degrees, both at code 0/7. The composed and the direct runs found the same 14 real codes. On the layout with the Metal4 source sheets the same study did not finish: the operating point of code 0/0 inside the network failed dynamic gmin, true gmin and source stepping, and after 27 minutes seven of the eight workers had not finished their first code, so it was stopped. A second try, with the 1 Tohm shunt from every node that the direct deck now carries, was stopped after 7 minutes in the same state. The operating points of the sparam bench itself, with the bank alone between its two ports, converged at every corner and sample of the CI run. Which drive of the D inputs is used also decides whether the extracted bank's operating point converges. On the revised layout the three shared controlled sources of the earlier sparam deck failed every stepping at code 2/2 and fell back to ngspice's transient operating point, while plain sources altered between the codes converged at every code by gmin stepping in 19.5 s for the eight, so the sparam deck now drives D with plain sources.
 
 ### Faults
 
-Both faults of the sparam rows were caught in the `.ci/run` of commit 5d3f2c0:
+Both faults of the sparam rows were caught in the `.ci/run` of commit 650d8bb, with their patches regenerated on the revised layout:
 
 | fault | change | caught by |
 |---|---|---|
-| msb_finger_open_spec | the layout change of msb_finger_open_lvs: one of the four branches of the Cvar MSB off RFV | spec:cap_dnl, 1.0007 LSB at ss, 0.9993 to 1.0007 over tt, ss and ff |
-| lsb_switch_half | the Cvar LSB switch halved to 725 um (2.5 um fingers) in schematic and layout | spec:bit_q, 11.24 at ss (11.24 to 20.59 over tt, ss and ff) |
+| msb_finger_open_spec | the layout change of msb_finger_open_lvs: one of the four branches of the Cvar MSB off RFV | spec:cap_dnl, 0.9994 LSB at ss, 0.9988 to 0.9994 over tt, ss and ff |
+| lsb_switch_half | the Cvar LSB switch halved to 710 um (5 um fingers in the same three rows) in schematic and layout | spec:bit_q, 12.23 at ss (12.23 to 22.67 over tt, ss and ff) |
 
-Signoff extracts and simulates the patched copy of msb_finger_open_spec although its LVS fails. On the first layout, where bit_q at ss sat at 14.998, signoff did not run lsb_switch_half, because its row failed without the fault too.
+Signoff extracts and simulates the patched copy of msb_finger_open_spec although its LVS fails.
+
+## Simulation cost
+
+Every bench run pays for the extracted netlist, so the revision was also measured for cost. `doc/studies/netlist_cost.py` runs, at ss and one thread, an operating point of code 7/7 and a transient of code 7/0 with 10 ns of 2 GHz on both ports (RFV through 10 ohm, RFP through 25 ohm, the 10 dBm swings of the plan, 20 ps steps), on the netlist of the commit before the revision and on the new one, and reads ngspice's `rusage` (`cahtune/cost.py`). Each kind of run is repeated three times in turn and the least time counts. Run on 2026-12-23 on this machine with the netlist of commit cb4e57a (extracted in a worktree with `make netlists`) and a netlist of the landed layout, pinned to one core (`python3 doc/studies/netlist_cost.py --old OLD --new NEW --dir FOLDER`):
+
+| netlist | run | analysis (s) | all three (s) | whole run (s) | equations | iterations | gmin stepping |
+|---|---|---|---|---|---|---|---|
+| cb4e57a | op, 7/7 | 1.92 | 2.02, 2.72, 1.92 | 7.7 | 14,593 | 68 | yes |
+| landed | op, 7/7 | 1.14 | 1.26, 1.87, 1.14 | 4.2 | 9,240 | 70 | yes |
+| landed | op, 7/7, logic start values | 0.60 | 0.66, 0.70, 0.60 | 3.7 | 9,240 | 25 | no |
+| cb4e57a | transient, 7/0 | 44.39 | 57.65, 54.01, 44.39 | 50.0 | 14,593 | 1,657 | yes |
+| landed | transient, 7/0 | 25.12 | 30.12, 26.11, 25.12 | 28.2 | 9,240 | 1,610 | yes |
+
+The cost ratio is 1.77 for the transient and 1.68 for the operating point, or 3.17 with the start values, against the 2 of the revision's aim, so the transient misses it. In the transient the device load fell from 24.0 to 13.3 s and the factoring from 12.4 to 7.3 s (the middle runs), in proportion to the halved nmos count and to the equations, which the 4.4 um buses and the full-height bars keep at 9,240 with 16,807 resistors, 12,754 of them on VSS. A further halving of the switch devices (20 um fingers) is the next candidate. This is listed as a miss of the revision.
+
+The direct Newton iteration of the operating point fails on every tunebank netlist, old and new, because the kit's PSP transistor models carry no voltage limiting. From 0 V the node voltages of the latch and the drivers reach about 1e25 V by the fourth iteration, the matrix turns singular at the fifth, and ngspice falls back to dynamic gmin stepping. The schematic of the latch with its drivers fails in the same way, and a chain of four minimum inverters already does, while the extracted latch alone, one driver alone and one branch alone converge. Neither the floating rppd nets (tied to ground by 1e15 ohm in the extraction), nor the rppd model, nor ngspice's tolerances change this. Start values (`.nodeset`) on the named logic nets at the levels of the code and EN (`cahtune.benches.common.logic_levels`) split the chain, and the operating point then converges directly in 25 to 37 iterations at every code k/k. Because a `.nodeset` holds for every analysis of an ngspice process, the sparam bench, which changes the code between its eight points in one process, does not use them. In a trial on an earlier extraction of the revision, with the controlled sources on D of the earlier deck, one `.nodeset` for all eight points made them slower (268 to 466 s of analysis against 19.5 s for plain sources without it), and holding the driver outputs by resistors to their levels perturbed the GB current of the off branches.
 
 ## Guard rings
 
@@ -152,7 +230,7 @@ Signoff extracts and simulates the patched copy of msb_finger_open_spec although
 
 | fault | change | caught by |
 |---|---|---|
-| guard_ring_opened | one ring of a switch row of the Cvar LSB opened by 0.5 um at its top, B label kept | the own guard-ring check, which names tunebank/v0_0/sw0 |
+| guard_ring_opened | the ring of the lowest switch row of the Cvar LSB opened by 0.5 um at its top, B label kept | the own guard-ring check, which names the instance path of the opened row |
 | msb_finger_open_lvs | one of the four branches of the Cvar MSB left without its TopVia2 to RFV | lvs of tunebank |
 
 An outer closed p+ ring around several switches would hide an opened ring of one of them. No such ring is drawn in tunebank.
