@@ -66,3 +66,23 @@ def test_corners_missing_or_garbled_fail(tmp_path, text):
         spice.corners(limits)
     with pytest.raises(spice.SimulationError):
         spice.corners(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("value, fails", [("1.08", False), ("0.49", True), ("0.51", False), ("1.99", False),
+                                          ("2.01", True), ("1.08x", True), ("nan", True), ("{vdd}", True)])
+def test_header_vdd_takes_the_last_number_within_the_range(tmp_path, value, fails):
+    header = tmp_path / "header.spice"
+    header.write_text(f".temp 85\n.param vdd=9\n.param vdd={value}\n")
+    if fails:
+        with pytest.raises(spice.SimulationError):
+            spice.header_vdd(header)
+    else:
+        assert spice.header_vdd(header) == float(value)
+
+
+def test_header_vdd_of_a_missing_file_or_line_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no header"):
+        spice.header_vdd(tmp_path / "none.spice")
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    with pytest.raises(spice.SimulationError, match="sets no vdd"):
+        spice.header_vdd(tmp_path / "header.spice")

@@ -250,3 +250,33 @@ def test_extracted_netlist_keeps_the_56_names():
 def test_a_missing_name_is_found():
     text = "Xa xv2_3_x xv2_3_gate VSS VSS sg13_lv_nmos w=10u\nR1 g2 gb2__a_1_2t3 1\n"
     assert labelled(text, {"xv2_3_x", "xv2_3_gate", "g2", "gb2"}) == {"xv2_3_x", "xv2_3_gate", "g2"}
+
+
+def test_topvia2_keeps_the_larger_of_two_overlapping_meetings_in_either_order():
+    area = magic.Rect(0.0, 0.0, 10.0, 10.0)
+    strip, header = magic.Rect(2.0, -5.0, 6.0, 20.0), magic.Rect(-5.0, 7.0, 20.0, 20.0)
+    for regions in ([strip, header], [header, strip]):
+        kept = [rect for _, rect in tunebank.top_vias(area, regions)]
+        assert kept == [magic.Rect(2.0, 0.0, 6.0, 10.0)]
+    apart = magic.Rect(7.0, 0.0, 20.0, 10.0)
+    assert len(tunebank.top_vias(area, [strip, apart])) == 2
+
+
+# start values of the logic
+
+def test_logic_levels_follow_the_code_and_enable():
+    from cahtune.benches import common
+    levels = common.logic_levels([1, 0, 1, 0, 1, 0], True)
+    assert (levels["g0"], levels["gb0"], levels["g1"], levels["gb1"]) == (1, 0, 0, 1)
+    assert (levels["xdg0_mid"], levels["xdb0_mid"], levels["xl_q1"], levels["xl_qb1"]) == (0, 1, 0, 1)
+    asleep = common.logic_levels([1, 0, 1, 0, 1, 0], False)
+    assert all(asleep[f"{kind}{bit}"] == 0 for kind in ("g", "gb", "q", "qb") for bit in range(6))
+    assert asleep["xl_enb"] == 1 and asleep["xl_q0"] == 1 and "xl_gp1" not in asleep
+
+
+def test_logic_nets_are_nodes_of_the_extracted_netlist():
+    from cahtune.benches import common
+    assert NETLIST.is_file(), "build/extracted/tunebank.spice is missing; run make netlists"
+    nets = set(common.logic_levels([1] * 6, True)) | set(common.logic_levels([0] * 6, True))
+    missing = nets - labelled(NETLIST.read_text(), nets)
+    assert not missing, f"logic nets not in the extracted netlist: {sorted(missing)}"
