@@ -1,9 +1,13 @@
 """Jinja2 deck rendering and batch ngspice runs for the cahtune benches."""
 
+import itertools
 import os
+import queue
 import re
 import shutil
 import subprocess
+import threading
+import time
 import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -18,7 +22,8 @@ OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 # ngspice prints these when a run is worthless, whatever it returns
 FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                    r"unable to open|could not find|no such (vector|command)|"
-                   r"unknown (subckt|model|parameter)|too (few|many) parameters", re.I | re.M)
+                   r"unknown (subckt|model|parameter)|too (few|many) parameters|"
+                   r"vector \S+ is not available", re.I | re.M)
 
 
 class SimulationError(RuntimeError):
@@ -109,14 +114,19 @@ def _spiceinit(folder):
     return folder
 
 
-def run(deck, timeout=600):
-    """Run a deck in batch in its own folder and return ngspice's output, or raise on any sign of failure."""
-    deck = Path(deck).resolve()
+def _environment(folder):
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     if "SPICE_USERINIT_DIR" not in environment:
-        environment["SPICE_USERINIT_DIR"] = str(_spiceinit(deck.parent))
+        environment["SPICE_USERINIT_DIR"] = str(_spiceinit(folder))
+    return environment
+
+
+def run(deck, timeout=600):
+    """Run a deck in batch in its own folder and return ngspice's output, or raise on any sign of failure."""
+    deck = Path(deck).resolve()
+    environment = _environment(deck.parent)
     try:
         done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
                               cwd=deck.parent, env=environment, timeout=timeout)
@@ -129,6 +139,86 @@ def run(deck, timeout=600):
     if match := FATAL.search(text):
         raise SimulationError(f"ngspice on {deck.name}: {match.group(0).strip()}")
     return text
+
+
+class Session:
+    """One ngspice process in pipe mode, for a bench whose later analyses depend on its earlier results.
+
+    The deck holds the circuit and no .control block; command() sends control
+    lines and returns their output once ngspice has echoed a mark after them.
+    The whole session shares one time-out, and its output goes to the deck's
+    .log file.
+    """
+
+    def __init__(self, deck, timeout=1800):
+        self.deck = Path(deck).resolve()
+        environment = _environment(self.deck.parent)
+        self.deadline = time.monotonic() + timeout
+        self.timeout = timeout
+        self.marks = itertools.count()
+        self.output = []
+        self.lines = queue.Queue()
+        self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        cwd=self.deck.parent, env=environment, bufsize=1)
+        threading.Thread(target=self._read, daemon=True).start()
+        try:
+            self.command([])
+        except SimulationError:
+            self.close()
+            raise
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, lines):
+        """Output of the control lines; ngspice ending, a fatal message or the time-out raises."""
+        mark = f"cahtune_mark_{next(self.marks)}"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in lines) + f"echo {mark}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SimulationError(f"ngspice ended before the commands on {self.deck.name}") from None
+        text = []
+        while True:
+            left = self.deadline - time.monotonic()
+            try:
+                line = self.lines.get(timeout=max(left, 0.001))
+            except queue.Empty:
+                self.process.kill()
+                raise SimulationError(f"ngspice ran past {self.timeout} s on {self.deck.name}") from None
+            if line is None:
+                self.output += text
+                raise SimulationError(f"ngspice ended before the commands finished on {self.deck.name}")
+            if line.strip() == mark:
+                break
+            text.append(line)
+        self.output += text
+        joined = "".join(text)
+        if match := FATAL.search(joined):
+            raise SimulationError(f"ngspice on {self.deck.name}: {match.group(0).strip()}")
+        return joined
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        try:
+            self.process.wait(timeout=60)
+        except subprocess.TimeoutExpired:
+            self.process.kill()
+            self.process.wait()
+        self.deck.with_suffix(".log").write_text("".join(self.output))
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        self.close()
 
 
 def run_template(template, folder, timeout=600, **values):

@@ -86,3 +86,45 @@ def test_header_vdd_of_a_missing_file_or_line_fails(tmp_path):
     (tmp_path / "header.spice").write_text(".temp 27\n")
     with pytest.raises(spice.SimulationError, match="sets no vdd"):
         spice.header_vdd(tmp_path / "header.spice")
+
+
+RC = "* rc\nv1 a 0 dc 1\nr1 a b 1k\nc1 b 0 1p\n.end\n"
+
+
+def test_session_keeps_its_circuit_between_commands(tools, tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC)
+    with spice.Session(deck) as session:
+        assert spice.values(session.command(["op", "let vb = v(b)", "print vb"]), ["vb"])["vb"] == pytest.approx(1.0)
+        session.command(["alter v1 dc=0.25"])
+        assert spice.values(session.command(["op", "let vb = v(b)", "print vb"]), ["vb"])["vb"] == pytest.approx(0.25)
+    assert "alter v1" in (tmp_path / "rc.log").read_text()
+
+
+def test_session_fails_on_an_error_and_on_a_broken_deck(tools, tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC)
+    with spice.Session(deck) as session:
+        with pytest.raises(spice.SimulationError, match="rc.sp"):
+            session.command(["op", "print v(nokit)"])
+    broken = tmp_path / "broken.sp"
+    broken.write_text("* broken\nx1 a b nokit_cell\n.end\n")
+    with pytest.raises(spice.SimulationError):
+        with spice.Session(broken) as session:
+            session.command(["op"])
+
+
+def test_session_without_ngspice_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice.shutil, "which", lambda name: None)
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC)
+    with pytest.raises(spice.SimulationError, match="not on PATH"):
+        spice.Session(deck)
+
+
+def test_session_past_its_time_out_fails(tools, tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC)
+    with spice.Session(deck, timeout=3) as session:
+        with pytest.raises(spice.SimulationError, match="ran past"):
+            session.command(["tran 1p 20u"])

@@ -39,7 +39,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed
 | `cahtune/layout/` | one generator a cell, the Magic Tcl writer and the drawing values |
 | `cahtune/benches/` | one command a bench, printing `name = value` |
 | `cahtune/checks/` | the project's own guard-ring check of the tunebank GDS |
-| `cahtune/spice.py` | deck rendering and batch ngspice runs |
+| `cahtune/spice.py` | deck rendering, batch ngspice runs, and the ngspice session in pipe mode of a bench whose later analyses depend on its first |
 | `cahtune/tpmn.py` | the transformer reduction, the C2 of least loss and the Pi sweep (`python3 -m cahtune.tpmn`) |
 | `cahtune/yparams.py` | equivalent L, C and Q from Y11 |
 | `cahtune/figures.py` | the bank's figures from its two-port Y against code and frequency, and the composition of the 64 codes from the eight codes k/k |
