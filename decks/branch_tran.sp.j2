@@ -13,6 +13,9 @@ xdut rf 0 vdd 0 {{ cell }}
 {%- endif %}
 
 .control
+op
+let x_dc = v(xdut.x)
+print x_dc
 set wr_singlescale
 set wr_vecnames
 tran {{ step }} {{ stop }} {{ start }} {{ step }}

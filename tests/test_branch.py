@@ -140,6 +140,16 @@ def test_terminal_pair_of_the_peak_in_either_order():
     assert max(bench.terminal_peaks(x, gate).items(), key=lambda item: item[1])[0] == "gate-drain"
 
 
+@pytest.mark.parametrize("cell", ["branch_var", "branch_par"])
+def test_x_shift_just_past_its_bounds(cell):
+    low, high = bound(f"{cell}_x_shift")
+    assert (low, high) == (-10, 10)
+    assert bench.x_shift_mv(0.5901, 0.6) == pytest.approx(-9.9) and bench.x_shift_mv(0.5899, 0.6) < low
+    assert bench.x_shift_mv(0.6099, 0.6) == pytest.approx(9.9) and bench.x_shift_mv(0.6101, 0.6) > high
+    with pytest.raises(spice.SimulationError):
+        bench.x_shift_mv(math.nan, 0.6)
+
+
 def test_a_flat_or_ragged_window_fails():
     flat = waves(vpk=0.0)
     with pytest.raises(spice.SimulationError):
@@ -238,6 +248,10 @@ def test_k_against_the_capacitive_divider(tools, tmp_path):
     divider = cgd / (cgd + cgs + cgb + cbias)
 
     rfp, _ = sizing.read_swing("tt")
-    x, gate = bench.transient(tmp_path, header, netlist, "branch_par", "off", rfp, 20)
+    x, gate, x_dc = bench.transient(tmp_path, header, netlist, "branch_par", "off", rfp, 20)
     k = bench.fundamental(gate, PERIODS) / bench.fundamental(x, PERIODS)
     assert k == pytest.approx(divider, rel=0.15)
+
+    # the DC level of the off X is the divider of Rx and Rx2 from GB at VDD
+    sizes = branch.sizes_for(plan, "par")
+    assert x_dc == pytest.approx(corner.vdd * sizes.rx2 / (sizes.rx + sizes.rx2), rel=0.01)

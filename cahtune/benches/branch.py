@@ -4,7 +4,8 @@ The branch runs off (G at 0 V, GB at VDD) and on (G at VDD, GB at 0 V), each
 driven at RF by a sine of the peak that the sizing gives for its bank node at
 the bench's corner. The off transient runs for several time constants of the
 X divider, so X settles under RF; an on X sits at 0 V and needs only a few
-periods. The figures come from whole periods at the end of each run.
+periods. The figures come from whole periods at the end of each run, and
+the shift of X from the off branch's operating point before the drive.
 """
 
 import argparse
@@ -95,6 +96,13 @@ def ac_figures(zon, zoff, freq=FREQ):
     return {"q_on": -zon.imag / zon.real, "c_ratio": con / coff, "con_pf": con * 1e12, "coff_pf": coff * 1e12}
 
 
+def x_shift_mv(vx, x_dc):
+    """Mean level of X settled under RF less its DC level, in mV."""
+    if not (math.isfinite(vx) and math.isfinite(x_dc)):
+        raise spice.SimulationError(f"X of {vx} V under RF and {x_dc} V at DC are not both finite")
+    return (vx - x_dc) * 1e3
+
+
 def read_window(path, periods=WINDOW_PERIODS, steps=STEPS_PER_PERIOD):
     """X and the gate over the last whole periods, from wrdata with one time scale and vector names."""
     try:
@@ -118,8 +126,8 @@ def transient(folder, header, netlist, cell, state, vpk, settle):
                         netlist=netlist, cell=cell, state=state, freq=FREQ, vpk=vpk,
                         step=period / STEPS_PER_PERIOD, start=settle * period,
                         stop=(settle + WINDOW_PERIODS) * period, data=data.name)
-    spice.run(deck, timeout=3600)
-    return read_window(data)
+    x_dc = spice.values(spice.run(deck, timeout=3600), ["x_dc"])["x_dc"]
+    return read_window(data) + (x_dc,)
 
 
 def simulate(folder, header, netlist, cell, process, plan_file=sizing.PLAN_FILE):
@@ -127,10 +135,11 @@ def simulate(folder, header, netlist, cell, process, plan_file=sizing.PLAN_FILE)
     rfp, rfv = sizing.read_swing(process, plan_file)
     vpk = rfv if NODE[cell] == "rfv" else rfp
     waves = {}
-    waves["x_off"], waves["gate_off"] = transient(folder, header, netlist, cell, "off", vpk,
-                                                  settle_periods(cell, plan))
-    waves["x_on"], waves["gate_on"] = transient(folder, header, netlist, cell, "on", vpk, ON_SETTLE_PERIODS)
+    waves["x_off"], waves["gate_off"], x_dc = transient(folder, header, netlist, cell, "off", vpk,
+                                                        settle_periods(cell, plan))
+    waves["x_on"], waves["gate_on"], _ = transient(folder, header, netlist, cell, "on", vpk, ON_SETTLE_PERIODS)
     found = wave_figures(waves)
+    found["x_shift_mv"] = x_shift_mv(found["vx_v"], x_dc)
     deck = spice.render("branch_ac.sp.j2", folder / f"{cell}_ac.sp", header=header, netlist=netlist,
                         cell=cell, freq=FREQ)
     values = spice.values(spice.run(deck), PRINTED)
@@ -140,7 +149,7 @@ def simulate(folder, header, netlist, cell, process, plan_file=sizing.PLAN_FILE)
 
 
 def report(found):
-    names = ["k", "x_low_v", "stress_v", "vx_v", "vpk_v", "q_on", "c_ratio", "con_pf", "coff_pf"]
+    names = ["k", "x_low_v", "stress_v", "x_shift_mv", "vx_v", "vpk_v", "q_on", "c_ratio", "con_pf", "coff_pf"]
     return [f"{name} = {found[name]:.6g}" for name in names]
 
 
