@@ -26,9 +26,11 @@ signoff: layout
 test: netlists check-guard-ring pytest
 	@status=0; start=$$(date +%s); signoff run -v $(CONFIG) || status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; \
-	seconds=$$(sed -n 's/^seconds = //p' build/signoff/cahtune/spec/sparam/ss/command.log 2>/dev/null); \
-	if [ -n "$$seconds" ]; then echo "sparam run at ss took $$seconds s"; \
-	else echo "no seconds from the sparam run at ss"; status=1; fi; \
+	for bench in sparam compress; do \
+	  seconds=$$(sed -n 's/^seconds = //p' build/signoff/cahtune/spec/$$bench/ss/command.log 2>/dev/null); \
+	  if [ -n "$$seconds" ]; then echo "$$bench run at ss took $$seconds s"; \
+	  else echo "no seconds from the $$bench run at ss"; status=1; fi; \
+	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
