@@ -100,8 +100,16 @@ First review
      - With no real code, il_db, compress and wake take the code of least
        worst-case phase and say so. Small-signal gain comes from AC, and a
        first step already compressed is printed as an upper bound.
-     - None yet. The cbias_shorted fault and the unit cases for an empty
-       code set and a compressed first step come with the compress bench.
+     - The compress bench takes the code of least worst-case phase when
+       no code is real, and prints a first step already past 1 dB as an
+       upper bound and a last step short of it as a lower bound.
+       ``tests/test_compress.py`` holds both bounds, a step just short of and
+       just past 1 dB, steps in either order and the stand-in code. The
+       planted cbias_shorted copy printed p1db_dbm = 20 at tt, ss and ff
+       with exit 0 in the ``signoff run`` of the tree of commit 857a6be on
+       2026-12-23, so the run no longer crashes, but the figure is not under
+       10 dBm and the fault is not caught. It stands in ``signoff/pending``
+       as a miss (``doc/tunebank.md``, Large-signal figures).
    * - 5
      - The tuning ratio had no margin.
      - With Cpar from 1.5 to 6 pF on a uniform grid, Cvar codes 0 and 1 found
@@ -142,9 +150,11 @@ First review
        point at least 0.157 V in the ``make test`` run of 2026-12-22.
        ``tests/test_branch.py`` checks k against the capacitive divider of
        the operating point. The branch bench was also run at the ff, 85 C,
-       1.08 V crossing (k 0.196, low point 0.197 V). Compress at that
-       crossing on the highest real Re(Zin) code comes with the compress
-       bench.
+       1.08 V crossing (k 0.196, low point 0.197 V). The compress bench
+       was run at that crossing outside CI on 2026-12-23 on its two ranked
+       codes, 1/5 (16.3 ohm, the highest real Re(Zin) there) and 1/6:
+       p1db_dbm printed 20 as a lower bound, with 0.124 dB of compression at
+       20 dBm, and stress_v 1.088 V (``doc/tunebank.md``).
    * - 7
      - The insertion-loss stretch row needs more switch.
      - With L3 of 440 pH the lowest real Re(Zin) code loses 3.18 dB at a
@@ -211,8 +221,11 @@ Second review
        bench (``signoff run`` of 2026-12-23) puts an off X of both banks at
        0.592 V at tt, 0.533 V at ss and 0.651 V at ff, and an on or sleeping
        X within 0.2 uV of VSS; ``tests/test_tunebank.py`` compares the
-       recorded tt run with Rx2/(Rx + Rx2) of VDD, within 3 %. The compress
-       bench's stress_v row comes with compress.
+       recorded tt run with Rx2/(Rx + Rx2) of VDD, within 3 %. The row
+       compress_stress holds stress_v of the compress bench, over every
+       switch of the bank at the two ranked codes and 10 dBm, to 1.5 V at
+       tt, ss and ff; it read 1.209, 1.093 and 1.325 V in the ``signoff
+       run`` of the tree of commit 857a6be.
    * - 2
      - The wake bench takes its final value from its own early stop, so a
        slow bank passes.
@@ -247,9 +260,10 @@ Fourth round
 
 The fourth round changed the methods of the tunebank benches after the first
 layout was extracted and its simulation cost measured. The row below records
-the sparam method, and the rows of findings 14 and 16 come with the layout
-revision. The rows of its other numbered findings come with the compress,
-wake and sleep benches.
+the sparam method, the rows of findings 14 and 16 come with the layout
+revision, and the rows of findings 13 (of the third round, whose fix the
+fourth round replaced) and 17 come with the compress bench. The rows of its
+other numbered findings come with the wake and sleep benches.
 
 .. list-table::
    :header-rows: 1
@@ -311,3 +325,34 @@ wake and sleep benches.
        the operating point, 3.17 with the start values, at ss on one thread
        on 2026-12-23; the transient misses the ratio of 2.
        ``tests/test_cost.py`` covers its reader of ``rusage``.
+   * - 13
+     - The compress transient ends before X settles under RF.
+     - At tt X drifted from 0.534 to 0.482 V by 30 ns and 0.442 V by
+       150 ns in a single-branch run, so the peak voltage read 1.16 to
+       1.22 V inside the window against 1.12 V settled.
+     - stress_v and p1db read off a moving bias
+     - The transient starts from the operating point, and the branch bench
+       settles one off branch under the 10 dBm swing of its bank for four
+       time constants of the X divider and prints x_shift_mv, its settled
+       mean of X less the operating point, held to 10 mV in magnitude by
+       the project's rows branch_var_x_shift and branch_par_x_shift.
+     - In the ``signoff run`` of the tree of commit 857a6be on 2026-12-23,
+       x_shift_mv was -2.04, -1.18 and -1.60 mV for branch_var and -0.52,
+       -0.60 and -0.29 mV for branch_par at tt, ss and ff.
+       ``tests/test_branch.py`` holds the rows just past both bounds and the
+       DC level of the off X against the divider of Rx and Rx2, within 1 %.
+   * - 17
+     - Phased drive sources shift X.
+     - ngspice takes the operating point with a SIN source at its value at
+       t = 0, so a phase of 16 degrees on the Cpar port of 0.72 V peak moved
+       the mean of X by -128 mV.
+     - stress_v and p1db read off a shifted bias
+     - The compress bench carries the phase between the ports as a delay of
+       the port that lags, so both sources are at 0 V in the operating
+       point.
+     - ``tests/test_compress.py`` drives the first ranked code of the
+       extracted bank at tt (0/6) for the 10 dBm step and holds the mean of
+       every labelled X within 10 mV of its operating point; a copy with
+       the lag as a SIN phase must fail. On 2026-12-23 the delays moved no X
+       by more than 3.9 mV, and the SIN phase of -19.8 degrees on RFV moved
+       every off Cvar X by +107.6 mV.

@@ -55,7 +55,7 @@ A branch is one LSB of a bank. The bank repeats it once for bit 0, twice for bit
 
 An off branch draws VDD/(Rx + Rx2), 40 uA at 1.2 V, while the bank is active, and nothing while it is on or asleep.
 
-The branch bench (`python3 -m cahtune.benches.branch --cell CELL`) drives RF with a sine of the peak that `make sizing` gives for the bank's node at the bench's corner (RFV for branch_var, RFP for branch_par, at 10 dBm and the real code of highest Re(Zin), in cahtune/plan.toml). The off branch has G at 0 V and GB at VDD, and its transient runs four time constants of the X divider before a window of ten periods at 40 points a period. The on branch runs twenty periods. k is the ratio of the 2 GHz components of the gate and of X of the off branch, and x_low_v is Vx - (1 - k) Vpk with Vx the mean of X. stress_v is the greatest of abs(V) between drain, gate and source (bulk is on VSS) over both states. q_on and c_ratio come from AC at 2 GHz into RF.
+The branch bench (`python3 -m cahtune.benches.branch --cell CELL`) drives RF with a sine of the peak that `make sizing` gives for the bank's node at the bench's corner (RFV for branch_var, RFP for branch_par, at 10 dBm and the real code of highest Re(Zin), in cahtune/plan.toml). The off branch has G at 0 V and GB at VDD, and its transient runs four time constants of the X divider before a window of ten periods at 40 points a period. The on branch runs twenty periods. k is the ratio of the 2 GHz components of the gate and of X of the off branch, and x_low_v is Vx - (1 - k) Vpk with Vx the mean of X. stress_v is the greatest of abs(V) between drain, gate and source (bulk is on VSS) over both states. x_shift_mv is Vx less the level of X in the off branch's operating point before the drive, which the project's rows hold to 10 mV in magnitude, so that the short transients of the compress bench may start from the operating point. q_on and c_ratio come from AC at 2 GHz into RF.
 
 | figure | row | branch_var tt | ss | ff | branch_par tt | ss | ff |
 |---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ The branch bench (`python3 -m cahtune.benches.branch --cell CELL`) drives RF wit
 | q_on | stretch | 31.8 | 23.9 | 39.6 | 38.3 | 27.8 | 49.0 |
 | c_ratio | stretch | 3.81 | 4.01 | 3.60 | 3.67 | 3.87 | 3.46 |
 
-These figures are from runs of the bench with `--corner` on the extracted netlists of 2026-12-22 (build/extracted/branch_*.spice of the final layout), and `signoff run` prints the same rows. The greatest terminal peak is on the gate and drain of the on switch at every corner, where the gate sits at VDD and X at 0 V. The crossings of the corner ranges were run the same way (table below), and none is worse than the corners.
+These figures are from runs of the bench with `--corner` on the extracted netlists of 2026-12-22 (build/extracted/branch_*.spice of the final layout), and `signoff run` prints the same rows. x_shift_mv was added later. In the `signoff run` of the tree of commit 857a6be on 2026-12-23 it read -2.04, -1.18 and -1.60 mV for branch_var and -0.52, -0.60 and -0.29 mV for branch_par at tt, ss and ff. The greatest terminal peak is on the gate and drain of the on switch at every corner, where the gate sits at VDD and X at 0 V. The crossings of the corner ranges were run the same way (table below), and none is worse than the corners.
 
 | crossing | branch_var k | x_low_v (V) | stress_v (V) | branch_par k | x_low_v (V) | stress_v (V) |
 |---|---|---|---|---|---|---|

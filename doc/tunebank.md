@@ -208,6 +208,66 @@ Both faults of the sparam rows were caught in the `.ci/run` of commit 650d8bb, w
 
 Signoff extracts and simulates the patched copy of msb_finger_open_spec although its LVS fails.
 
+## Large-signal figures
+
+The compress bench (`python3 -m cahtune.benches.compress`, `cahtune/benches/compress.py` with `decks/compress.sp.j2`) measures the input P-1dB and the switch stress of the bank in the lumped network of the sparam bench. It runs one ngspice process in pipe mode (`cahtune.spice.Session`), because the transient depends on the result of the `sp` points taken before it in the same process:
+
+1. Two-port `sp` at the eight codes k/k, as in the sparam bench, and the 64 codes composed and solved in Python.
+2. The real codes ranked by the peak swing that 10 dBm puts on the drains of their off switches. That swing is the peak at the bank's RF port times 1 - C(0)/C(7) of the bank, the part of the port's swing that an off branch passes to X; a bank whose code is 7 has no off switch. With no real code, the code of least worst-case phase stands in, and the notes say so.
+3. The two highest codes driven in turn at RFV and RFP by voltage sources, at the amplitudes and phases that the lumped network with the small-signal bank gives for 10, 12, 14, 16, 18 and 20 dBm available from a source of Re(Zin). Each port is its `sp` source in series with six sine sources, one a power step, each starting at 0 V and adding the rise of amplitude of its step. The phase between the ports is carried as a delay of at most half a period on the port that lags, so both ports sit at 0 V in the operating point. Each step lasts three periods at 20 ps steps.
+4. The fundamental of the voltage and current at each port over the last two periods of each step of the leading port gives Y11 and Y22 of the bank at that power (Y12 is the small-signal one), and the network then gives the transducer gain into RL. The compression is the small-signal gain from `sp` less that gain.
+5. p1db_dbm is the least over the two codes of the power at which the compression first reaches 1 dB, interpolated between steps. When no step reaches it, the highest step (20 dBm) is printed as a lower bound, and when the first step is past it, the first step is printed as an upper bound. stress_v is the greatest of abs(Vx), abs(Vgate) and abs(Vgate - Vx) of every switch over the 10 dBm step, read from the fourteen labelled X and switch gate nets (VSS is the source).
+
+The `sp` port sources keep their 50 ohm z0 in series in every analysis of ngspice, so the bench alters it to 1 uohm before the transients. A run costs ten operating points (the eight of `sp` and one at the start of each transient) and 18 ns of RF, and prints its seconds. The notes on standard error, also written to `compress_codes.txt` of the run folder, give each driven code's swing, its compression at every step, the switch of the greatest terminal peak and the greatest shift of the mean of X over the 10 dBm window against its operating point. A netlist that lacks a labelled net, as the planted cbias_shorted copy does because its gates are VSS, still prints p1db_dbm and leaves stress_v out, so its row fails for the missing figure.
+
+From the `signoff run` of the tree of commit 857a6be on this machine, 2026-12-23 (8 cores, the spec group took 636 s):
+
+| figure | row | tt | ss | ff | worst of 40 samples at tt |
+|---|---|---|---|---|---|
+| p1db_dbm | at least 10 | 20 (lower bound) | 20 (lower bound) | 20 (lower bound) | 20 (lower bound) in every sample |
+| stress_v (V) | at most 1.5, the project's | 1.209 | 1.093 | 1.325 | 1.209 (sample 24) |
+| driven codes | | 0/6, 1/4 | 0/5, 1/3 | 1/5, 1/6 | 0/6, 1/4 in every sample |
+| greatest compression at 20 dBm (dB) | | 0.013 | 0.043 | 0.001 | |
+| greatest shift of the mean of X at 10 dBm (mV) | | -3.73 | -2.95 | -4.39 | -3.75 (sample 31) |
+| seconds of the run | | 81.0 | 86.2 | 71.7 | |
+
+No real code loses 1 dB of gain up to 20 dBm at any corner, so P-1dB is above the highest step, and the bench prints 20 dBm as a lower bound. The greatest terminal peak is the gate of an on Cpar switch, which sits at VDD and carries a little of the RF on top. Off drains peak lower, at about Vx + Vpk = 1.06 V at tt (branch bench). Within each 1.5 ns step the level of X has no time to move under the larger swings, which the divider settles with a time constant of tens of ns, so figures above 10 dBm hold for bursts that short and not for a settled carrier. At 10 dBm the transient's Y agrees with the `sp` point to 0.5 % in Im(Y), the warp of the trapezoidal rule at 20 ps ((2/h) tan(wh/2) against w), which puts the compression of the first step at -0.006 to +0.012 dB instead of 0.
+
+### Checks of the method
+
+`tests/test_compress.py` holds the method against a full transient of the lumped network with the extracted branch_par at RFP and ideal capacitors for the rest of Cpar and for a Cvar of 2.5 pF (`tests/cases/compress_network.sp.j2`), at tt and 26 dBm, where the branch itself compresses (its Re(Y) rises from 0.087 to 1.95 mS). The full transient settles the network for 40 periods and takes the gain from the fundamental in RL, the method drives the branch alone for three periods with the small-signal RFP voltage, and the two must agree within 0.1 dB. In a run of the test's setup on 2026-12-23 they gave -2.459 and -2.508 dB, against a small-signal gain of -2.295 dB.
+
+The same file holds, on the extracted bank at tt, the mean of each of the fourteen labelled X over the 10 dBm step of the first ranked code within 10 mV of its operating point. A copy of the drive with the lag given as the phase of the SIN source in place of a delay must fail that test. On 2026-12-23 the delayed drive of code 0/6 moved no X by more than 3.9 mV (XP3_0), while the SIN phase of -19.8 degrees on RFV moved the X of every off Cvar branch by +107.6 mV, near the 110 mV that the capacitive divider gives (1 - C(0)/C(7) of the Cvar bank, 0.728, times 0.446 V times sin(19.8 degrees)). It also compares stress_v with a hand reading of the recorded switch XP4_0 of code 0/6 (`tests/cases/compress_0_6_tt.data`), the larger of Vx + Vpk of X and the peak of the gate, within 1 %.
+
+### Every real code
+
+`doc/studies/compress_codes.py` drives every real code, in the order of the bench's ranking, in one ngspice process (`python3 doc/studies/compress_codes.py CORNER FOLDER`, run on 2026-12-23 on the netlist of commit 857a6be at tt, ss and ff, 378, 309 and 347 s):
+
+| corner | real codes | greatest peak | least P-1dB | greatest compression at 20 dBm | the two ranked codes |
+|---|---|---|---|---|---|
+| tt | 15 | 1.2087 V at 0/6 | 20 dBm (lower bound) at every code | 0.013 dB at 1/4 | 0/6 and 1/4, peak 1.2087 V, compression 0.013 dB |
+| ss | 11 | 1.0931 V at 0/5 | 20 dBm (lower bound) at every code | 0.043 dB at 1/3 | 0/5 and 1/3, peak 1.0931 V, compression 0.043 dB |
+| ff | 14 | 1.3249 V at 1/6 | 20 dBm (lower bound) at every code | 0.011 dB at 7/4 | 1/5 and 1/6, peak 1.3249 V, compression 0.001 dB |
+
+The ranked codes hold the greatest terminal peak and the least P-1dB at every corner. At ff the code of most compression at 20 dBm, 7/4, lies outside the ranked pair, but every code there stays within 0.011 dB of its small-signal gain, inside the offset that the integration step gives the method, so the ranking is not tested by compression at these powers. The terminal peaks of all codes lie within 8 mV of each other at each corner, because the on gate at VDD sets them.
+
+### Corner crossings
+
+The bench was run outside CI at the crossings on the netlist of commit 857a6be, each with `python3 -m cahtune.benches.compress --corner NAME --dir FOLDER --netlist build/extracted/tunebank.spice` on 2026-12-23, four at a time at low priority beside a `signoff run`, so their seconds are not the bench's:
+
+| crossing | driven codes | p1db_dbm | greatest compression at 20 dBm | stress_v (V) | greatest shift of X (mV) |
+|---|---|---|---|---|---|
+| ss_cold | 0/5, 1/3 | 20 (lower bound) | 0.012 dB | 1.091 | -3.14 |
+| ff_hot_low | 1/5, 1/6 | 20 (lower bound) | 0.124 dB | 1.088 | -4.97 |
+| ss_passive_bcs | 1/5, 1/6 | 20 (lower bound) | 0.011 dB | 1.089 | -3.89 |
+| ff_passive_wcs | 1/3, 1/4 | 20 (lower bound) | 0.011 dB | 1.325 | -3.00 |
+
+The ff crossing at 85 C and 1.08 V, the case of the first review that Cbias was added for, compresses most (0.124 dB at 20 dBm on code 1/5) and is still far from 1 dB.
+
+### Faults
+
+The fault cbias_shorted shorts Cbias of every branch in the schematics and the layout, with a Metal5 strip from the VSS drop of the Cbias top plates onto the gate plate, so every switch gate sits at VSS. LVS of the patched copy matched (`signoff run --only lvs` on 2026-12-23). The patched bank has no real code, and at tt, ss and ff the bench took the stand-in code 7/7 and printed p1db_dbm = 20 as a lower bound, with a compression at 20 dBm of 0.189, 0.207 and 0.171 dB. So spec:p1db does not fail, and the fault stands in `signoff/pending` as a miss. The drains of the coded-on bits sit at 0 V with their switches off, and on the negative half-cycle the switches do conduct backwards, but that charges the capacitor of each branch within a period, so X rises until its low point no longer turns the switch on (the mean of X rose 52 mV at 10 dBm at tt), and the charge that Rx and Rx2 take away again costs little gain. In the bench's own composition the patched copy has no real code, which the real_codes row would fail, but no fault is planted on the sparam rows to show it.
+
 ## Simulation cost
 
 Every bench run pays for the extracted netlist, so the revision was also measured for cost. `doc/studies/netlist_cost.py` runs, at ss and one thread, an operating point of code 7/7 and a transient of code 7/0 with 10 ns of 2 GHz on both ports (RFV through 10 ohm, RFP through 25 ohm, the 10 dBm swings of the plan, 20 ps steps), on the netlist of the commit before the revision and on the new one, and reads ngspice's `rusage` (`cahtune/cost.py`). Each kind of run is repeated three times in turn and the least time counts. Run on 2026-12-23 on this machine with the netlist of commit cb4e57a (extracted in a worktree with `make netlists`) and a netlist of the landed layout, pinned to one core (`python3 doc/studies/netlist_cost.py --old OLD --new NEW --dir FOLDER`):
