@@ -6,11 +6,9 @@ and Rx2; on or asleep, it sits at VSS. One ngspice process takes the three
 points in turn, altering the sources on D and EN between them.
 """
 
-import argparse
 import math
 import re
 import sys
-import time
 from pathlib import Path
 
 from cahtune import spice
@@ -78,21 +76,13 @@ def simulate(folder, header, netlist, cell="tunebank"):
         raise
 
 
+def measure(run, cell, elapsed):
+    text = simulate(run.folder, run.header, run.netlist, cell or "tunebank")
+    return report(text, elapsed())
+
+
 def main(argv=None):
-    start = time.monotonic()
-    parser = argparse.ArgumentParser(description="X of every branch and VDD current of tunebank")
-    common.add_arguments(parser)
-    args = parser.parse_args(argv)
-    try:
-        run = common.setup(args)
-        text = simulate(run.folder, run.header, run.netlist, args.cell or "tunebank")
-        lines, notes = report(text, time.monotonic() - start)
-    except spice.SimulationError as error:
-        print(f"bias bench failed: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(notes), file=sys.stderr)
-    print("\n".join(lines))
-    return 0
+    return common.timed_main(argv, "bias", "X of every branch and VDD current of tunebank", measure)
 
 
 if __name__ == "__main__":

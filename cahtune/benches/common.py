@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -58,6 +59,29 @@ def main(argv, bench, cell, description, simulate, report):
     except spice.SimulationError as error:
         print(f"{bench} bench failed: {error}", file=sys.stderr)
         return 1
+    print("\n".join(lines))
+    return 0
+
+
+def timed_main(argv, bench, description, measure, errors=(), notes_file=None):
+    """Run measure(run, cell, elapsed) -> (lines, notes), with the seconds from the start through elapsed().
+
+    The notes go to standard error and, with notes_file, into the run folder;
+    the lines are the printed figures. Any failure prints no figure and gives 1.
+    """
+    start = time.monotonic()
+    parser = argparse.ArgumentParser(description=description)
+    add_arguments(parser)
+    args = parser.parse_args(argv)
+    try:
+        run = setup(args)
+        lines, notes = measure(run, args.cell, lambda: time.monotonic() - start)
+    except (spice.SimulationError,) + tuple(errors) as error:
+        print(f"{bench} bench failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(notes), file=sys.stderr)
+    if notes_file:
+        (run.folder / notes_file).write_text("\n".join(notes) + "\n")
     print("\n".join(lines))
     return 0
 

@@ -9,10 +9,8 @@ at RFV and RFP by voltage sources that step the available power from 10 to
 bank, and the lumped network gives the gain with it.
 """
 
-import argparse
 import math
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -461,23 +459,15 @@ def report(run, seconds):
     return lines, notes
 
 
+def measure(run, cell, elapsed):
+    network = figures.Network.of(sizing.read_plan())
+    result = simulate(run.folder, run.header, run.netlist, network, cell or "tunebank")
+    return report(result, elapsed())
+
+
 def main(argv=None):
-    start = time.monotonic()
-    parser = argparse.ArgumentParser(description="input P-1dB and switch stress of tunebank in the lumped network")
-    common.add_arguments(parser)
-    args = parser.parse_args(argv)
-    try:
-        run_setup = common.setup(args)
-        network = figures.Network.of(sizing.read_plan())
-        run = simulate(run_setup.folder, run_setup.header, run_setup.netlist, network, args.cell or "tunebank")
-        lines, notes = report(run, time.monotonic() - start)
-    except (spice.SimulationError, figures.FigureError, sizing.SizingError, CompressError) as error:
-        print(f"compress bench failed: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(notes), file=sys.stderr)
-    (run_setup.folder / "compress_codes.txt").write_text("\n".join(notes) + "\n")
-    print("\n".join(lines))
-    return 0
+    return common.timed_main(argv, "compress", "input P-1dB and switch stress of tunebank in the lumped network",
+                             measure, (figures.FigureError, sizing.SizingError, CompressError), "compress_codes.txt")
 
 
 if __name__ == "__main__":

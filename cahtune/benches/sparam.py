@@ -6,10 +6,8 @@ port 2. The 64 codes are composed from those eight points and the network is
 solved in Python (cahtune.figures).
 """
 
-import argparse
 import math
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -161,25 +159,17 @@ def report(found, seconds):
     return lines, notes
 
 
+def measure(run, cell, elapsed):
+    y = simulate(run.folder, run.header, run.netlist, cell or "tunebank")
+    network = figures.Network.of(sizing.read_plan())
+    found = figures.figures(figures.BAND, y, network)
+    write_touchstone(run.folder, figures.BAND, y, network)
+    return report(found, elapsed())
+
+
 def main(argv=None):
-    start = time.monotonic()
-    parser = argparse.ArgumentParser(description="small-signal figures of tunebank in the lumped network")
-    common.add_arguments(parser)
-    args = parser.parse_args(argv)
-    try:
-        run = common.setup(args)
-        y = simulate(run.folder, run.header, run.netlist, args.cell or "tunebank")
-        network = figures.Network.of(sizing.read_plan())
-        found = figures.figures(figures.BAND, y, network)
-        write_touchstone(run.folder, figures.BAND, y, network)
-        lines, notes = report(found, time.monotonic() - start)
-    except (spice.SimulationError, figures.FigureError, sizing.SizingError) as error:
-        print(f"sparam bench failed: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(notes), file=sys.stderr)
-    (run.folder / "sparam_codes.txt").write_text("\n".join(notes) + "\n")
-    print("\n".join(lines))
-    return 0
+    return common.timed_main(argv, "sparam", "small-signal figures of tunebank in the lumped network", measure,
+                             (figures.FigureError, sizing.SizingError), "sparam_codes.txt")
 
 
 if __name__ == "__main__":
