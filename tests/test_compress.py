@@ -423,3 +423,90 @@ def test_a_sin_phase_in_place_of_a_delay_moves_x(tools, phases):
     assert max(drive.delay.values()) > 0, "the ports of this code are in phase"
     shifts = x_shifts(phased, nets)
     assert max(abs(value) for value in shifts.values()) > 0.010, shifts
+
+
+# analysis of a synthetic record
+
+def synthetic(drive, y_of_step, switches):
+    """A record of a bank whose Y at each step is y_of_step(step), with sine sources as the drive's alters set them."""
+    time_points = np.arange(round(drive.stop / compress.TIME_STEP) + 1) * compress.TIME_STEP
+    columns = {}
+    voltages, currents = {}, {}
+    for name in figures.BANKS:
+        wave = np.zeros_like(time_points)
+        previous = 0.0
+        for step, amplitude in enumerate(drive.amplitudes[name]):
+            start = drive.delay[name] + step * compress.STEP_PERIODS * T
+            on = time_points >= start
+            phase = W * (time_points[on] - start)
+            wave[on] += (amplitude - previous) * np.sin(phase)
+            previous = amplitude
+        voltages[name] = wave
+    for port, name in enumerate(figures.BANKS):
+        current = np.zeros_like(time_points)
+        for step in range(len(compress.POWERS_DBM)):
+            start, stop = drive.window(step)
+            chosen = (time_points >= start - T) & (time_points < stop - compress.TIME_STEP / 2)
+            if step == len(compress.POWERS_DBM) - 1:
+                chosen |= time_points >= stop - compress.TIME_STEP / 2
+            y = y_of_step(step)
+            for other, other_name in enumerate(figures.BANKS):
+                amplitude = drive.amplitudes[other_name][step]
+                admittance = y[port, other]
+                current[chosen] = current[chosen] + amplitude * abs(admittance) * np.sin(
+                    W * (time_points[chosen] - drive.delay[other_name]) + np.angle(admittance))
+        currents[name] = current
+    columns["v(rfv)"], columns["v(rfp)"] = voltages["var"], voltages["par"]
+    columns["i(vrv)"], columns["i(vrp)"] = -currents["var"], -currents["par"]
+    for _, nets in switches:
+        columns[f"v(x1.{nets['x']})"] = nets["level"] + nets["swing"] * np.sin(W * time_points)
+        columns[f"v(x1.{nets['gate']})"] = np.full_like(time_points, nets["gate_level"])
+    return compress.Record(time_points, columns)
+
+
+def synthetic_drive():
+    y2 = composed_case()[0, 6]
+    return compress.drive_for(NETWORK, (0, 6), y2)
+
+
+SWITCHES = [("var", {"x": "xv0_0_x", "gate": "xv0_0_gate", "level": 0.6, "swing": 0.33, "gate_level": 0.0}),
+            ("par", {"x": "xp4_0_x", "gate": "xp4_0_gate", "level": 0.0, "swing": 0.01, "gate_level": 1.2})]
+
+
+def test_a_linear_bank_does_not_compress():
+    drive = synthetic_drive()
+    steps = compress.analyse(NETWORK, drive, synthetic(drive, lambda step: drive.y, SWITCHES), SWITCHES)
+    assert np.allclose(steps.compression, 0, atol=1e-6)
+    assert np.allclose(steps.y_first, drive.y, rtol=1e-6)
+
+
+def test_a_lossier_last_step_compresses_only_there():
+    drive = synthetic_drive()
+
+    def y_of_step(step):
+        y = drive.y.copy()
+        if step == len(compress.POWERS_DBM) - 1:
+            y[1, 1] += 4 * y[1, 1].real
+        return y
+
+    steps = compress.analyse(NETWORK, drive, synthetic(drive, y_of_step, SWITCHES), SWITCHES)
+    assert np.allclose(steps.compression[:-1], 0, atol=1e-6)
+    assert steps.compression[-1] > 0.1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_analysis_takes_the_greater_peak_and_shift_in_either_order(order):
+    drive = synthetic_drive()
+    switches = SWITCHES[::order]
+    steps = compress.analyse(NETWORK, drive, synthetic(drive, lambda step: drive.y, switches), switches)
+    assert steps.stress == (pytest.approx(1.21, abs=2e-3), "xp4_0")
+    assert abs(steps.x_shift[0]) < 1e-3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_takes_the_greater_stress_and_shift_over_codes_in_either_order(order):
+    steps = [steps_of((0, 6), [0.1] * 6, (1.21, "xp4_0"), (-0.004, "xp3_0_x")),
+             steps_of((1, 4), [0.1] * 6, (1.19, "xv2_0"), (-0.006, "xv0_0_x"))][::order]
+    lines, notes = compress.report(run_of(steps), 1.0)
+    assert printed(lines)["stress_v"] == pytest.approx(1.21)
+    assert any("-6.00 mV on xv0_0_x at 1/4" in note for note in notes)
