@@ -88,8 +88,12 @@ First review
      - CI prints the seconds of ``signoff run`` and of ``make test``. In a
        run of ``.ci/run`` on a clean clone on 2026-12-22, with the four
        primitives, the switch bench and two faults, they took 13 s and 17 s
-       on 8 cores. The measure that matters comes with the extracted
-       tunebank, whose bench seconds at ss CI will print.
+       on 8 cores. With the extracted tunebank and its sparam, bias and
+       compress benches, the ``.ci/run`` on a clean clone of commit d27c70e
+       on 2026-12-23 printed a sparam run of 24.7 s and a compress run of
+       69.7 s at ss, a whole ``signoff run`` of 765 s and ``make test`` of
+       914 s on 8 cores. A compress run costs ten operating points and
+       18 ns of RF transient.
    * - 4
      - A broken bank could crash the compress bench instead of failing its
        row.
@@ -106,7 +110,7 @@ First review
        ``tests/test_compress.py`` holds both bounds, a step just short of and
        just past 1 dB, steps in either order and the stand-in code. The
        planted cbias_shorted copy printed p1db_dbm = 20 at tt, ss and ff
-       with exit 0 in the ``signoff run`` of the tree of commit 857a6be on
+       with exit 0 in the ``.ci/run`` on a clean clone of commit d27c70e on
        2026-12-23, so the run no longer crashes, but the figure is not under
        10 dBm and the fault is not caught. It stands in ``signoff/pending``
        as a miss (``doc/tunebank.md``, Large-signal figures).
@@ -225,7 +229,7 @@ Second review
        compress_stress holds stress_v of the compress bench, over every
        switch of the bank at the two ranked codes and 10 dBm, to 1.5 V at
        tt, ss and ff; it read 1.209, 1.093 and 1.325 V in the ``signoff
-       run`` of the tree of commit 857a6be.
+       run`` of the ``.ci/run`` of commit d27c70e.
    * - 2
      - The wake bench takes its final value from its own early stop, so a
        slow bank passes.
@@ -336,7 +340,7 @@ other numbered findings come with the wake and sleep benches.
        time constants of the X divider and prints x_shift_mv, its settled
        mean of X less the operating point, held to 10 mV in magnitude by
        the project's rows branch_var_x_shift and branch_par_x_shift.
-     - In the ``signoff run`` of the tree of commit 857a6be on 2026-12-23,
+     - In the ``.ci/run`` on a clean clone of commit d27c70e on 2026-12-23,
        x_shift_mv was -2.04, -1.18 and -1.60 mV for branch_var and -0.52,
        -0.60 and -0.29 mV for branch_par at tt, ss and ff.
        ``tests/test_branch.py`` holds the rows just past both bounds and the

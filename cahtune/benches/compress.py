@@ -116,8 +116,8 @@ class Drive:
     code: tuple
     zin: complex            # small-signal Zin at 2 GHz
     y: np.ndarray           # small-signal 2 x 2 Y at 2 GHz
-    amplitudes: dict        # port -> peak volts at each power
-    delay: dict             # port -> seconds
+    amplitudes: dict        # bank -> peak volts at its port at each power
+    delay: dict             # bank -> seconds of delay of its port
 
     @property
     def stop(self):

@@ -68,7 +68,7 @@ The branch bench (`python3 -m cahtune.benches.branch --cell CELL`) drives RF wit
 | q_on | stretch | 31.8 | 23.9 | 39.6 | 38.3 | 27.8 | 49.0 |
 | c_ratio | stretch | 3.81 | 4.01 | 3.60 | 3.67 | 3.87 | 3.46 |
 
-These figures are from runs of the bench with `--corner` on the extracted netlists of 2026-12-22 (build/extracted/branch_*.spice of the final layout), and `signoff run` prints the same rows. x_shift_mv was added later. In the `signoff run` of the tree of commit 857a6be on 2026-12-23 it read -2.04, -1.18 and -1.60 mV for branch_var and -0.52, -0.60 and -0.29 mV for branch_par at tt, ss and ff. The greatest terminal peak is on the gate and drain of the on switch at every corner, where the gate sits at VDD and X at 0 V. The crossings of the corner ranges were run the same way (table below), and none is worse than the corners.
+These figures are from runs of the bench with `--corner` on the extracted netlists of 2026-12-22 (build/extracted/branch_*.spice of the final layout), and `signoff run` prints the same rows. x_shift_mv was added later. In the `.ci/run` on a clean clone of commit d27c70e on 2026-12-23 it read -2.04, -1.18 and -1.60 mV for branch_var and -0.52, -0.60 and -0.29 mV for branch_par at tt, ss and ff. The greatest terminal peak is on the gate and drain of the on switch at every corner, where the gate sits at VDD and X at 0 V. The crossings of the corner ranges were run the same way (table below), and none is worse than the corners.
 
 | crossing | branch_var k | x_low_v (V) | stress_v (V) | branch_par k | x_low_v (V) | stress_v (V) |
 |---|---|---|---|---|---|---|

@@ -220,7 +220,7 @@ The compress bench (`python3 -m cahtune.benches.compress`, `cahtune/benches/comp
 
 The `sp` port sources keep their 50 ohm z0 in series in every analysis of ngspice, so the bench alters it to 1 uohm before the transients. A run costs ten operating points (the eight of `sp` and one at the start of each transient) and 18 ns of RF, and prints its seconds. The notes on standard error, also written to `compress_codes.txt` of the run folder, give each driven code's swing, its compression at every step, the switch of the greatest terminal peak and the greatest shift of the mean of X over the 10 dBm window against its operating point. A netlist that lacks a labelled net, as the planted cbias_shorted copy does because its gates are VSS, still prints p1db_dbm and leaves stress_v out, so its row fails for the missing figure.
 
-From the `signoff run` of the tree of commit 857a6be on this machine, 2026-12-23 (8 cores, the spec group took 636 s):
+From the `.ci/run` on a clean clone of commit d27c70e, 2026-12-23, where the spec group took 579 s, the whole `signoff run` 765 s and `make test` 914 s:
 
 | figure | row | tt | ss | ff | worst of 40 samples at tt |
 |---|---|---|---|---|---|
@@ -229,7 +229,7 @@ From the `signoff run` of the tree of commit 857a6be on this machine, 2026-12-23
 | driven codes | | 0/6, 1/4 | 0/5, 1/3 | 1/5, 1/6 | 0/6, 1/4 in every sample |
 | greatest compression at 20 dBm (dB) | | 0.013 | 0.043 | 0.001 | |
 | greatest shift of the mean of X at 10 dBm (mV) | | -3.73 | -2.95 | -4.39 | -3.75 (sample 31) |
-| seconds of the run | | 81.0 | 86.2 | 71.7 | |
+| seconds of the run | | 66.5 | 69.7 | 63.8 | |
 
 No real code loses 1 dB of gain up to 20 dBm at any corner, so P-1dB is above the highest step, and the bench prints 20 dBm as a lower bound. The greatest terminal peak is the gate of an on Cpar switch, which sits at VDD and carries a little of the RF on top. Off drains peak lower, at about Vx + Vpk = 1.06 V at tt (branch bench). Within each 1.5 ns step the level of X has no time to move under the larger swings, which the divider settles with a time constant of tens of ns, so figures above 10 dBm hold for bursts that short and not for a settled carrier. At 10 dBm the transient's Y agrees with the `sp` point to 0.5 % in Im(Y), the warp of the trapezoidal rule at 20 ps ((2/h) tan(wh/2) against w), which puts the compression of the first step at -0.006 to +0.012 dB instead of 0.
 
@@ -241,7 +241,7 @@ The same file holds, on the extracted bank at tt, the mean of each of the fourte
 
 ### Every real code
 
-`doc/studies/compress_codes.py` drives every real code, in the order of the bench's ranking, in one ngspice process (`python3 doc/studies/compress_codes.py CORNER FOLDER`, run on 2026-12-23 on the netlist of commit 857a6be at tt, ss and ff, 378, 309 and 347 s):
+`doc/studies/compress_codes.py` drives every real code, in the order of the bench's ranking, in one ngspice process (`python3 doc/studies/compress_codes.py CORNER FOLDER`, run on 2026-12-23 at tt, ss and ff on build/extracted/tunebank.spice of the layout of commit ffbfabe, which the compress work did not change, three at a time, 378, 309 and 347 s):
 
 | corner | real codes | greatest peak | least P-1dB | greatest compression at 20 dBm | the two ranked codes |
 |---|---|---|---|---|---|
@@ -253,7 +253,7 @@ The ranked codes hold the greatest terminal peak and the least P-1dB at every co
 
 ### Corner crossings
 
-The bench was run outside CI at the crossings on the netlist of commit 857a6be, each with `python3 -m cahtune.benches.compress --corner NAME --dir FOLDER --netlist build/extracted/tunebank.spice` on 2026-12-23, four at a time at low priority beside a `signoff run`, so their seconds are not the bench's:
+The bench was run outside CI at the crossings on the same netlist, each with `python3 -m cahtune.benches.compress --corner NAME --dir FOLDER --netlist build/extracted/tunebank.spice` on 2026-12-23, four at a time at low priority beside a `signoff run`, so their seconds are not the bench's:
 
 | crossing | driven codes | p1db_dbm | greatest compression at 20 dBm | stress_v (V) | greatest shift of X (mV) |
 |---|---|---|---|---|---|
