@@ -218,7 +218,7 @@ The compress bench (`python3 -m cahtune.benches.compress`, `cahtune/benches/comp
 4. The fundamental of the voltage and current at each port over the last two periods of each step of the leading port gives Y11 and Y22 of the bank at that power (Y12 is the small-signal one), and the network then gives the transducer gain into RL. The compression is the small-signal gain from `sp` less that gain.
 5. p1db_dbm is the least over the two codes of the power at which the compression first reaches 1 dB, interpolated between steps. When no step reaches it, the highest step (20 dBm) is printed as a lower bound, and when the first step is past it, the first step is printed as an upper bound. stress_v is the greatest of abs(Vx), abs(Vgate) and abs(Vgate - Vx) of every switch over the 10 dBm step, read from the fourteen labelled X and switch gate nets (VSS is the source).
 
-The `sp` port sources keep their 50 ohm z0 in series in every analysis of ngspice, so the bench alters it to 1 uohm before the transients. A run costs ten operating points (the eight of `sp` and one at the start of each transient) and 18 ns of RF, and prints its seconds. The notes on standard error, also written to `compress_codes.txt` of the run folder, give each driven code's swing, its compression at every step, the switch of the greatest terminal peak and the greatest shift of the mean of X over the 10 dBm window against its operating point. A netlist that lacks a labelled net, as the planted cbias_shorted copy does because its gates are VSS, still prints p1db_dbm and leaves stress_v out, so its row fails for the missing figure.
+The `sp` port sources keep their 50 ohm z0 in series in every analysis of ngspice, so the bench alters it to 1 uohm before the transients. A run costs ten operating points (the eight of `sp` and one at the start of each transient) and 18 ns of RF, and prints its seconds. The notes on standard error, also written to `compress_codes.txt` of the run folder, give each driven code's swing, its compression at every step, the switch of the greatest terminal peak and the greatest shift of the mean of X over the 10 dBm window against its operating point. A netlist that lacks a labelled net, as the planted cbias_shorted copy does because its gates are VSS, still prints p1db_dbm and leaves stress_v out, so the compress_stress row has no figure to judge. This departs from the rule that a bench with a missing value prints no figure, so that such a copy is judged on its p1db row by a printed figure rather than by a failed run.
 
 From the `.ci/run` on a clean clone of commit d27c70e, 2026-12-23, where the spec group took 579 s, the whole `signoff run` 765 s and `make test` 914 s:
 
