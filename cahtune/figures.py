@@ -152,6 +152,12 @@ def step_errors(c):
     return np.abs(np.diff(c) / lsb - 1)
 
 
+def least_phase_code(worst):
+    """The code (v, p) of least worst-case phase, which stands in when no code is real."""
+    worst = np.asarray(worst, dtype=float)
+    return tuple(int(i) for i in np.unravel_index(int(np.argmin(worst)), worst.shape))
+
+
 def loss_code(worst, loss):
     """The code (v, p) of il_db and whether it stands in for the real codes.
 
@@ -164,7 +170,7 @@ def loss_code(worst, loss):
         raise FigureError(f"phases of shape {worst.shape} and losses of shape {loss.shape}, not 8 x 8")
     mask = real_mask(worst)
     if not mask.any():
-        return tuple(int(i) for i in np.unravel_index(int(np.argmin(worst)), worst.shape)), True
+        return least_phase_code(worst), True
     masked = np.where(mask, loss, -np.inf)
     return tuple(int(i) for i in np.unravel_index(int(np.argmax(masked)), worst.shape)), False
 

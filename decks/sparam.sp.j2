@@ -15,14 +15,6 @@ vrv rfv 0 dc 0 ac 1 portnum 1 z0 50
 vrp rfp 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
-set numdgt=10
-set appendwrite
-{% for code in codes %}
-{% for bit in range(6) %}alter vd{{ bit }} dc={{ vdd if code // 2 ** (bit % 3) % 2 else 0 }}
-{% endfor %}sp lin {{ points }} {{ fstart }} {{ fstop }}
-let code = real(frequency) * 0 + {{ code }}
-wrdata {{ data }} code Y_1_1 Y_1_2 Y_2_1 Y_2_2
-echo "sp done for code {{ code }}"
-{% endfor %}
-.endc
+{% for line in control %}{{ line }}
+{% endfor %}.endc
 .end

@@ -7,6 +7,7 @@ build/extracted/*.spice, so they follow the layout as it is now.
 """
 
 import math
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -260,6 +261,15 @@ def test_stress_against_a_hand_reading_of_the_recorded_switch():
     assert 1.0 < found < 1.5
 
 
+def test_stress_just_past_its_row():
+    rows = {spec["name"]: spec for spec in tomllib.loads((ROOT / "signoff" / "cahtune.toml").read_text())["spec"]}
+    row = rows["compress_stress"]
+    assert row["figure"] == "compress.stress_v" and row["max"] == 1.5 and "min" not in row
+    assert compress.terminal_peak([0.0, 0.3], [1.501, 1.501]) > row["max"]
+    assert compress.terminal_peak([0.0, 0.3], [1.499, 1.499]) < row["max"]
+    assert compress.terminal_peak([0.0, 1.501], [0.0, 0.0]) > row["max"]
+
+
 def test_terminal_peak_takes_the_greatest_pair():
     assert compress.terminal_peak([0.1, 1.3, -0.2], [0.0, 0.2, 0.1]) == pytest.approx(1.3)
     assert compress.terminal_peak([0.0, 0.1, -0.2], [1.2, 1.3, 1.2]) == pytest.approx(1.4)
@@ -278,7 +288,7 @@ def printed(lines):
 
 def run_of(steps, ranked=None, stand_in=False, missing=()):
     ranked = ranked or [(step.code, 0.4) for step in steps]
-    return compress.Run(np.zeros((8, 11, 2, 2)), ranked, stand_in, steps, list(missing), 10, 18.0)
+    return compress.Result(np.zeros((8, 11, 2, 2)), ranked, stand_in, steps, list(missing), 10, 18.0)
 
 
 def test_report_prints_the_least_p1db_and_the_greatest_stress():
@@ -386,7 +396,7 @@ def phases(tmp_path_factory):
     assert not missing
     deck = compress.render(folder, header, netlist, "tunebank")
     with spice.Session(deck, timeout=1800) as session:
-        session.command(compress.sp_commands(vdd, sparam.DATA))
+        session.command(sparam.sp_commands(vdd, sparam.DATA))
         drives, _, _ = compress.plan_drives(NETWORK, sparam.read_data((folder / sparam.DATA).read_text()))
         drive = drives[0]
         session.command([f"alter @{source}[z0] = {compress.PORT_Z0_TRANSIENT}" for source in compress.SOURCES.values()])

@@ -216,3 +216,16 @@ def test_lsb_bit_q_against_omega_c_r_of_the_switch(tools, live, tmp_path):
         step = y[1, AT, port, port] - y[0, AT, port, port]
         assert low * by_hand <= step.imag / step.real <= high * by_hand, name
         assert step.imag / W == pytest.approx(c * c / (c + coff), rel=0.05), name
+
+
+def test_code_alters_set_d0_to_d5_from_the_code():
+    lines = sparam.code_alters((5, 2), 1.2)
+    assert lines == ["alter vd0 dc=1.2", "alter vd1 dc=0", "alter vd2 dc=1.2",
+                     "alter vd3 dc=0", "alter vd4 dc=1.2", "alter vd5 dc=0"]
+    assert sparam.code_alters((2, 5), 1.08)[1] == "alter vd1 dc=1.08" and sparam.code_alters((2, 5), 1.08)[0] == "alter vd0 dc=0"
+
+
+def test_sp_commands_take_every_code_once():
+    lines = sparam.sp_commands(1.2, "sparam.data")
+    assert sum(line.startswith("sp lin 11 ") for line in lines) == 8
+    assert [line for line in lines if line.startswith("let code")][-1].endswith("+ 7")

@@ -44,15 +44,10 @@ def settle_periods(cell, plan):
 
 def fundamental(wave, periods):
     """Peak amplitude of the component at the period of a wave sampled over whole periods."""
-    samples = len(wave)
-    phase = np.exp(-2j * math.pi * periods * np.arange(samples) / samples)
-    return 2 * abs(np.sum(wave * phase)) / samples
+    return abs(common.phasor(wave, periods))
 
 
-def terminal_peaks(x, gate):
-    """Greatest absolute voltage of each terminal pair of the switch; source and bulk are at VSS."""
-    return {"drain-source": float(np.max(np.abs(x))), "gate-source": float(np.max(np.abs(gate))),
-            "gate-drain": float(np.max(np.abs(gate - x)))}
+terminal_peaks = common.terminal_peaks
 
 
 def worst_stress(states):

@@ -1,11 +1,14 @@
 """Run set-up shared by the benches, under signoff or on their own."""
 
 import argparse
+import math
 import os
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from cahtune import spice
 
@@ -50,17 +53,24 @@ def setup(args):
 
 def main(argv, bench, cell, description, simulate, report):
     """Run simulate on the cell's netlist and print the lines of report; 1 and no figure on any failure."""
-    parser = argparse.ArgumentParser(description=description)
-    add_arguments(parser)
-    args = parser.parse_args(argv)
-    try:
-        run = setup(args)
-        lines = report(simulate(run.folder, run.header, run.netlist, args.cell or cell))
-    except spice.SimulationError as error:
-        print(f"{bench} bench failed: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    def measure(run, chosen, elapsed):
+        return report(simulate(run.folder, run.header, run.netlist, chosen or cell)), []
+
+    return timed_main(argv, bench, description, measure)
+
+
+def phasor(samples, periods):
+    """Peak phasor of the component of periods cycles over samples that span exactly that many, from the first."""
+    samples = np.asarray(samples, dtype=float)
+    turns = np.exp(-2j * math.pi * periods * np.arange(samples.size) / samples.size)
+    return 2 * np.sum(samples * turns) / samples.size
+
+
+def terminal_peaks(x, gate):
+    """Greatest absolute voltage of each terminal pair of a switch whose source and bulk are at VSS."""
+    x, gate = np.asarray(x, dtype=float), np.asarray(gate, dtype=float)
+    return {"drain-source": float(np.max(np.abs(x))), "gate-source": float(np.max(np.abs(gate))),
+            "gate-drain": float(np.max(np.abs(gate - x)))}
 
 
 def timed_main(argv, bench, description, measure, errors=(), notes_file=None):
@@ -79,7 +89,8 @@ def timed_main(argv, bench, description, measure, errors=(), notes_file=None):
     except (spice.SimulationError,) + tuple(errors) as error:
         print(f"{bench} bench failed: {error}", file=sys.stderr)
         return 1
-    print("\n".join(notes), file=sys.stderr)
+    if notes:
+        print("\n".join(notes), file=sys.stderr)
     if notes_file:
         (run.folder / notes_file).write_text("\n".join(notes) + "\n")
     print("\n".join(lines))

@@ -95,7 +95,7 @@ def candidates(zin, freq):
     mask = figures.real_mask(worst)
     if mask.any():
         return [tuple(int(i) for i in code) for code in np.argwhere(mask)], False
-    return [tuple(int(i) for i in np.unravel_index(int(np.argmin(worst)), worst.shape))], True
+    return [figures.least_phase_code(worst)], True
 
 
 def delays(rfv, rfp, freq=FREQ):
@@ -178,8 +178,7 @@ def fundamental(time_points, values, freq=FREQ, periods=WINDOW_PERIODS):
     if abs((time_points[-1] - time_points[0]) * freq - periods) > 1e-6 * periods:
         raise CompressError(f"the window of {(time_points[-1] - time_points[0]) * 1e9:.4g} ns "
                             f"is not {periods} periods at {freq:.4g} Hz")
-    count = time_points.size - 1
-    return 2 / count * np.sum(values[:-1] * np.exp(-2j * math.pi * freq * time_points[:-1]))
+    return common.phasor(values[:-1], periods) * np.exp(-2j * math.pi * freq * time_points[0])
 
 
 def large_signal_y(voltages, currents, y12):
@@ -231,8 +230,7 @@ def least_p1db(found):
 
 def terminal_peak(x, gate):
     """Greatest absolute voltage between two terminals of a switch whose source is at VSS."""
-    x, gate = np.asarray(x, dtype=float), np.asarray(gate, dtype=float)
-    return float(max(np.max(np.abs(x)), np.max(np.abs(gate)), np.max(np.abs(gate - x))))
+    return max(common.terminal_peaks(x, gate).values())
 
 
 # simulation
@@ -332,23 +330,8 @@ def analyse(network, drive, record, switches=SWITCHES):
     return Steps(drive.code, compression, y_first, stress, (shifts[moved], moved))
 
 
-def code_alters(code, vdd):
-    var, par = code
-    return [f"alter vd{bit} dc={vdd if ((var, par)[bit // 3] >> (bit % 3)) & 1 else 0}" for bit in range(6)]
-
-
-def sp_commands(vdd, data):
-    lines = ["set numdgt=10", "set appendwrite"]
-    for code in range(figures.CODES):
-        lines += code_alters((code, code), vdd)
-        lines += [f"sp lin {len(figures.BAND)} {figures.BAND[0]:.9g} {figures.BAND[-1]:.9g}",
-                  f"let code = real(frequency) * 0 + {code}",
-                  f"wrdata {data} code Y_1_1 Y_1_2 Y_2_1 Y_2_2"]
-    return lines + ["unset appendwrite"]
-
-
 def transient_commands(drive, vdd, data, names, alters=None, stop=None):
-    lines = code_alters(drive.code, vdd) + (alters if alters is not None else drive_alters(drive))
+    lines = sparam.code_alters(drive.code, vdd) + (alters if alters is not None else drive_alters(drive))
     lines += [f"save {' '.join(names)}",
               f"tran {TIME_STEP:.9g} {stop or drive.stop:.9g} 0 {TIME_STEP:.9g}",
               "linearize", "set wr_singlescale", "set wr_vecnames",
@@ -376,7 +359,7 @@ def transient(session, folder, drive, vdd, nets, alters=None, stop=None):
 
 
 @dataclass(frozen=True)
-class Run:
+class Result:
     y: np.ndarray           # (8, F, 2, 2) of the codes k/k
     ranked: list            # (code, drain swing) of the driven codes
     stand_in: bool
@@ -394,7 +377,7 @@ def simulate(folder, header, netlist, network, cell="tunebank", count=RANKED):
     data = folder / sparam.DATA
     data.unlink(missing_ok=True)
     with spice.Session(deck, timeout=3600) as session:
-        session.command(sp_commands(vdd, data.name))
+        session.command(sparam.sp_commands(vdd, data.name))
         if not data.is_file():
             raise spice.SimulationError(f"ngspice wrote no {sparam.DATA}")
         y = sparam.read_data(data.read_text())
@@ -402,7 +385,7 @@ def simulate(folder, header, netlist, network, cell="tunebank", count=RANKED):
         session.command([f"alter @{source}[z0] = {PORT_Z0_TRANSIENT}" for source in SOURCES.values()])
         steps = [analyse(network, drive, transient(session, folder, drive, vdd, nets)) for drive in drives]
     ranked = [(drive.code, swings[drive.code]) for drive in drives]
-    return Run(y, ranked, stand_in, steps, missing, figures.CODES + len(drives),
+    return Result(y, ranked, stand_in, steps, missing, figures.CODES + len(drives),
                sum(drive.stop for drive in drives) * 1e9)
 
 
