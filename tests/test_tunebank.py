@@ -6,7 +6,7 @@ import pytest
 
 from cahtune import spice
 from cahtune.benches import bias
-from cahtune.layout import branch, magic, tunebank
+from cahtune.layout import branch, inv_buf, magic, tunebank
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -35,12 +35,29 @@ def test_schematic_repeats_each_lsb_branch_by_the_bit_weight():
     count = {}
     for words in lines:
         count[words[-1]] = count.get(words[-1], 0) + 1
-    assert count == {"latch6": 1, "inv_buf": 12, "branch_var": 7, "branch_par": 7}
+    drivers = {name: count.pop(name) for name in list(count) if name.startswith("inv_buf")}
+    assert count == {"latch6": 1, "branch_var": 7, "branch_par": 7}
+    assert sum(drivers.values()) == 12
     for bit, weight, bank, node in [(0, 1, "branch_var", "RFV"), (1, 2, "branch_var", "RFV"), (2, 4, "branch_var", "RFV"),
                                     (3, 1, "branch_par", "RFP"), (4, 2, "branch_par", "RFP"), (5, 4, "branch_par", "RFP")]:
         found = [words for words in lines if words[-1] == bank and words[2] == f"g{bit}"]
         assert len(found) == weight
         assert all(words[1:5] == [node, f"g{bit}", f"gb{bit}", "VSS"] for words in found)
+
+
+def test_schematic_and_layout_size_each_driver_alike():
+    lines = [line.split() for line in schematic().splitlines() if line.startswith("XD")]
+    found = {(int(words[0][3:]), "G" if words[0][2] == "G" else "GB"): words[-1] for words in lines}
+    assert found == tunebank.DRIVERS
+
+
+def test_driver_sizes_follow_their_loads():
+    """A G driver grows with the gates of its Cvar bit, a GB driver with the off branches of its bit."""
+    fingers = {key: inv_buf.SIZES[name] for key, name in tunebank.DRIVERS.items()}
+    for bit in tunebank.BITS:
+        assert fingers[(bit.index, "GB")] == 2 * bit.weight
+        assert fingers[(bit.index, "G")] == (bit.weight if bit.bank == "var" else 1)
+    assert sum(fingers.values()) == 38
 
 
 def test_no_multiplier_on_a_subcircuit_of_the_project():
@@ -59,7 +76,7 @@ def test_layout_places_every_branch_once(drawn):
     top = drawn[-1]
     placed = [child for child, *_ in top.uses]
     assert placed.count("branch_var") == 7 and placed.count("branch_par") == 7
-    assert placed.count("inv_buf") == 12 and placed.count("latch6") == 1
+    assert sum(name.startswith("inv_buf") for name in placed) == 12 and placed.count("latch6") == 1
     assert len({name for *_, name in top.uses}) == len(top.uses)
 
 

@@ -1,4 +1,8 @@
-"""inv_buf: non-inverting buffer of two inverters, sized for the gate network of the Cvar MSB."""
+"""inv_buf: non-inverting buffer of two inverters, the output stage in fingers of one size.
+
+inv_buf, of eight fingers, was sized for the gate network of the Cvar MSB.
+tunebank sizes each of its drivers for its own load from the smaller ones.
+"""
 
 from . import cmos
 
@@ -20,6 +24,14 @@ def columns(fingers=LAST_FINGERS, first=FIRST, last=LAST):
     return row
 
 
-def cells(name="inv_buf", fingers=LAST_FINGERS):
+# the cells of the library, by output fingers
+SIZES = {"inv_buf": LAST_FINGERS, "inv_buf_4": 4, "inv_buf_2": 2, "inv_buf_1": 1}
+
+
+def cells(name="inv_buf", fingers=None):
+    if fingers is None:
+        if name not in SIZES:
+            raise ValueError(f"no size of inv_buf is named {name}")
+        fingers = SIZES[name]
     directions = {"A": "input", "Y": "output"}
     return [cmos.build(name, columns(fingers), PORTS, directions)]

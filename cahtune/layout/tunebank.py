@@ -129,6 +129,14 @@ class Bit:
 
 BITS = [Bit("var", 0, 1), Bit("var", 1, 2), Bit("var", 2, 4), Bit("par", 3, 1), Bit("par", 4, 2), Bit("par", 5, 4)]
 
+# drivers by (bit, G or GB): a G driver charges the gates of its bit behind Rbias, a GB driver carries
+# 40 uA of Rx for each off branch of its bit, so its pull-up is kept as strong for each branch as the
+# eight fingers of the Cvar MSB's driver were; the Cpar gates are a fifth of the Cvar gates
+DRIVERS = {(0, "G"): "inv_buf_1", (1, "G"): "inv_buf_2", (2, "G"): "inv_buf_4",
+           (3, "G"): "inv_buf_1", (4, "G"): "inv_buf_1", (5, "G"): "inv_buf_1",
+           (0, "GB"): "inv_buf_2", (1, "GB"): "inv_buf_4", (2, "GB"): "inv_buf",
+           (3, "GB"): "inv_buf_2", (4, "GB"): "inv_buf_4", (5, "GB"): "inv_buf"}
+
 
 def net_names(bank, bit, index):
     """The extracted names of G, GB, the switch gate and X of branch index of a bit.
@@ -155,16 +163,16 @@ def cells(name="tunebank", var_sizes=None, par_sizes=None):
         par_sizes = par_sizes or branch.sizes_for(plan, "par")
     var_cells = branch.cells("branch_var", var_sizes)
     par_cells = branch.cells("branch_par", par_sizes)
-    buffer = inv_buf.cells()[-1]
+    drivers = {key: inv_buf.cells(size)[-1] for key, size in DRIVERS.items()}
     latch = latch6.cells()[-1]
     children = []
-    for cell in var_cells + par_cells + [buffer, latch]:
+    for cell in var_cells + par_cells + list(drivers.values()) + [latch]:
         if cell.name not in {child.name for child in children}:
             children.append(cell)
-    return children + [build(name, var_cells[-1], par_cells[-1], buffer, latch)]
+    return children + [build(name, var_cells[-1], par_cells[-1], drivers, latch)]
 
 
-def build(name, var, par, buffer, latch):
+def build(name, var, par, drivers, latch):
     cell = magic.Cell(name)
     wiring = Wiring(cell)
     vias = []
@@ -210,7 +218,7 @@ def build(name, var, par, buffer, latch):
 
     # logic: latch, two rows of drivers, in one ring
     taps = [y + (PIN_Y[0] + PIN_Y[1]) / 2 for y in (place[1] for place in par_places.values())]
-    logic = draw_logic(cell, wiring, buffer, latch, columns[3] - GAP + 1.5, columns[3] + width_v - 0.5, low_y, taps)
+    logic = draw_logic(cell, wiring, drivers, latch, columns[3] - GAP + 1.5, columns[3] + width_v - 0.5, low_y, taps)
 
     # gate tracks in the channel and drops to every Cvar branch
     track_y = {}
@@ -435,7 +443,7 @@ def pin_centre(cell, port):
     raise magic.LayoutError(f"{cell.name} has no port {port}")
 
 
-def draw_logic(cell, wiring, buffer, latch, x_left, x_right, base, taps):
+def draw_logic(cell, wiring, drivers, latch, x_left, x_right, base, taps):
     """Latch at the bottom, Cvar drivers above it, Cpar drivers above those, all in one p+ ring.
 
     The Metal4 runs to the Cpar lines keep clear of the heights where those
@@ -453,11 +461,11 @@ def draw_logic(cell, wiring, buffer, latch, x_left, x_right, base, taps):
         for slot, key in enumerate(keys):
             x = origin + slot * BUFFER_PITCH + (ROW2_SHIFT if row == 2 else 0.0)
             buffers[key] = (x, rows[row], row)
-            cell.place(buffer, x, rows[row], f"d{'g' if key[1] == 'G' else 'b'}{key[0]}")
+            cell.place(drivers[key], x, rows[row], f"d{'g' if key[1] == 'G' else 'b'}{key[0]}")
 
-    def at(placed, port):
+    def at(placed, port, child=latch):
         x0, y0 = placed
-        x, y, rect = pin_centre(latch if placed == latch_at else buffer, port)
+        x, y, rect = pin_centre(child, port)
         return x0 + x, y0 + y, magic.Rect(x0 + rect.x1, y0 + rect.y1, x0 + rect.x2, y0 + rect.y2)
 
     # latch outputs to driver inputs: up on Metal3, across on Metal4, up on Metal3
@@ -467,7 +475,7 @@ def draw_logic(cell, wiring, buffer, latch, x_left, x_right, base, taps):
         net = f"{'q' if kind == 'G' else 'qb'}{bit}"
         lx, ly, pin = at(latch_at, f"{kind}{bit}")
         bx, by, row = buffers[key]
-        ax, ay, input_pin = at((bx, by), "A")
+        ax, ay, input_pin = at((bx, by), "A", drivers[key])
         wiring.stack(lx, ly, 2, 3, net, track=pin)
         wiring.wire("metal3", magic.Rect(lx - 0.15, ly, lx + 0.15, jog + 0.15), net)
         wiring.stack(lx, jog, 3, 4, net)
@@ -496,13 +504,15 @@ def draw_logic(cell, wiring, buffer, latch, x_left, x_right, base, taps):
     for key, (bx, by, row) in buffers.items():
         bit, kind = key
         net = f"{kind.lower()}{bit}"
-        _, yy, pin = at((bx, by), "Y")
+        _, yy, pin = at((bx, by), "Y", drivers[key])
+        xx = bx + (5.0 if row == 1 else 6.5)
+        if pin.x2 < xx + 0.2:
+            # a smaller driver's Y track runs on Metal2 out to the column of its output
+            pin = wiring.wire("metal2", magic.Rect(pin.x1, pin.y1, xx + 0.2, pin.y2), net)
         if row == 1:
-            xx = bx + 5.0
             wiring.stack(xx, yy, 2, 3, net, track=pin)
             outputs[key] = magic.Rect(xx - 0.15, yy, xx + 0.15, yy + 0.3)
         else:
-            xx = bx + 6.5
             band = bands.pop(0)
             wiring.stack(xx, yy, 2, 3, net, track=pin)
             wiring.wire("metal3", magic.Rect(xx - 0.15, yy, xx + 0.15, band + 0.15), net)
@@ -515,7 +525,7 @@ def draw_logic(cell, wiring, buffer, latch, x_left, x_right, base, taps):
     # supplies: VSS rails out to the ring, VDD rails to a Metal2 strap down to the bottom edge
     strap = magic.Rect(inner + 0.6, 0.0, inner + 1.2, rows[2] + 9.0)
     wiring.wire("metal2", strap, "VDD")
-    placed = [(latch, latch_at)] + [(buffer, (bx, by)) for bx, by, _ in buffers.values()]
+    placed = [(latch, latch_at)] + [(drivers[key], (bx, by)) for key, (bx, by, _) in buffers.items()]
     for child, (x0, y0) in placed:
         for port, target in (("VDD", strap), ("VSS", None)):
             _, _, rect = pin_centre(child, port)

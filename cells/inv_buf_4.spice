@@ -1,0 +1,7 @@
+* inv_buf_4: inv_buf with 4 output fingers, for a driver of tunebank with a lighter load
+.subckt inv_buf_4 A Y VDD VSS
+XMN1 mid A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMP1 mid A VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMN2 Y mid VSS VSS sg13_lv_nmos w=5.0u l=0.13u ng=4
+XMP2 Y mid VDD VDD sg13_lv_pmos w=22.8u l=0.2u ng=4
+.ends inv_buf_4
