@@ -483,7 +483,8 @@ def write_plan(plan, path=PLAN_FILE, swings=()):
     ]
     for found in swings:
         lines += ["", f"# 10 dBm at the real code of highest Re(Zin), {found.var}/{found.par}",
-                  f"[swing.{found.corner}]", f"re_zin = {round(found.re_zin, 4)!r}",
+                  f"[swing.{found.corner}]", f"var = {found.var}", f"par = {found.par}",
+                  f"re_zin = {round(found.re_zin, 4)!r}",
                   f"rfp = {round(found.rfp, 4)!r}", f"rfv = {round(found.rfv, 4)!r}"]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -498,6 +499,18 @@ def read_swing(corner, path=PLAN_FILE):
     for value in values:
         tpmn.positive(f"swing at {corner}", value, SizingError)
     return values
+
+
+def read_swing_code(corner, path=PLAN_FILE):
+    """The real code of highest Re(Zin) at a corner from the plan, as (var, par)."""
+    try:
+        table = tomllib.loads(Path(path).read_text())["swing"][corner]
+        code = table["var"], table["par"]
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"no code of highest Re(Zin) at {corner} in {path}: {error!r}") from None
+    if not all(isinstance(bank, int) and not isinstance(bank, bool) and 0 <= bank < figures.CODES for bank in code):
+        raise SizingError(f"the code of highest Re(Zin) at {corner} in {path} is {code!r}, not two codes of 0 to 7")
+    return code
 
 
 def read_plan(path=PLAN_FILE):

@@ -336,6 +336,26 @@ def test_swing_round_trip_and_bad_tables(tmp_path):
         sizing.read_swing("ss", tmp_path / "nokit_plan.toml")
 
 
+def test_swing_code_round_trip_and_bad_tables(tmp_path):
+    found = sizing.swing(plan(), DEVICES["ss"])
+    path = tmp_path / "plan.toml"
+    sizing.write_plan(plan(), path, [found])
+    assert sizing.read_swing_code("ss", path) == (found.var, found.par)
+    with pytest.raises(sizing.SizingError):
+        sizing.read_swing_code("tt", path)
+    for text in ("[swing.ss]\nvar = 0\n", "[swing.ss]\nvar = 0\npar = 8\n", "[swing.ss]\nvar = -1\npar = 6\n",
+                 "[swing.ss]\nvar = 0.5\npar = 6\n", "[swing.ss]\nvar = true\npar = 6\n", "[swing.ss\n"):
+        path.write_text(text)
+        with pytest.raises(sizing.SizingError):
+            sizing.read_swing_code("ss", path)
+
+
+def test_committed_plan_names_a_code_at_each_corner():
+    assert sizing.read_swing_code("tt") == (0, 7)
+    assert sizing.read_swing_code("ss") == (0, 6)
+    assert sizing.read_swing_code("ff") == (1, 6)
+
+
 @pytest.mark.parametrize("rows", [[(0, 7, 19.0, 2.2), (3, 2, 9.0, 2.4)], [(3, 2, 9.0, 2.4), (0, 7, 19.0, 2.2)]])
 def test_swing_takes_the_code_of_highest_re_zin_in_either_order(rows, monkeypatch):
     condition = sizing.Condition("tt", 0.0, plan().l3, list(rows))
