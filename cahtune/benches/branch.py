@@ -10,7 +10,6 @@ the shift of X from the off branch's operating point before the drive.
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -157,8 +156,7 @@ def main(argv=None):
         if cell not in NODE:
             raise spice.SimulationError(f"no bank node for cell {cell}")
         run = common.setup(args)
-        process = spice.CORNERS[args.corner].process if args.corner else os.environ.get("SIGNOFF_PROCESS", "")
-        found, vpk = simulate(run.folder, run.header, run.netlist, cell, process)
+        found, vpk = simulate(run.folder, run.header, run.netlist, cell, run.process)
     except (spice.SimulationError, sizing.SizingError) as error:
         print(f"branch bench failed: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@ import math
 import os
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +18,7 @@ class Run:
     folder: Path
     header: Path
     netlist: Path
+    process: str = ""   # MOS corner of the run: tt, ss or ff
 
 
 def add_arguments(parser):
@@ -26,18 +27,25 @@ def add_arguments(parser):
     parser.add_argument("--netlist", help="netlist of the cell (default: $SIGNOFF_NETLIST)")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--cell", help="subcircuit name of the cell")
+    parser.add_argument("--temp", type=float, help="with --corner, this temperature in C in place of the corner's")
 
 
 def setup(args):
     """Take signoff's folder, header and netlist, or make a header for --corner."""
+    if args.temp is not None and not args.corner:
+        raise spice.SimulationError("--temp needs --corner; under signoff the run's header sets the temperature")
     if args.corner:
         if not (args.dir and args.netlist):
             raise spice.SimulationError("--corner needs --dir and --netlist")
         folder = Path(args.dir)
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
-        header.write_text(spice.header(spice.CORNERS[args.corner]))
+        corner = spice.CORNERS[args.corner]
+        if args.temp is not None:
+            corner = replace(corner, temp=args.temp)
+        header.write_text(spice.header(corner))
         netlist = Path(args.netlist)
+        process = spice.CORNERS[args.corner].process
     else:
         missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
         if missing:
@@ -45,10 +53,11 @@ def setup(args):
         folder = Path(args.dir or os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(args.netlist or os.environ["SIGNOFF_NETLIST"])
+        process = os.environ.get("SIGNOFF_PROCESS", "")
     for path in (header, netlist):
         if not path.is_file():
             raise spice.SimulationError(f"{path} does not exist")
-    return Run(folder.resolve(), header.resolve(), netlist.resolve())
+    return Run(folder.resolve(), header.resolve(), netlist.resolve(), process)
 
 
 def main(argv, bench, cell, description, simulate, report):
