@@ -1,4 +1,5 @@
 * tunebank compress: two-port sp at the codes k/k, then the ports driven by stepped sines
+{% import "logic_holds.sp.j2" as logic_holds -%}
 .include {{ header }}
 .include {{ netlist }}
 .options klu
@@ -16,4 +17,5 @@ vrp rfp np0 dc 0 ac 1 portnum 2 z0 50
 {% for step in range(steps) %}vrv{{ step }} nv{{ step }} {{ "nv%d" % (step + 1) if step + 1 < steps else 0 }} dc 0 sin(0 0 {{ freq }} 0)
 vrp{{ step }} np{{ step }} {{ "np%d" % (step + 1) if step + 1 < steps else 0 }} dc 0 sin(0 0 {{ freq }} 0)
 {% endfor %}
+{{ logic_holds.holds(logic, open_ohm) }}
 .end

@@ -1,4 +1,5 @@
 * tunebank wake: one transient without RF through the load, sleep and enable of each code, then sp points
+{% import "logic_holds.sp.j2" as logic_holds -%}
 .include {{ header }}
 .include {{ netlist }}
 .options klu
@@ -18,11 +19,8 @@ vrp rfp 0 dc 0 ac 1 portnum 2 z0 50
 {% for net in holds %}vh{{ loop.index0 }} h{{ loop.index0 }} 0 dc 0
 rh{{ loop.index0 }} h{{ loop.index0 }} x1.{{ net }} {{ open_ohm }} ac={{ open_ohm }}
 {% endfor %}
-* holds on the logic, joined at every sp point at the levels of the enabled code, so that its operating point
-* starts from the latch's state and needs no gmin stepping; the holds are open at 2 GHz as above
-{% for net in logic %}vl{{ loop.index0 }} l{{ loop.index0 }} 0 dc 0
-rl{{ loop.index0 }} l{{ loop.index0 }} x1.{{ net }} {{ open_ohm }} ac={{ open_ohm }}
-{% endfor %}
+* holds on the logic, joined at every sp point at the levels of the enabled code
+{{ logic_holds.holds(logic, open_ohm) }}
 .nodeset {% for net, level in nodeset.items() %} v(x1.{{ net }})={{ level }}{% endfor %}
 
 .end

@@ -133,3 +133,37 @@ def logic_levels(bits, en):
             if en:
                 levels[f"xl_gp{bit}"] = 0
     return levels
+
+
+BITS = 6
+# nets of the latch and of the driver inputs that some code sets; the driver outputs G and GB are left out,
+# because Rbias draws current from them while a gate charges
+LOGIC_NETS = sorted({net for value in range(1 << BITS) for en in (False, True)
+                     for net in logic_levels([value >> bit & 1 for bit in range(BITS)], en)}
+                    - {f"{kind}{bit}" for kind in ("g", "gb") for bit in range(BITS)})
+OPEN_OHM = 1e12
+HELD_OHM = 1e-3
+
+
+def code_bits(code):
+    """D0 to D5 (0 or 1) of a code (var, par), D0 the LSB of the Cvar code and D3 that of the Cpar code."""
+    if len(code) != 2 or not all(isinstance(bank, int) and 0 <= bank < 8 for bank in code):
+        raise ValueError(f"code {code!r} is not two codes of 0 to 7")
+    return [code[bit // 3] >> (bit % 3) & 1 for bit in range(BITS)]
+
+
+def logic_hold_alters(bits, en, vdd, nets=LOGIC_NETS):
+    """alter lines that join the logic holds of a deck (decks/logic_holds.sp.j2) at the levels of bits and EN.
+
+    A held net sits at its level in every operating point, so the Newton
+    iteration starts from the latch's state and needs no gmin stepping; a net
+    that the state leaves floating is let go. The holds are open at 2 GHz.
+    """
+    levels = logic_levels(bits, en)
+    lines = []
+    for index, net in enumerate(nets):
+        if net in levels:
+            lines += [f"alter vl{index} dc={vdd * levels[net]:.6g}", f"alter rl{index} = {HELD_OHM:g}"]
+        else:
+            lines.append(f"alter rl{index} = {OPEN_OHM:g}")
+    return lines

@@ -331,7 +331,7 @@ def analyse(network, drive, record, switches=SWITCHES):
 
 
 def transient_commands(drive, vdd, data, names, alters=None, stop=None):
-    lines = sparam.code_alters(drive.code, vdd) + (alters if alters is not None else drive_alters(drive))
+    lines = sparam.enabled_alters(drive.code, vdd) + (alters if alters is not None else drive_alters(drive))
     lines += [f"save {' '.join(names)}",
               f"tran {TIME_STEP:.9g} {stop or drive.stop:.9g} 0 {TIME_STEP:.9g}",
               "linearize", "set wr_singlescale", "set wr_vecnames",
@@ -341,7 +341,7 @@ def transient_commands(drive, vdd, data, names, alters=None, stop=None):
 
 def render(folder, header, netlist, cell):
     return spice.render("compress.sp.j2", Path(folder) / "compress.sp", header=header, netlist=netlist, cell=cell,
-                        steps=len(POWERS_DBM), freq=FREQ)
+                        steps=len(POWERS_DBM), freq=FREQ, logic=common.LOGIC_NETS, open_ohm=f"{common.OPEN_OHM:g}")
 
 
 def transient(session, folder, drive, vdd, nets, alters=None, stop=None):

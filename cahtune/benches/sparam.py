@@ -57,15 +57,19 @@ def read_data(text, freq=figures.BAND):
 
 def code_alters(code, vdd):
     """alter lines of the sources on D0 to D5 for the code (var, par)."""
-    var, par = code
-    return [f"alter vd{bit} dc={vdd if ((var, par)[bit // 3] >> (bit % 3)) & 1 else 0}" for bit in range(6)]
+    return [f"alter vd{bit} dc={vdd if level else 0}" for bit, level in enumerate(common.code_bits(code))]
+
+
+def enabled_alters(code, vdd):
+    """The code on D0 to D5, and the logic holds at its levels with EN high."""
+    return code_alters(code, vdd) + common.logic_hold_alters(common.code_bits(code), True, vdd)
 
 
 def sp_commands(vdd, data, freq=figures.BAND):
     """Control lines of the two-port sp at the codes k/k, appended to data in the rows that read_data takes."""
     lines = ["set numdgt=10", "set appendwrite"]
     for code in CODES:
-        lines += code_alters((code, code), vdd)
+        lines += enabled_alters((code, code), vdd)
         lines += [f"sp lin {len(freq)} {freq[0]:.9g} {freq[-1]:.9g}",
                   f"let code = real(frequency) * 0 + {code}",
                   f"wrdata {data} code Y_1_1 Y_1_2 Y_2_1 Y_2_2"]
@@ -78,7 +82,8 @@ def simulate(folder, header, netlist, cell="tunebank"):
     data.unlink(missing_ok=True)
     freq = figures.BAND
     spice.run_template("sparam.sp.j2", folder, timeout=1800, header=header, netlist=netlist, cell=cell,
-                       control=sp_commands(spice.header_vdd(header), data.name, freq))
+                       control=sp_commands(spice.header_vdd(header), data.name, freq), logic=common.LOGIC_NETS,
+                       open_ohm=f"{common.OPEN_OHM:g}")
     if not data.is_file():
         raise spice.SimulationError(f"ngspice wrote no {DATA}")
     return read_data(data.read_text(), freq)

@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from cahtune import figures, sizing, spice
-from cahtune.benches import common, latch_load
+from cahtune.benches import common, latch_load, sparam
 from cahtune.layout import tunebank
 
 FREQ = figures.FREQ
@@ -26,17 +26,12 @@ LIMIT = 0.05
 WINDOW = 250e-9          # a bank still outside the band this long after enable fails at this figure
 SAMPLES = 4              # held sp points a code
 FIRST = 20e-9            # the first sample inside the window, near the time constant of the Cvar MSB gates
-OPEN_OHM = 1e12          # a hold out of circuit, and every hold at 2 GHz
-HELD_OHM = 1e-3          # a hold joined, in the operating point
+OPEN_OHM = common.OPEN_OHM    # a hold out of circuit, and every hold at 2 GHz
+HELD_OHM = common.HELD_OHM    # a hold joined, in the operating point
 FULL = (figures.CODES - 1, figures.CODES - 1)
 HOLDS = [nets[kind] for bank, bit, index in tunebank.branches()
          for nets in [tunebank.net_names(bank, bit, index)] for kind in ("gate", "x")]
 SOURCES = [f"D{bit}" for bit in range(latch_load.BITS)] + ["LD", "EN"]
-# nets of the latch and the driver inputs that any code sets; the driver outputs G and GB are left free,
-# because Rbias draws current from them while a gate charges
-LOGIC = sorted({net for value in range(1 << latch_load.BITS) for en in (False, True)
-                for net in common.logic_levels([value >> bit & 1 for bit in range(latch_load.BITS)], en)}
-               - {f"{kind}{bit}" for kind in ("g", "gb") for bit in range(latch_load.BITS)})
 POINT = "wake_point.data"
 RECORD = "wake_tran.data"
 
@@ -65,10 +60,11 @@ class Phase:
 
 def word(code):
     """D0 to D5 of a code (var, par) as one number, D0 the LSB."""
-    var, par = code
-    if not all(isinstance(bank, int) and 0 <= bank < figures.CODES for bank in code):
-        raise WakeError(f"code {code!r} is not two codes of 0 to {figures.CODES - 1}")
-    return var | par << 3
+    try:
+        bits = common.code_bits(tuple(code))
+    except (TypeError, ValueError) as error:
+        raise WakeError(str(error)) from None
+    return sum(level << bit for bit, level in enumerate(bits))
 
 
 def schedule(codes, timing=Timing()):
@@ -100,19 +96,13 @@ def sources(phases, timing=Timing()):
     return found, initial
 
 
-def logic_levels(code, en):
-    """Levels (0 or 1) of the nets of LOGIC that the code and EN set."""
-    bits = word(code)
-    levels = common.logic_levels([bits >> bit & 1 for bit in range(latch_load.BITS)], en)
-    return {net: level for net, level in levels.items() if net in LOGIC}
-
-
 def render(folder, header, netlist, cell, phases, vdd, timing=Timing()):
     points, initial = sources(phases, timing)
     levels = {node: f"{vdd * level:.6g}" for node, level in initial.items()}
-    nodeset = {net: f"{vdd * level:.6g}" for net, level in logic_levels(phases[0].code, False).items()}
+    nodeset = {net: f"{vdd * level:.6g}" for net, level in
+               common.logic_levels(common.code_bits(phases[0].code), False).items() if net in common.LOGIC_NETS}
     return spice.render("wake.sp.j2", Path(folder) / "wake.sp", header=header, netlist=netlist, cell=cell,
-                        sources=points, initial=levels, holds=HOLDS, logic=LOGIC, nodeset=nodeset,
+                        sources=points, initial=levels, holds=HOLDS, logic=common.LOGIC_NETS, nodeset=nodeset,
                         open_ohm=f"{OPEN_OHM:g}")
 
 
@@ -170,20 +160,13 @@ def enable_crossing(record, phase, vdd, timing=Timing()):
 
 
 def code_alters(code, vdd):
-    bits = word(code)
-    lines = [f"alter vd{bit} dc={vdd if bits >> bit & 1 else 0}" for bit in range(latch_load.BITS)]
-    return lines + [f"alter vld dc={vdd}", f"alter ven dc={vdd}"]
+    """The code on D0 to D5 with LD and EN high, so the latch is transparent and the bank enabled."""
+    return sparam.code_alters(code, vdd) + [f"alter vld dc={vdd}", f"alter ven dc={vdd}"]
 
 
 def point_commands(code, vdd, held=None, data=POINT):
     """Control lines of one sp point at 2 GHz of the enabled code, held at the voltages of held, or free."""
-    lines = code_alters(code, vdd)
-    levels = logic_levels(code, True)
-    for index, net in enumerate(LOGIC):
-        if net in levels:
-            lines += [f"alter vl{index} dc={vdd * levels[net]:.6g}", f"alter rl{index} = {HELD_OHM:g}"]
-        else:
-            lines.append(f"alter rl{index} = {OPEN_OHM:g}")
+    lines = code_alters(code, vdd) + common.logic_hold_alters(common.code_bits(code), True, vdd)
     if held is None:
         lines += [f"alter rh{index} = {OPEN_OHM:g}" for index in range(len(HOLDS))]
     else:
