@@ -1,7 +1,8 @@
 * tunebank sleep: codes {{ phases | map(attribute="code") | join(" and ") }} loaded, each held asleep with D turned to its complement
 .include {{ header }}
 .include {{ netlist }}
-.options klu
+* Gear, because the trapezoidal rule rings the supply current by +-4 uA from point to point at 20 ns steps
+.options klu method=gear
 
 vvdd vdd 0 dc {vdd}
 {% for node, points in sources.items() %}v{{ node | lower }} {{ node | lower }} 0 pwl({{ points }})

@@ -24,7 +24,8 @@ from cahtune.layout import tunebank
 FREQ = figures.FREQ
 LIMIT = 0.05
 WINDOW = 250e-9          # a bank still outside the band this long after enable fails at this figure
-SAMPLES = 4              # held sp points a code
+SAMPLES = 6              # held sp points a code at most
+BRACKET = 1.15           # a crossing bracketed within this ratio of times, or within 1 ns, is refined no more
 FIRST = 20e-9            # the first sample inside the window, near the time constant of the Cvar MSB gates
 OPEN_OHM = common.OPEN_OHM    # a hold out of circuit, and every hold at 2 GHz
 HELD_OHM = common.HELD_OHM    # a hold joined, in the operating point
@@ -234,7 +235,8 @@ def settle(samples, limit=LIMIT, window=WINDOW):
 
 
 def next_time(samples, limit=LIMIT, first=FIRST):
-    """Where to take the next sample, from the (time, error) samples so far; None once the last one fails.
+    """Where to take the next sample, from the (time, error) samples so far; None once the last one fails
+    or the crossing is bracketed closely enough.
 
     Until a sample lies outside the band, the next goes to first, then to
     half the earliest time. Once the crossing is bracketed, the next goes to
@@ -249,6 +251,8 @@ def next_time(samples, limit=LIMIT, first=FIRST):
         earliest = samples[0][0]
         return first if first < earliest else earliest / 2
     (t0, e0), (t1, e1) = samples[outside[-1]], samples[outside[-1] + 1]
+    if t1 <= BRACKET * t0 or t1 - t0 <= 1e-9:
+        return None
     guess = t0 + math.log(e0 / limit) / math.log(e0 / max(e1, 1e-12)) * (t1 - t0)
     low, high = t0 * (t1 / t0) ** 0.2, t0 * (t1 / t0) ** 0.8
     return min(max(guess, low), high)
