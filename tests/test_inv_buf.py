@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -119,3 +120,13 @@ def test_long_output_pmos_widens_its_column():
     short, long = cmos.positions([cmos.Diff("a", "a"), cmos.Gate("g", "g"), cmos.Diff("b", "b")]), \
         cmos.positions([cmos.Diff("a", "a"), cmos.Gate("g", "g", lp=0.2), cmos.Diff("b", "b")])
     assert long[2] - short[2] == pytest.approx(0.07)
+
+
+def test_each_size_is_a_cell_of_its_own_fingers():
+    for name, fingers in inv_buf.SIZES.items():
+        row = inv_buf.columns(fingers)
+        assert sum(1 for column in row[5::2] if column.n == "mid") == fingers, name
+        spice_text = (ROOT / "cells" / f"{name}.spice").read_text()
+        assert re.search(rf"XMP2 Y mid VDD VDD sg13_lv_pmos w={5.7 * fingers:g}u l=0.2u ng={fingers}\b", spice_text), name
+    with pytest.raises(ValueError):
+        inv_buf.cells("nokit_buf")

@@ -17,7 +17,7 @@ import pytest
 import skrf
 
 from cahtune import figures, sizing, spice, tpmn, yparams
-from cahtune.benches import sparam
+from cahtune.benches import common, sparam
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -223,6 +223,15 @@ def test_code_alters_set_d0_to_d5_from_the_code():
     assert lines == ["alter vd0 dc=1.2", "alter vd1 dc=0", "alter vd2 dc=1.2",
                      "alter vd3 dc=0", "alter vd4 dc=1.2", "alter vd5 dc=0"]
     assert sparam.code_alters((2, 5), 1.08)[1] == "alter vd1 dc=1.08" and sparam.code_alters((2, 5), 1.08)[0] == "alter vd0 dc=0"
+
+
+def test_sp_points_hold_the_logic_at_the_levels_of_their_code():
+    lines = sparam.sp_commands(1.2, "sparam.data")
+    points = [index for index, line in enumerate(lines) if line.startswith("sp lin")]
+    held = common.LOGIC_NETS.index("xl_q2")
+    first, last = lines[:points[0]], lines[points[-2] + 1:points[-1]]
+    assert f"alter vl{held} dc=0" in first and f"alter vl{held} dc=1.2" in last
+    assert f"alter rl{held} = {common.HELD_OHM:g}" in first and f"alter rl{held} = {common.HELD_OHM:g}" in last
 
 
 def test_sp_commands_take_every_code_once():
