@@ -26,7 +26,7 @@ signoff: layout
 test: netlists check-guard-ring pytest
 	@status=0; start=$$(date +%s); signoff run -v $(CONFIG) || status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; \
-	for bench in sparam compress; do \
+	for bench in sparam compress wake sleep; do \
 	  seconds=$$(sed -n 's/^seconds = //p' build/signoff/cahtune/spec/$$bench/ss/command.log 2>/dev/null); \
 	  if [ -n "$$seconds" ]; then echo "$$bench run at ss took $$seconds s"; \
 	  else echo "no seconds from the $$bench run at ss"; status=1; fi; \

@@ -17,13 +17,16 @@ rrfv rfv 0 1
 .control
 tran {{ step }} {{ stop }} 0 {{ largest }}
 meas tran vdd_v find v(vdd) at={{ phases[0].hold_from }}
-{% for phase in phases %}meas tran idd_{{ phase.index }} avg i(vvdd) from={{ phase.window_from }} to={{ phase.end }}
-meas tran ld_{{ phase.index }} max v(ld) from={{ phase.settled }} to={{ phase.end }}
+{% for phase in phases %}meas tran ld_{{ phase.index }} max v(ld) from={{ phase.settled }} to={{ phase.end }}
 meas tran en_{{ phase.index }} max v(en) from={{ phase.start }} to={{ phase.end }}
 {% for bit in range(6) %}meas tran q{{ bit }}_min_{{ phase.index }} min v(x1.xl_q{{ bit }}) from={{ phase.settled }} to={{ phase.end }}
 meas tran q{{ bit }}_max_{{ phase.index }} max v(x1.xl_q{{ bit }}) from={{ phase.settled }} to={{ phase.end }}
 meas tran g{{ bit }}_max_{{ phase.index }} max v(x1.g{{ bit }}) from={{ phase.settled }} to={{ phase.end }}
 meas tran gb{{ bit }}_max_{{ phase.index }} max v(x1.gb{{ bit }}) from={{ phase.settled }} to={{ phase.end }}
 {% endfor %}{% endfor %}print {{ names | join(" ") }}
+* the supply current at the transient's own points, which the bench averages itself: in a trial, meas avg
+* gave 0.248 for the mean of a step from 0 to 1 over a window whose exact mean was 0.385
+set wr_singlescale
+wrdata {{ data }} i(vvdd)
 .endc
 .end

@@ -1,6 +1,6 @@
 """The sleep bench: its read-back, current and schedule, on recorded runs and on the extracted bank.
 
-The cases sleep_ff.out, sleep_ld_high.out and sleep_window_ff.data are written by
+The cases sleep_ff.out, sleep_ff_supply.data and sleep_ld_high.out are written by
 tests/cases/make_sleep_cases.py. The test marked live simulates build/extracted/tunebank.spice.
 """
 
@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 EXTRACTED = ROOT / "build" / "extracted"
 RECORDED = (CASES / "sleep_ff.out").read_text()
+SUPPLY = (CASES / "sleep_ff_supply.data").read_text()
 
 
 def altered(text, name, value):
@@ -27,56 +28,77 @@ def altered(text, name, value):
 
 
 def test_sleep_current_from_a_recorded_run():
-    lines, notes = sleep.report(RECORDED, 10.0)
-    assert spice.values("\n".join(lines), ["sleep_na"])["sleep_na"] == pytest.approx(41.3219, rel=1e-5)
+    lines, notes = sleep.report(RECORDED, SUPPLY, 10.0)
+    assert spice.values("\n".join(lines), ["sleep_na"])["sleep_na"] == pytest.approx(41.3281, rel=1e-5)
     assert "sleep_na at code 63" in notes
 
 
 def test_a_run_in_which_ld_never_falls_fails():
     with pytest.raises(spice.SimulationError, match="LD reaches"):
-        sleep.report((CASES / "sleep_ld_high.out").read_text(), 10.0)
+        sleep.report((CASES / "sleep_ld_high.out").read_text(), SUPPLY, 10.0)
 
 
 def test_a_bit_that_flips_during_the_hold_fails():
     flipped = altered(RECORDED, "q3_max_0", "1.31")
     with pytest.raises(spice.SimulationError, match="bit 3 of code 0 moves"):
-        sleep.report(flipped, 10.0)
+        sleep.report(flipped, SUPPLY, 10.0)
     dropped = altered(RECORDED, "q5_min_1", "0.2")
     with pytest.raises(spice.SimulationError, match="bit 5 of code 63 moves"):
-        sleep.report(dropped, 10.0)
+        sleep.report(dropped, SUPPLY, 10.0)
 
 
 def test_a_bit_held_firmly_at_the_wrong_level_fails():
     wrong = altered(altered(RECORDED, "q2_min_0", "1.31"), "q2_max_0", "1.32")
     with pytest.raises(spice.SimulationError, match="code 0 was loaded and 4 was held"):
-        sleep.report(wrong, 10.0)
+        sleep.report(wrong, SUPPLY, 10.0)
 
 
 @pytest.mark.parametrize("name, value, message", [("en_1", "0.2", "EN reaches"), ("gb4_max_0", "0.3", "GB4 reaches"),
                                                   ("g0_max_1", "0.14", "G0 reaches")])
 def test_a_hold_that_is_not_asleep_fails(name, value, message):
     with pytest.raises(spice.SimulationError, match=message):
-        sleep.report(altered(RECORDED, name, value), 10.0)
+        sleep.report(altered(RECORDED, name, value), SUPPLY, 10.0)
 
 
 def test_levels_just_inside_the_read_back_thresholds_pass():
     vdd = 1.32
     edge = altered(altered(RECORDED, "q0_max_0", f"{0.1 * vdd - 1e-4:.6f}"), "q0_min_1", f"{0.9 * vdd + 1e-4:.6f}")
-    sleep.report(edge, 10.0)
+    sleep.report(edge, SUPPLY, 10.0)
     with pytest.raises(spice.SimulationError):
-        sleep.report(altered(RECORDED, "q0_max_0", f"{0.1 * vdd + 1e-4:.6f}"), 10.0)
+        sleep.report(altered(RECORDED, "q0_max_0", f"{0.1 * vdd + 1e-4:.6f}"), SUPPLY, 10.0)
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "feeds"])
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
 def test_missing_or_garbled_output_fails(damage):
     if damage == "missing":
-        text = "\n".join(line for line in RECORDED.splitlines() if not line.lstrip().startswith("idd_1"))
-    elif damage == "garbled":
-        text = altered(RECORDED, "idd_0", "-3.8e-08x")
+        text = "\n".join(line for line in RECORDED.splitlines() if not line.lstrip().startswith("ld_1"))
     else:
-        text = altered(RECORDED, "idd_1", "4.1e-08")
+        text = altered(RECORDED, "q4_min_0", "-3.8e-08x")
     with pytest.raises(spice.SimulationError):
-        sleep.report(text, 10.0)
+        sleep.report(text, SUPPLY, 10.0)
+
+
+def supply_rows(text):
+    return [line for line in text.splitlines() if line.strip()]
+
+
+@pytest.mark.parametrize("damage", ["empty", "garbled", "short", "backwards", "feeds", "columns"])
+def test_missing_or_garbled_supply_fails(damage):
+    rows = supply_rows(SUPPLY)
+    if damage == "empty":
+        text = ""
+    elif damage == "garbled":
+        text = "\n".join(rows[:20] + [rows[20].split()[0] + " 1.2.3e-08"] + rows[21:])
+    elif damage == "short":
+        text = "\n".join(rows[:5])
+    elif damage == "backwards":
+        text = "\n".join(rows[:20] + [rows[21], rows[20]] + rows[22:])
+    elif damage == "feeds":
+        text = "\n".join(f"{row.split()[0]} {-float(row.split()[1])}" for row in rows)
+    else:
+        text = "\n".join(f"{row} 0" for row in rows)
+    with pytest.raises(spice.SimulationError):
+        sleep.report(RECORDED, text, 10.0)
 
 
 def test_worst_code_in_either_order():
@@ -87,18 +109,22 @@ def test_worst_code_in_either_order():
         sleep.worst({})
 
 
-def test_mean_current_against_a_hand_mean_of_the_recorded_window():
-    """The deck's average over the window of code 0, against the trapezoidal mean of the transient's points."""
-    text = (CASES / "sleep_window_ff.data").read_text()
-    measured = float(re.search(r"idd_0 = (\S+),", text).group(1))
-    table = np.array([[float(value) for value in line.split()] for line in text.splitlines()
-                      if line.strip() and not line.startswith("*")])
+def test_mean_of_a_step_inside_the_window_by_hand():
+    """0 until 10 ns and 1 from 10.001 ns, window 2 to 15 ns between the points: mean 5/13 less half the ramp."""
+    time = np.array([0, 1.7, 8.2, 10.0, 10.001, 15.24, 40]) * 1e-9
+    values = np.array([0, 0, 0, 0, 1, 1, 1.0])
+    assert sleep.mean_between(time, values, 2e-9, 15e-9) == pytest.approx((5 - 0.0005) / 13, rel=1e-9)
+    with pytest.raises(spice.SimulationError):
+        sleep.mean_between(time, values, 2e-9, 41e-9)
+
+
+def test_mean_current_of_the_recorded_window_against_a_dense_resampling():
+    """The window of code 0 of the recorded run, against the mean of 200,001 samples of the same points."""
+    time, current = sleep.read_supply(SUPPLY)
     phase = sleep.schedule()[0]
-    time_points = np.concatenate([[phase.window_from], table[(table[:, 0] > phase.window_from)
-                                                             & (table[:, 0] < phase.end), 0], [phase.end]])
-    current = np.interp(time_points, table[:, 0], table[:, 1])
-    by_hand = np.sum((current[1:] + current[:-1]) / 2 * np.diff(time_points)) / (phase.end - phase.window_from)
-    assert measured == pytest.approx(by_hand, rel=1e-3)
+    dense = np.interp(np.linspace(phase.window_from, phase.end, 200001), time, current)
+    assert sleep.mean_between(time, current, phase.window_from, phase.end) == pytest.approx(dense.mean(), rel=1e-4)
+    assert 30e-9 < dense.mean() < 50e-9
 
 
 def test_schedule_holds_each_code_200_ns_with_the_window_at_its_end():
@@ -122,7 +148,7 @@ def test_codes_21_and_42_lie_between_codes_0_and_63(tools, tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(spice.header(spice.CORNERS["tt"]))
     codes = (0, 63, 21, 42)
-    held = sleep.read(sleep.simulate(tmp_path, header, netlist, codes=codes), codes)
+    held = sleep.read(*sleep.simulate(tmp_path, header, netlist, codes=codes), codes)
     low, high = sorted((held[0], held[63]))
     assert low <= held[21] <= high and low <= held[42] <= high
     assert held[21] + held[42] == pytest.approx(held[0] + held[63], rel=0.05)

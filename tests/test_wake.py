@@ -5,6 +5,7 @@ The tests marked live simulate build/extracted/*.spice, so they follow the layou
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -107,7 +108,9 @@ def test_schedule_loads_asleep_and_enables_after_the_load():
         levels = [0.0 if value == "0" else 1.0 for value in pairs[1::2]]
         return float(np.interp(t, times, levels))
 
-    assert level("LD", second.start + 1 * NS) == 1 and level("EN", second.start + 1 * NS) == 0
+    loading = second.start + timing.setup + timing.edge + 1 * NS
+    assert level("LD", second.start + 1 * NS) == 0 and level("LD", loading) == 1 and level("EN", loading) == 0
+    assert [level(f"D{bit}", second.start + 1 * NS) for bit in range(6)] == [0, 0, 0, 0, 1, 1]
     assert level("LD", second.enable - 1 * NS) == 0 and level("EN", second.enable + 2 * NS) == 1
     assert [level(f"D{bit}", second.enable) for bit in range(6)] == [0, 0, 0, 0, 1, 1]
 
@@ -334,21 +337,35 @@ def slower_bank(tmp_path, factor):
     return copy
 
 
-def bench_wake_ns(tmp_path, netlist, capsys):
-    code = wake.main(["--corner", "tt", "--dir", str(tmp_path / "run"), "--netlist", str(netlist)])
-    out = capsys.readouterr().out
-    assert code == 0, out
-    return spice.values(out, ["wake_ns"])["wake_ns"]
+@pytest.fixture(scope="module")
+def slower_banks(tmp_path_factory):
+    """wake_ns at tt of copies of the bank with Rbias 10 and 30 times as large, run side by side."""
+    network = figures.Network.of(sizing.read_plan())
+
+    def run(factor):
+        folder = tmp_path_factory.mktemp(f"rbias_{factor}")
+        header = folder / "header.spice"
+        header.write_text(spice.header(spice.CORNERS["tt"]))
+        result = wake.simulate(folder, header, slower_bank(folder, factor), network, wake.codes_for("tt"))
+        lines, _ = wake.report(result, 0.0)
+        return spice.values("\n".join(lines), ["wake_ns"])["wake_ns"]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip((10, 30), pool.map(run, (10, 30))))
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: the tenfold copy wakes in about 90 ns at tt, inside the row")
-def test_rbias_tenfold_prints_a_failing_wake(tools, tmp_path, capsys):
-    found = bench_wake_ns(tmp_path, slower_bank(tmp_path, 10), capsys)
-    assert found > 200
+@pytest.mark.xfail(strict=False, reason="listed miss: the tenfold copy wakes in about 85 ns at tt, inside the row")
+def test_rbias_tenfold_prints_a_failing_wake(tools, slower_banks):
+    assert slower_banks[10] > 200
 
 
-def test_rbias_thirtyfold_prints_a_failing_wake(tools, tmp_path, capsys):
-    assert bench_wake_ns(tmp_path, slower_bank(tmp_path, 30), capsys) > 200
+def test_rbias_tenfold_wakes_several_times_slower_than_the_bank(tools, slower_banks):
+    """The bank wakes in about 15 ns at tt; a bench that held G in place of the switch gate would not see Rbias."""
+    assert slower_banks[10] > 60
+
+
+def test_rbias_thirtyfold_prints_a_failing_wake(tools, slower_banks):
+    assert slower_banks[30] > 200
 
 
 def test_missing_netlist_fails_and_prints_no_figure(tmp_path, capsys):

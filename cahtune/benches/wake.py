@@ -44,8 +44,9 @@ class WakeError(ValueError):
 @dataclass(frozen=True)
 class Timing:
     edge: float = 1e-9
+    setup: float = 2e-9         # D turns to the next code before LD rises; at once, ff at -40 C failed to converge
     load: float = 5e-9          # LD high with D at the code
-    enable: float = 10e-9       # from the start of a code to EN rising
+    enable: float = 12e-9       # from the start of a code to EN rising
     run: float = 255e-9         # EN high
     asleep: float = 100e-9      # EN low before the next code loads, so every gate and X is back at VSS
     step: float = 10e-9         # largest step of the transient
@@ -90,7 +91,8 @@ def sources(phases, timing=Timing()):
         events = [(phase.start, word(phase.code) >> bit & 1) for phase in phases[1:]]
         found[f"D{bit}"] = latch_load.pwl(first >> bit & 1, events, timing.edge)
         initial[f"D{bit}"] = first >> bit & 1
-    load = [(phase.start, 1) for phase in phases[1:]] + [(phase.start + timing.load, 0) for phase in phases]
+    load = ([(phase.start + timing.setup, 1) for phase in phases[1:]]
+            + [(phase.start + timing.setup + timing.load, 0) for phase in phases])
     found["LD"], initial["LD"] = latch_load.pwl(1, load, timing.edge), 1
     enable = [(phase.enable, 1) for phase in phases] + [(phase.end, 0) for phase in phases]
     found["EN"], initial["EN"] = latch_load.pwl(0, enable, timing.edge), 0
