@@ -38,12 +38,17 @@ First review
        drop LD. Sleep averages the VDD current over the last 50 ns of a
        200 ns hold, reads back the six bits and exits non-zero unless they
        equal the code.
-     - The latch6 bench loads codes 21 and 42 with LD high and EN low,
-       holds 200 ns with EN and LD low, reads the bits back and exits
-       non-zero unless they equal the code, at tt, ss and ff in
-       ``signoff run``. ``tests/test_latch6.py`` fails the read-back of a
-       saved run in which LD never rises. The sleep bench of tunebank,
-       which reuses its load sequence, comes with tunebank.
+     - The sleep bench of tunebank loads codes 0 and 63 with LD high and EN
+       low from a decided operating point, holds each 200 ns with EN and LD
+       low and D at the complement, and exits non-zero unless every latch
+       bit stays at its code's level through the hold and every G and GB
+       stays low. It takes the sleep and sleep_mc rows at tt, ss and ff and
+       over 40 samples at 27 C in ``signoff run`` (SLEEP_REVIEW).
+       ``tests/test_sleep.py`` fails a saved run in which LD never falls
+       and a copy of a saved run with a bit that flips during the hold, and
+       runs codes 21 and 42 at tt between codes 0 and 63. The latch6 bench
+       holds the same load sequence on the latch alone, and
+       ``tests/test_latch6.py`` fails a saved run in which LD never rises.
    * - 2
      - Switches were sized at the wrong gate voltage for ss.
      - Ron times W is 866 ohm um at ss, 85 C and 1.08 V, not 731. With cap
@@ -243,7 +248,14 @@ Second review
        operating point with EN high. The transient stops early only after
        20 ns within 5 % of that value, and prints a failing figure when
        250 ns pass first.
-     - None yet: open:case:wake_final_value, which comes with the wake bench.
+     - The wake bench takes Zin_final from an ``sp`` point of the enabled
+       bank in its own operating point, never from the transient, takes its
+       first sample at 250 ns and prints 250 when that sample lies outside
+       5 %, and has no early stop. ``tests/test_wake.py`` holds a last
+       sample at 4.9 and 5.1 %, and on a copy of the extracted bank with
+       every Rbias thirty times as long the bench prints a failing figure
+       (243.3 ns at tt on 2026-12-23). A tenfold copy, the plan's case,
+       wakes in 85.2 ns, inside the row; its test stays as a listed miss.
 
 Held under the third round
 --------------------------
@@ -263,11 +275,12 @@ Fourth round
 ------------
 
 The fourth round changed the methods of the tunebank benches after the first
-layout was extracted and its simulation cost measured. The row below records
-the sparam method, the rows of findings 14 and 16 come with the layout
-revision, and the rows of findings 13 (of the third round, whose fix the
-fourth round replaced) and 17 come with the compress bench. The rows of its
-other numbered findings come with the wake and sleep benches.
+layout was extracted and its simulation cost measured. The rows below record
+the sparam method, findings 14 and 16 of the layout revision and the wake
+and sleep benches, and findings 12 and 13 (of the third round, whose fixes
+the fourth round replaced) and 17. The rows of findings 15 and 18 are not
+written yet. Finding 22 of the fifth round, on the cost of the wake and
+sleep benches, closes the table.
 
 .. list-table::
    :header-rows: 1
@@ -310,8 +323,15 @@ other numbered findings come with the wake and sleep benches.
      - ``tests/test_tunebank.py::test_extracted_netlist_keeps_the_56_names``
        fails, naming the branch and the pin, when one of the 56 names is not
        a node of the extracted netlist; the bias bench reads X of all
-       fourteen branches by these names. The tests of the wake bench that
-       finding 14 names are not built yet.
+       fourteen branches by these names, and the wake bench holds the switch
+       gate and X of every branch by them.
+       ``tests/test_wake.py::test_hold_of_the_switch_gate_5_ns_after_enable_is_far_from_final``
+       holds, on the extracted branch_var with its driver at tt, the switch
+       gate and X 5 ns after enable, which gives a capacitance under 90 % of
+       the final one, while G and X held at the same time give the final
+       one within 1 %. A copy of the bank with Rbias thirty times as long
+       prints a failing wake_ns; the tenfold copy of the plan prints
+       85.2 ns, which the row does not fail (a listed miss).
    * - 16
      - The sleep bench cost twice its budget, so the layout revision must
        make the netlist 2 times cheaper to simulate, with an operating point
@@ -329,6 +349,31 @@ other numbered findings come with the wake and sleep benches.
        the operating point, 3.17 with the start values, at ss on one thread
        on 2026-12-23; the transient misses the ratio of 2.
        ``tests/test_cost.py`` covers its reader of ``rusage``.
+       The sleep bench starts its transient from those start values, and the
+       sparam, compress and wake benches join holds on the logic at the
+       levels of each code, which are open at 2 GHz, so no operating point of
+       theirs takes gmin stepping. A sleep run of two 200 ns holds took
+       SLEEP_SS_SECONDS s at ss in the 2-core ``.ci/run`` of commit CI_COMMIT,
+       against the 75 s of the finding.
+   * - 12
+     - A transient cannot settle onto an AC value.
+     - The demodulated Zin of the lumped network alone differed from AC by
+       6.9 % at 16 points a period, 3.9 % at 25 ps and 2.6 % at 20 ps
+       steps, so every wake run would print 250 ns, or a bank 7 % off would
+       pass.
+     - blocks wake at every corner
+     - Replaced by the fourth round: the wake bench demodulates no RF
+       transient. Zin(t) and Zin_final both come from ``sp`` points, held
+       and free, so they share no integration error.
+     - ``tests/test_wake.py::test_quasi_static_zin_against_a_demodulated_rf_transient``
+       compares, on the extracted branch_var with its driver at RFV of the
+       lumped network at tt, the held point with V and I at RFP demodulated
+       over one period at 64 points a period, within 1 %, 3 and 10 ns after
+       enable. On 2026-12-23 they differed by 0.69 and 0.44 %, of which
+       0.39 % is the trapezoidal step at 64 points. At 6 ns, where Zin swings
+       fastest, they differed by 1.9 % at 64 and at 256 points a period,
+       because the network follows the bank with a delay of about 1.6 ns;
+       this is listed in ``doc/tunebank.md``.
    * - 13
      - The compress transient ends before X settles under RF.
      - At tt X drifted from 0.534 to 0.482 V by 30 ns and 0.442 V by
@@ -360,3 +405,21 @@ other numbered findings come with the wake and sleep benches.
        the lag as a SIN phase must fail. On 2026-12-23 the delays moved no X
        by more than 3.9 mV, and the SIN phase of -19.8 degrees on RFV moved
        every off Cvar X by +107.6 mV.
+   * - 22
+     - Wake and sleep cost far more than their shares.
+     - At ss four 200 ns holds took 31 to 59 s of analysis, one 260 ns wake
+       transient 7.7 s and two held points 9.6 s with reading, so the
+       budget came to about 128 core-minutes, 69 minutes on 2 cores.
+     - CI time on 2 cores
+     - One wake transient carries both codes, with at most six held points
+       a code; sleep holds codes 0 and 63, which bound every code; each
+       bench prints its seconds.
+     - The wake bench runs one transient of 634 ns for both codes and
+       refines at most six held points a code toward the crossing, stopping
+       once the bracket is within 15 % or 1 ns; the sleep bench holds codes
+       0 and 63 in one transient of 414 ns. With the logic holds, a wake run
+       took WAKE_SS_SECONDS s and a sleep run SLEEP_SS_SECONDS s at ss, a
+       sparam run SPARAM_SS_SECONDS s and a compress run COMPRESS_SS_SECONDS s, and the whole
+       ``.ci/run`` CI_MINUTES minutes with its cores held to 2, in the run
+       of commit CI_COMMIT on a clean clone. ``make test`` prints the seconds
+       of each of these benches at ss.

@@ -32,7 +32,6 @@ HELD_OHM = common.HELD_OHM    # a hold joined, in the operating point
 FULL = (figures.CODES - 1, figures.CODES - 1)
 HOLDS = [nets[kind] for bank, bit, index in tunebank.branches()
          for nets in [tunebank.net_names(bank, bit, index)] for kind in ("gate", "x")]
-SOURCES = [f"D{bit}" for bit in range(latch_load.BITS)] + ["LD", "EN"]
 POINT = "wake_point.data"
 RECORD = "wake_tran.data"
 

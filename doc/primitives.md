@@ -10,7 +10,8 @@ The primitives are drawn by the generators in `cahtune/layout/` and listed in `s
 | rbias | R1 R2 B | rppd, 0.5 um wide and 9.345 um long (5 kOhm at typ), p+ guard ring on B | 27.3 |
 | branch_var | RF G GB VSS | Cvar LSB branch: 15 units of 12 um from RF to X, 1450 um of switch in five rows of 58 fingers, Rbias 2 kOhm, Cbias of ten units, Rx and Rx2 of 15 kOhm | 6215 |
 | branch_par | RF G GB VSS | Cpar LSB branch: 3 units of 12 um, 290 um of switch in one row, Rbias 2 kOhm, Cbias of two units, Rx and Rx2 of 15 kOhm | 1483 |
-| inv_buf | A Y VDD VSS | two inverters, the last of 10 um nmos and 45.6 um pmos (L = 0.2 um), sized for the Cvar MSB gate network | 106.0 |
+| inv_buf | A Y VDD VSS | two inverters, the last of eight fingers, 10 um nmos and 45.6 um pmos (L = 0.2 um) | 106.0 |
+| inv_buf_4, inv_buf_2, inv_buf_1 | A Y VDD VSS | inv_buf with four, two and one output fingers | 68.2, 49.3, 39.9 |
 | latch6 | D0..D5 LD EN G0..G5 GB0..GB5 VDD VSS | six static latches with the EN gating, 114 transistors | 461.6 |
 | mirror | IN OUT VSS | 1:1 nmos mirror, 4 fingers of 1 um by 4 um a side, common centroid DAABBBBAAD | 284 |
 | diffpair | INP INN DP DN TAIL VSS | nmos pair, 4 fingers of 4 um by 0.5 um a side, common centroid DAABBBBAAD | 107.2 |
@@ -83,9 +84,18 @@ With the switches and capacitors replaced by shorts, the wiring from RF to VSS i
 
 ## inv_buf
 
-A buffer of two inverters drives each gate network through Rbias. The first stage (1 um nmos, 2 um pmos) loads the latch output lightly. The last stage has eight fingers, 10 um of nmos and 45.6 um of pmos at L = 0.2 um, whose longer channel cuts the off leakage of the pmos in sleep (Y low) from about 10 to 2.9 nA at ff and 27 C for the same on resistance. Its output resistance at ss is about 100 ohm, under the 500 ohm of the four Rbias of the Cvar MSB in parallel.
+A buffer of two inverters drives each gate network through Rbias and each Rx of the off branches. The first stage (1 um nmos, 2 um pmos) loads the latch output lightly. The output stage is a row of fingers of 1.25 um nmos and 5.7 um pmos at L = 0.2 um, whose longer channel cuts the off leakage of the pmos in sleep (Y low) for the same on resistance. The generator draws it with any number of fingers, and the library holds four sizes, each a cell of its own through DRC, LVS and extraction:
 
-The bench steps A with a 100 ps edge into four branches' gate networks of kit devices (Rbias, Cbias and a 1450 um sg13_lv_nmos gate each) and gives the delay from A to the MSB gate node and to Y, both at VDD/2.
+| cell | output fingers | nmos, pmos (um) | drives in tunebank | asleep, ff 27 C (nA) | asleep, ff_hot_low (nA) |
+|---|---|---|---|---|---|
+| inv_buf | 8 | 10, 45.6 | GB of the Cvar and Cpar MSB | 5.44 | 34.9 |
+| inv_buf_4 | 4 | 5, 22.8 | G of the Cvar MSB, GB of bits 1 and 4 | 2.88 | 18.3 |
+| inv_buf_2 | 2 | 2.5, 11.4 | G of Cvar bit 1, GB of the LSBs | 1.59 | 10.0 |
+| inv_buf_1 | 1 | 1.25, 5.7 | G of the Cvar LSB and of every Cpar bit | 0.95 | 5.87 |
+
+A G driver charges the gates of its bit behind Rbias, so its fingers follow the bit's weight in the Cvar bank, and one finger serves every Cpar bit, whose gates and Cbias are a fifth of those of the Cvar bank. A G driver of one finger has about 770 ohm of pull-up at ss (an operating point of the schematic with Y 10 mV under VDD) against the 2 kOhm of Rbias of one branch, so every Cvar bit charges with about the same time constant. A GB driver carries 40 uA of Rx for each off branch of its bit while the bank is active, so it keeps two fingers for each branch, the pull-up that the MSB's GB had with eight fingers. The currents asleep are operating points of the extracted cells with A low (`python3 doc/studies/sleep_leakage.py ff FOLDER --temp 27` and `python3 doc/studies/sleep_leakage.py ff_hot_low FOLDER`, run on 2026-12-23). One output finger draws 0.37 nA of pmos off current and 0.28 nA of nmos gate current at ff and 27 C, and 4.06 and 0.11 nA at ff_hot_low, where subthreshold conduction of the off pmos takes over. The twelve drivers of tunebank come to 28.1 nA at ff and 27 C, against 65.3 nA for twelve of the eight-finger size, and to 178 nA at ff_hot_low.
+
+The bench steps A with a 100 ps edge into four branches' gate networks of kit devices (Rbias, Cbias and a 1420 um sg13_lv_nmos gate each) and gives the delay from A to the MSB gate node and to Y, both at VDD/2. `signoff run` takes it on inv_buf (stretch rows inv_buf_rise and so on) and on inv_buf_4 (inv_buf_4_rise and inv_buf_4_fall), the size that drives that load in tunebank.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -94,7 +104,7 @@ The bench steps A with a 100 ps edge into four branches' gate networks of kit de
 | out_rise_ns, A to Y | 0.2535 | 0.4161 | 0.1716 |
 | out_fall_ns, A to Y | 0.3474 | 0.5570 | 0.2276 |
 
-These are from `signoff sim` of the bench on the extracted cell on 2026-12-22. At the crossings, run outside CI with `--corner` on the same day, rise_ns ran from 4.998 (ff_hot_low) to 6.128 (ff_passive_wcs) and fall_ns from 6.184 to 7.727 (ss_cold), inside the range of the corners. One buffer of this size draws about 5.4 nA at ff and 27 C in sleep, 2.3 nA of it gate leakage of the output nmos and 2.9 nA off leakage of the output pmos (a DC run of the extracted cell, not kept), so twelve of them would take most of the 100 nA of the sleep row. The GB drivers, whose load is only Rx, can be smaller.
+These are from `signoff sim` of the bench on the extracted inv_buf on 2026-12-22, when the load was four branches of 1450 um. At the crossings, run outside CI with `--corner` on the same day, rise_ns ran from 4.998 (ff_hot_low) to 6.128 (ff_passive_wcs) and fall_ns from 6.184 to 7.727 (ss_cold), inside the range of the corners. INV_BUF_4_FIGURES
 
 ## latch6
 

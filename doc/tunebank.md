@@ -27,6 +27,19 @@ The one VSS pin sits on a TopMetal2 and TopMetal1 footer that runs along the who
 
 A bit coded on has its gate driven to VDD through Rbias, and its GB and X at 0 V. Asleep, every switch has zero gate-source and drain-source voltage, and only the latch and the off pull-ups of the drivers leak.
 
+## Drivers
+
+Each bit has a driver for G and one for GB, sized for its own load from the inv_buf cells of the library (`cahtune.layout.tunebank.DRIVERS`, and the XD instances of `cells/tunebank.spice`):
+
+| bit | G driver | G load | GB driver | GB load while active and off |
+|---|---|---|---|---|
+| Cvar 0 | inv_buf_1 | Rbias and gate of one branch | inv_buf_2 | 40 uA |
+| Cvar 1 | inv_buf_2 | two branches | inv_buf_4 | 80 uA |
+| Cvar 2 | inv_buf_4 | four branches | inv_buf | 160 uA |
+| Cpar 3, 4, 5 | inv_buf_1 | one, two and four Cpar branches, a fifth of the Cvar gate network each | inv_buf_2, inv_buf_4, inv_buf | 40, 80 and 160 uA |
+
+Asleep, every driver output is low, so each output stage leaks through its off pmos and the gate of its on nmos. The twelve drivers have 38 output fingers, against 96 when all twelve were of eight fingers, and draw 28.1 nA at ff and 27 C against 65.3 nA (operating points of the extracted cells, `doc/primitives.md`). Every G driver charges its bit with about the same time constant, because its pull-up scales with the Rbias it drives, and every GB driver keeps two fingers for each branch, so an off X sits where it did with the eight-finger drivers (0.582 to 0.588 V in the Cvar bank at tt in the bias bench of `signoff run` on commit c3f5f04, against 0.582 to 0.592 V before).
+
 ## Floorplan
 
 The block is 454.0 um wide and 188.8 um high. From left to right:
@@ -72,6 +85,8 @@ From the `.ci/run` on a clean clone of commit 650d8bb ("netlist cost study and t
 | DRC, LVS and pex of all eleven cells in `signoff run` | 36 s, 18 s and 53 s |
 | whole `signoff run` and `make test` | 373 s and 480 s |
 | own guard-ring check | 66 nmos regions, all inside closed p+ rings |
+
+The drivers sized for their loads (commit c3f5f04) took out 58 nmos and 58 pmos, so a netlist extracted on 2026-12-23 holds 1,782 devices (1,367 sg13_lv_nmos, 107 sg13_lv_pmos, 210 cap_cmim, 98 rppd), 16,328 resistors and 3,928 capacitors.
 
 The revision halved the device count and cut the resistors by a fifth (commit 5d3f2c0 had 2,685 nmos of 5 um fingers, 21,202 resistors and 6,617 fF of wiring capacitance). The 1,425 nmos are single 10 um fingers of the switches and their dummies, and the logic's transistors.
 
@@ -268,6 +283,67 @@ The ff crossing at 85 C and 1.08 V, the case of the first review that Cbias was 
 
 The fault cbias_shorted shorts Cbias of every branch in the schematics and the layout, with a Metal5 strip from the VSS drop of the Cbias top plates onto the gate plate, so every switch gate sits at VSS. LVS of the patched copy matched (`signoff run --only lvs` on 2026-12-23). The patched bank has no real code, and at tt, ss and ff the bench took the stand-in code 7/7 and printed p1db_dbm = 20 as a lower bound, with a compression at 20 dBm of 0.189, 0.207 and 0.171 dB. So spec:p1db does not fail, and the fault stands in `signoff/pending` as a miss. The drains of the coded-on bits sit at 0 V with their switches off, and on the negative half-cycle the switches do conduct backwards, but that charges the capacitor of each branch within a period, so X rises until its low point no longer turns the switch on (the mean of X rose 52 mV at 10 dBm at tt), and the charge that Rx and Rx2 take away again costs little gain. In the bench's own composition the patched copy has no real code, which the real_codes row would fail, but no fault is planted on the sparam rows to show it.
 
+## Wake-up
+
+The wake bench (`python3 -m cahtune.benches.wake`, `cahtune/benches/wake.py` with `decks/wake.sp.j2`) measures the time from EN rising through VDD/2 until Zin of the lumped network stays within 5 % of its final value, at code 7/7 and at the sizing's code of highest Re(Zin) at the run's MOS corner (`cahtune/plan.toml`, 0/7 at tt, 0/6 at ss and 1/6 at ff). The bias of the bank settles with time constants of 5 to 35 ns while an RF period is 0.5 ns, so the method is quasi-static and one ngspice process (`cahtune.spice.Session`) does the whole run:
+
+1. One transient without RF carries both codes in turn. It starts from the operating point with LD high, EN low and D at 7/7, so the latch is loaded and the bank asleep. LD falls at 7 ns and EN rises at 12 ns, and the bank runs 255 ns enabled. EN then falls, and after 100 ns asleep D turns to the second code, LD rises 2 ns later for 5 ns, and EN rises again 5 ns after LD falls. Every edge takes 1 ns and the largest step is 10 ns. The switch gate behind Rbias and X of all fourteen branches are recorded by their labels (`xv2_3_gate`, `xv2_3_x`), and so is EN.
+2. Zin_final of each code is an `sp` point at 2 GHz of the enabled bank, with LD and EN high, D at the code and every hold open, so it comes from the bank's own operating point and never from the end of the transient.
+3. Each sample is an `sp` point at 2 GHz with every switch gate and X held at its recorded voltage, interpolated at the sample time. A hold is a source behind a resistor of 1 mOhm whose ac value is 1 Tohm, so it fixes the net in the operating point and is open at 2 GHz. The network Zin is solved in Python from the point's two-port Y (`cahtune.figures.network_zin`).
+4. The first sample of a code is at 250 ns after enable. A code still outside 5 % there prints 250 ns, a failing figure. Otherwise the next sample goes to 20 ns, then to half the earliest time until one lies outside the band, and then into the bracket of the crossing, at the crossing of the error interpolated in its logarithm, kept between a fifth and four fifths of the bracket in the logarithm of time. A code takes at most six samples and stops once the bracket is within 15 % or 1 ns.
+5. The wake time of a code is the crossing after its last sample outside the band, interpolated in the logarithm of the error. `wake_ns` is the worse of the two codes.
+
+The holds are resistors with an ac value rather than the plan's inductor of 1 H, because an inductor slowed every held operating point to over 1,000 Newton iterations and 36 s, and in the transient, even behind 1 Tohm, it held the steps to tens of ps (a trial run was stopped after 10 minutes). The logic holds of the sparam bench are joined at every point too (Simulation cost). A run costs one transient of 634 ns without RF, two final points and up to twelve held points, and prints its seconds.
+
+WAKE_FIGURES
+
+The slower code is 7/7 at every corner. Its Cvar gates charge through Rbias from drivers that scale with their load, so the bits of the Cvar bank charge with about the same time constant. The code of highest Re(Zin) wakes first, because it has the fewest gates to charge, and its off X, which charge through Rx and Rx2 with a time constant of about 35 ns, move Zin by only a few percent (2.40 % at 20 ns for 0/6 at ss, in the run of the table).
+
+### Checks of the method
+
+`tests/test_wake.py` holds the method on one extracted branch_var with its driver inv_buf_1, GB at VSS (`tests/cases/wake_branch.sp.j2`):
+
+- Finding 14 of the review: 5 ns after enable, holding the switch gate and X gives a capacitance under 90 % of the final one, while holding G and X instead gives the final one within 1 %, because the free switch gate then settles to G.
+- A second simulation: with the branch at RFV of the lumped network, beside 0.5 pF of ideal Cvar and the Cpar that resonates it, Zin at RFP from the held `ac` point must agree within 1 % with V and I at RFP demodulated over one period of a transient with 10 mV at 2 GHz on RFP at 64 points a period, 3 and 10 ns after enable. In a run of the test's set-up at tt on 2026-12-23 they differed by 0.69 % at 3 ns (Zin 31 % from final) and 0.44 % at 10 ns, where the final value lies 1.9 % away, with 0.39 % of that from the trapezoidal step (0.03 to 0.10 % at 256 points a period). At 6 ns, where Zin swings fastest, they differ by 1.9 % (2.0 % at 256 points a period), because the network takes about 1.6 ns to follow the bank and the bank moves within it. The wake crossings lie later, at 7 to 23 ns, where the state moves more slowly. This limit of the method is listed as a weakness.
+- On copies of the extracted bank at tt with every Rbias 10 and 30 times as long, the bench prints a slower figure. The thirtyfold copy prints a failing wake_ns (243.3 ns in a run on 2026-12-23). The tenfold copy woke in 85.2 ns (6 samples), several times the bank's 14.7 ns but inside the row, so the test that it prints a failing figure stays as a listed miss (`open:case:wake_rbias_tenfold` in `signoff/pending`), beside a test that it prints over 60 ns.
+- The settling function is held with a last sample at 4.9 and 5.1 %, a curve that leaves the band again after entering it, samples in any order, two codes with unequal wake times in both orders, and missing or garbled records and points.
+
+### Corner crossings
+
+Run outside CI on 2026-12-23 with `python3 -m cahtune.benches.wake --corner NAME --dir FOLDER --netlist build/extracted/tunebank.spice` on the netlist of the layout of commit c3f5f04 (unchanged since), three runs at a time beside a 2-core `.ci/run`, so their seconds are not the bench's:
+
+| crossing | codes | wake_ns | 7/7 | other code |
+|---|---|---|---|---|
+| ss_cold, 1.08 V, -40 C | 7/7, 0/6 | 22.64 | 22.64 | 8.86 |
+| ff_hot_low, 1.08 V, 85 C | 7/7, 1/6 | 12.78 | 12.78 | 6.64 |
+| ss_passive_bcs, 1.08 V, 85 C | 7/7, 0/6 | 17.36 | 17.36 | 7.59 |
+| ff_passive_wcs, 1.32 V, -40 C | 7/7, 1/6 | 12.50 | 12.50 | 7.18 |
+
+None is slower than ss.
+
+## Sleep current
+
+The sleep bench (`python3 -m cahtune.benches.sleep`, `cahtune/benches/sleep.py` with `decks/sleep.sp.j2`) measures the VDD current with the state held and EN and LD low, at 27 C at every corner as the specification's rows say. One transient without RF starts from the operating point with LD high, EN low and D at code 0 (start values on the logic nets, so no gmin stepping), drops LD at 7 ns, turns D to the complement 2 ns later and holds 200 ns. D then turns to code 63, LD rises for 5 ns and the second hold follows. At every hold the deck measures the least and greatest level of the six latch outputs (`xl_q0` to `xl_q5`) after LD falls, the greatest of every G and GB, and the greatest of LD and EN. The bench exits non-zero, with no figure, unless each bit stays at its code's level throughout its hold (above 0.9 of VDD or under 0.1 of VDD), every driver output and LD and EN stay under 0.1 of VDD, and the current is positive. `sleep_na` is the worse of the two codes of the mean VDD current over the last 50 ns of each hold. The bench takes the mean itself from the supply current at the transient's own points, interpolated at the ends of the window, because ngspice's `meas avg` gave 0.248 for the mean of a step from 0 to 1 over a window whose exact mean was 0.385 in a trial. The transient uses Gear integration, because the trapezoidal rule rang the supply current by 4 uA either way from point to point at the 20 ns steps of the hold, around a mean of 40 nA.
+
+Codes 0 and 63 bound every code. The latch and gating of the six bits are the same cells, and every driver output is low asleep whatever the code, so the current is linear in the number of bits held high. `tests/test_sleep.py` runs codes 0, 63, 21 and 42 in one transient at tt and requires 21 and 42 to lie between 0 and 63, and their sum within 5 % of the sum of 0 and 63. In a run of the test's set-up on 2026-12-23 they drew 5.75, 7.20, 6.45 and 6.76 nA, and 21 and 42 together 2.0 % more than 0 and 63.
+
+SLEEP_FIGURES
+
+At ff and 27 C the twelve drivers take 28.1 nA of the 41.3 nA (`doc/primitives.md`), against 65.3 nA had they stayed at eight fingers each; a trial run of the sleep deck with the eight-finger drivers drew 76 and 79 nA at codes 0 and 63. The latch6 bench drew 12.3 nA at ff (2026-12-22), most of the remaining 13.2 nA. Code 63 draws 2.7 nA more than code 0 at ff.
+
+### Corner crossings
+
+Run outside CI on 2026-12-23 with `python3 -m cahtune.benches.sleep --corner NAME --dir FOLDER --netlist build/extracted/tunebank.spice`, at the crossing's own temperature and with `--temp 27`, on the same netlist:
+
+| crossing | at its temperature (nA) | at 27 C (nA) |
+|---|---|---|
+| ss_cold, 1.08 V | 1.40 at -40 C | 2.11 |
+| ff_hot_low, 1.08 V | 246.3 at 85 C | 27.5 |
+| ss_passive_bcs, 1.08 V | 11.65 at 85 C | 2.11 |
+| ff_passive_wcs, 1.32 V | 11.94 at -40 C | 41.33 |
+
+At 27 C no crossing draws more than ff. At ff_hot_low, 85 C and 1.08 V, where the bias bench had drawn 475 nA with LD high and the eight-finger drivers, the bank draws 246 nA asleep, well over the 100 nA that the sleep rows give at 27 C. Subthreshold conduction of the off pmos of the drivers' output stages sets it. One output finger leaks 4.06 nA there against 0.37 nA at ff and 27 C, and its nmos gate current falls from 0.28 to 0.11 nA, and the twelve drivers draw 178 nA of the 246 nA (`python3 doc/studies/sleep_leakage.py ff_hot_low FOLDER`, 2026-12-23). The latch draws most of the rest (62 nA in the latch6 bench at ff_hot_low, 2026-12-22). A transmitter that sleeps hot at the fast corner therefore draws about 2.5 times the sleep row, which no row of the specification covers.
+
 ## Simulation cost
 
 Every bench run pays for the extracted netlist, so the revision was also measured for cost. `doc/studies/netlist_cost.py` runs, at ss and one thread, an operating point of code 7/7 and a transient of code 7/0 with 10 ns of 2 GHz on both ports (RFV through 10 ohm, RFP through 25 ohm, the 10 dBm swings of the plan, 20 ps steps), on the netlist of the commit before the revision and on the new one, and reads ngspice's `rusage` (`cahtune/cost.py`). Each kind of run is repeated three times in turn and the least time counts. Run on 2026-12-23 on this machine with the netlist of commit cb4e57a (extracted in a worktree with `make netlists`) and a netlist of the landed layout, pinned to one core (`python3 doc/studies/netlist_cost.py --old OLD --new NEW --dir FOLDER`):
@@ -282,7 +358,9 @@ Every bench run pays for the extracted netlist, so the revision was also measure
 
 The cost ratio is 1.77 for the transient and 1.68 for the operating point, or 3.17 with the start values, against the 2 of the revision's aim, so the transient misses it. In the transient the device load fell from 24.0 to 13.3 s and the factoring from 12.4 to 7.3 s (the middle runs), in proportion to the halved nmos count and to the equations, which the 4.4 um buses and the full-height bars keep at 9,240 with 16,807 resistors, 12,754 of them on VSS. A further halving of the switch devices (20 um fingers) is the next candidate. This is listed as a miss of the revision.
 
-The direct Newton iteration of the operating point fails on every tunebank netlist, old and new, because the kit's PSP transistor models carry no voltage limiting. From 0 V the node voltages of the latch and the drivers reach about 1e25 V by the fourth iteration, the matrix turns singular at the fifth, and ngspice falls back to dynamic gmin stepping. The schematic of the latch with its drivers fails in the same way, and a chain of four minimum inverters already does, while the extracted latch alone, one driver alone and one branch alone converge. Neither the floating rppd nets (tied to ground by 1e15 ohm in the extraction), nor the rppd model, nor ngspice's tolerances change this. Start values (`.nodeset`) on the named logic nets at the levels of the code and EN (`cahtune.benches.common.logic_levels`) split the chain, and the operating point then converges directly in 25 to 37 iterations at every code k/k. Because a `.nodeset` holds for every analysis of an ngspice process, the sparam bench, which changes the code between its eight points in one process, does not use them. In a trial on an earlier extraction of the revision, with the controlled sources on D of the earlier deck, one `.nodeset` for all eight points made them slower (268 to 466 s of analysis against 19.5 s for plain sources without it), and holding the driver outputs by resistors to their levels perturbed the GB current of the off branches.
+The direct Newton iteration of the operating point fails on every tunebank netlist, old and new, because the kit's PSP transistor models carry no voltage limiting. From 0 V the node voltages of the latch and the drivers reach about 1e25 V by the fourth iteration, the matrix turns singular at the fifth, and ngspice falls back to dynamic gmin stepping. The schematic of the latch with its drivers fails in the same way, and a chain of four minimum inverters already does, while the extracted latch alone, one driver alone and one branch alone converge. Neither the floating rppd nets (tied to ground by 1e15 ohm in the extraction), nor the rppd model, nor ngspice's tolerances change this. Start values (`.nodeset`) on the named logic nets at the levels of the code and EN (`cahtune.benches.common.logic_levels`) split the chain, and the operating point then converges directly in 25 to 37 iterations at every code k/k. A `.nodeset` holds for every analysis of an ngspice process, so it cannot serve a bench that changes the code between its points. In a trial on an earlier extraction of the revision, with the controlled sources on D of the earlier deck, one `.nodeset` for all eight points of the sparam bench made them slower (268 to 466 s of analysis against 19.5 s for plain sources without it), and holding the driver outputs by resistors to their levels perturbed the GB current of the off branches.
+
+The benches that take several operating points in one process (sparam, compress and wake) therefore hold the logic instead (`decks/logic_holds.sp.j2`, `cahtune.benches.common.logic_hold_alters`). Each of the 75 nets of the latch and the driver inputs that `logic_levels` names, less the driver outputs G and GB, has a source behind a resistor of 1 mOhm with an ac value of 1 Tohm. Before each point the bench sets the sources to the levels of the code with EN high and joins them, and lets a net go that the state leaves floating. The latch then starts from its state, the operating point converges without gmin stepping, and the holds are open at 2 GHz, so the `sp` points see the bank alone. With them a sparam run at ss took 12.6 s against 25.0 s without, alone on this machine on 2026-12-23, and a compress run 53.8 s, where the `.ci/run` of commit 3bc9871 had printed 72.3 s for a run beside others, which is not measured alike. The two-port Y of the eight codes moved by at most 0.04 % of its real part, inside the tolerance of the operating point (reltol 1e-3), and the least bit Q at ss read 18.236 against 18.231.
 
 ## Guard rings
 
