@@ -27,7 +27,8 @@ test: netlists check-guard-ring pytest
 	@status=0; start=$$(date +%s); signoff run -v $(CONFIG) || status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; \
 	for bench in sparam compress wake sleep; do \
-	  seconds=$$(sed -n 's/^seconds = //p' build/signoff/cahtune/spec/$$bench/ss/command.log 2>/dev/null); \
+	  log=$$(ls build/signoff/cahtune/spec/$$bench/ss/command.log build/signoff/cahtune/spec/$$bench/ss_temp_*/command.log 2>/dev/null | head -1); \
+	  seconds=$$([ -n "$$log" ] && sed -n 's/^seconds = //p' "$$log" 2>/dev/null); \
 	  if [ -n "$$seconds" ]; then echo "$$bench run at ss took $$seconds s"; \
 	  else echo "no seconds from the $$bench run at ss"; status=1; fi; \
 	done; \

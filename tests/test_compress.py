@@ -23,10 +23,12 @@ EXTRACTED = ROOT / "build" / "extracted"
 NETWORK = figures.Network.of(sizing.read_plan())
 W = 2 * math.pi * compress.FREQ
 T = compress.PERIOD
-POWERS = list(compress.POWERS_DBM)
+# steps of the p1db function's own tests, which take any powers
+POWERS = [10.0, 12.0, 14.0, 16.0, 18.0, 20.0]
 CASE = CASES / "compress_0_6_tt.data"
 CASE_NAMES = ["v(rfv)", "v(rfp)", "i(vrv)", "i(vrp)", "v(x1.xp4_0_x)", "v(x1.xp4_0_gate)"]
-CASE_STOP = len(POWERS) * compress.STEP_PERIODS * T
+# the recorded case was taken with six power steps of 2 dB; its first step is the 10 dBm of the bench
+CASE_STOP = 6 * compress.STEP_PERIODS * T
 
 
 # compression
@@ -163,11 +165,12 @@ def test_delays_keep_the_phase_between_the_ports(apart):
 
 
 def test_drive_alters_add_up_to_each_step():
-    drive = compress.Drive((0, 6), 20 + 0j, np.eye(2), {"var": [0.4, 0.5, 0.63, 0.8, 1.0, 1.26],
-                                                          "par": [0.6, 0.75, 0.95, 1.2, 1.5, 1.9]},
+    scale = [10 ** ((power - 10) / 20) for power in compress.POWERS_DBM]
+    drive = compress.Drive((0, 6), 20 + 0j, np.eye(2), {"var": [0.4 * s for s in scale], "par": [0.6 * s for s in scale]},
                            {"var": 2.5e-11, "par": 0.0})
+    steps = len(compress.POWERS_DBM)
     lines = compress.drive_alters(drive)
-    assert len(lines) == 12
+    assert len(lines) == 2 * steps == 8
     rises = {"var": [], "par": []}
     for line in lines:
         name = line.split("[")[0].removeprefix("alter @")
@@ -176,9 +179,9 @@ def test_drive_alters_add_up_to_each_step():
     for bank in ("var", "par"):
         assert np.cumsum([rise for rise, _ in rises[bank]]) == pytest.approx(drive.amplitudes[bank])
         starts = [start for _, start in rises[bank]]
-        assert starts == pytest.approx([drive.delay[bank] + 3 * step * T for step in range(6)])
-    assert drive.stop == pytest.approx(18 * T)
-    assert drive.window(0) == pytest.approx((T, 3 * T)) and drive.window(5) == pytest.approx((16 * T, 18 * T))
+        assert starts == pytest.approx([drive.delay[bank] + 3 * step * T for step in range(steps)])
+    assert drive.stop == pytest.approx(12 * T)
+    assert drive.window(0) == pytest.approx((T, 3 * T)) and drive.window(3) == pytest.approx((10 * T, 12 * T))
 
 
 def test_rank_takes_the_greater_swings_in_either_order():
@@ -288,12 +291,13 @@ def printed(lines):
 
 def run_of(steps, ranked=None, stand_in=False, missing=()):
     ranked = ranked or [(step.code, 0.4) for step in steps]
-    return compress.Result(np.zeros((8, 11, 2, 2)), ranked, stand_in, steps, list(missing), 10, 18.0)
+    return compress.Result(np.zeros((8, 11, 2, 2)), ranked, stand_in, steps, list(missing), 10, 12.0)
 
 
 def test_report_prints_the_least_p1db_and_the_greatest_stress():
-    run = run_of([steps_of((0, 6), [0, 0.2, 0.4, 0.8, 1.2, 2], (1.21, "xp4_0")),
-                  steps_of((1, 4), [0, 0.1, 0.2, 0.3, 0.4, 0.5], (1.25, "xv2_0"))])
+    """Steps of 10, 14, 17 and 20 dBm: 1 dB is reached at 17 dBm by the first code, never by the second."""
+    run = run_of([steps_of((0, 6), [0, 0.3, 1.0, 2], (1.21, "xp4_0")),
+                  steps_of((1, 4), [0, 0.1, 0.2, 0.3], (1.25, "xv2_0"))])
     lines, notes = compress.report(run, 12.0)
     found = printed(lines)
     assert found["p1db_dbm"] == pytest.approx(17.0) and found["stress_v"] == pytest.approx(1.25)
@@ -302,19 +306,19 @@ def test_report_prints_the_least_p1db_and_the_greatest_stress():
 
 
 def test_report_says_which_bound_it_prints():
-    _, notes = compress.report(run_of([steps_of((0, 6), [0.1] * 6)]), 1.0)
+    _, notes = compress.report(run_of([steps_of((0, 6), [0.1] * len(compress.POWERS_DBM))]), 1.0)
     assert any("lower bound" in note for note in notes)
-    lines, notes = compress.report(run_of([steps_of((0, 6), [1.5] * 6)]), 1.0)
+    lines, notes = compress.report(run_of([steps_of((0, 6), [1.5] * len(compress.POWERS_DBM))]), 1.0)
     assert printed(lines)["p1db_dbm"] == 10.0 and any("upper bound" in note for note in notes)
 
 
 def test_report_of_a_stand_in_code_says_so():
-    _, notes = compress.report(run_of([steps_of((7, 7), [0.1] * 6)], stand_in=True), 1.0)
+    _, notes = compress.report(run_of([steps_of((7, 7), [0.1] * len(compress.POWERS_DBM))], stand_in=True), 1.0)
     assert "no real code" in notes[0] and "7/7" in notes[0]
 
 
 def test_report_without_every_switch_leaves_out_stress():
-    run = run_of([steps_of((7, 7), [0.1] * 6, None)], missing=["xv0_0_gate", "xv1_0_gate"])
+    run = run_of([steps_of((7, 7), [0.1] * len(compress.POWERS_DBM), None)], missing=["xv0_0_gate", "xv1_0_gate"])
     lines, notes = compress.report(run, 1.0)
     assert "stress_v" not in printed(lines) and "p1db_dbm" in printed(lines)
     assert any("xv0_0_gate" in note for note in notes)
@@ -515,8 +519,8 @@ def test_analysis_takes_the_greater_peak_and_shift_in_either_order(order):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_report_takes_the_greater_stress_and_shift_over_codes_in_either_order(order):
-    steps = [steps_of((0, 6), [0.1] * 6, (1.21, "xp4_0"), (-0.004, "xp3_0_x")),
-             steps_of((1, 4), [0.1] * 6, (1.19, "xv2_0"), (-0.006, "xv0_0_x"))][::order]
+    steps = [steps_of((0, 6), [0.1] * len(compress.POWERS_DBM), (1.21, "xp4_0"), (-0.004, "xp3_0_x")),
+             steps_of((1, 4), [0.1] * len(compress.POWERS_DBM), (1.19, "xv2_0"), (-0.006, "xv0_0_x"))][::order]
     lines, notes = compress.report(run_of(steps), 1.0)
     assert printed(lines)["stress_v"] == pytest.approx(1.21)
     assert any("-6.00 mV on xv0_0_x at 1/4" in note for note in notes)

@@ -22,7 +22,8 @@ from cahtune.layout import tunebank
 
 FREQ = figures.FREQ
 PERIOD = 1 / FREQ
-POWERS_DBM = (10.0, 12.0, 14.0, 16.0, 18.0, 20.0)
+# four steps, closer near the top where a 1 dB point would fall; six steps of 2 dB gave the same figures
+POWERS_DBM = (10.0, 14.0, 17.0, 20.0)
 REFERENCE_DBM = POWERS_DBM[0]
 STEP_PERIODS = 3
 WINDOW_PERIODS = 2

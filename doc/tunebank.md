@@ -229,11 +229,13 @@ The compress bench (`python3 -m cahtune.benches.compress`, `cahtune/benches/comp
 
 1. Two-port `sp` at the eight codes k/k, as in the sparam bench, and the 64 codes composed and solved in Python.
 2. The real codes ranked by the peak swing that 10 dBm puts on the drains of their off switches. That swing is the peak at the bank's RF port times 1 - C(0)/C(7) of the bank, the part of the port's swing that an off branch passes to X; a bank whose code is 7 has no off switch. With no real code, the code of least worst-case phase stands in, and the notes say so.
-3. The two highest codes driven in turn at RFV and RFP by voltage sources, at the amplitudes and phases that the lumped network with the small-signal bank gives for 10, 12, 14, 16, 18 and 20 dBm available from a source of Re(Zin). Each port is its `sp` source in series with six sine sources, one a power step, each starting at 0 V and adding the rise of amplitude of its step. The phase between the ports is carried as a delay of at most half a period on the port that lags, so both ports sit at 0 V in the operating point. Each step lasts three periods at 20 ps steps.
+3. The two highest codes driven in turn at RFV and RFP by voltage sources, at the amplitudes and phases that the lumped network with the small-signal bank gives for 10, 14, 17 and 20 dBm available from a source of Re(Zin). Each port is its `sp` source in series with four sine sources, one a power step, each starting at 0 V and adding the rise of amplitude of its step. The phase between the ports is carried as a delay of at most half a period on the port that lags, so both ports sit at 0 V in the operating point. Each step lasts three periods at 20 ps steps.
 4. The fundamental of the voltage and current at each port over the last two periods of each step of the leading port gives Y11 and Y22 of the bank at that power (Y12 is the small-signal one), and the network then gives the transducer gain into RL. The compression is the small-signal gain from `sp` less that gain.
 5. p1db_dbm is the least over the two codes of the power at which the compression first reaches 1 dB, interpolated between steps. When no step reaches it, the highest step (20 dBm) is printed as a lower bound, and when the first step is past it, the first step is printed as an upper bound. stress_v is the greatest of abs(Vx), abs(Vgate) and abs(Vgate - Vx) of every switch over the 10 dBm step, read from the fourteen labelled X and switch gate nets (VSS is the source).
 
-The `sp` port sources keep their 50 ohm z0 in series in every analysis of ngspice, so the bench alters it to 1 uohm before the transients. A run costs ten operating points (the eight of `sp` and one at the start of each transient) and 18 ns of RF, and prints its seconds. The notes on standard error, also written to `compress_codes.txt` of the run folder, give each driven code's swing, its compression at every step, the switch of the greatest terminal peak and the greatest shift of the mean of X over the 10 dBm window against its operating point. A netlist that lacks a labelled net, as the planted cbias_shorted copy does because its gates are VSS, still prints p1db_dbm and leaves stress_v out, so the compress_stress row has no figure to judge. This departs from the rule that a bench with a missing value prints no figure, so that such a copy is judged on its p1db row by a printed figure rather than by a failed run.
+The `sp` port sources keep their 50 ohm z0 in series in every analysis of ngspice, so the bench alters it to 1 uohm before the transients. A run costs ten operating points (the eight of `sp` and one at the start of each transient) and 12 ns of RF, and prints its seconds. The notes on standard error, also written to `compress_codes.txt` of the run folder, give each driven code's swing, its compression at every step, the switch of the greatest terminal peak and the greatest shift of the mean of X over the 10 dBm window against its operating point. A netlist that lacks a labelled net, as the planted cbias_shorted copy does because its gates are VSS, still prints p1db_dbm and leaves stress_v out, so the compress_stress row has no figure to judge. This departs from the rule that a bench with a missing value prints no figure, so that such a copy is judged on its p1db row by a printed figure rather than by a failed run.
+
+The bench took six steps of 2 dB (10 to 20 dBm, 18 ns of RF) until the wake and sleep benches joined the CI budget. Four steps at 10, 14, 17 and 20 dBm, run outside CI on 2026-12-23 at tt, ss and ff (`--corner NAME`, one core each), drove the same ranked codes and printed the same p1db_dbm, stress_v and shift of X as the six steps of the 2-core `.ci/run` of commit 9ae40be, to the printed digits: p1db_dbm 20 (lower bound) at every corner, stress_v 1.20916, 1.0934 and 1.32557 V, compression at 20 dBm of 0.004 and 0.014 dB (tt), 0.033 and 0.045 dB (ss) and 0.001 and 0.001 dB (ff), in 43.6, 43.5 and 42.6 s against 61.3, 57.7 and 58.9 s.
 
 From the `.ci/run` on a clean clone of commit d27c70e, 2026-12-23, where the spec group took 579 s, the whole `signoff run` 765 s and `make test` 914 s:
 
@@ -360,7 +362,7 @@ The cost ratio is 1.77 for the transient and 1.68 for the operating point, or 3.
 
 The direct Newton iteration of the operating point fails on every tunebank netlist, old and new, because the kit's PSP transistor models carry no voltage limiting. From 0 V the node voltages of the latch and the drivers reach about 1e25 V by the fourth iteration, the matrix turns singular at the fifth, and ngspice falls back to dynamic gmin stepping. The schematic of the latch with its drivers fails in the same way, and a chain of four minimum inverters already does, while the extracted latch alone, one driver alone and one branch alone converge. Neither the floating rppd nets (tied to ground by 1e15 ohm in the extraction), nor the rppd model, nor ngspice's tolerances change this. Start values (`.nodeset`) on the named logic nets at the levels of the code and EN (`cahtune.benches.common.logic_levels`) split the chain, and the operating point then converges directly in 25 to 37 iterations at every code k/k. A `.nodeset` holds for every analysis of an ngspice process, so it cannot serve a bench that changes the code between its points. In a trial on an earlier extraction of the revision, with the controlled sources on D of the earlier deck, one `.nodeset` for all eight points of the sparam bench made them slower (268 to 466 s of analysis against 19.5 s for plain sources without it), and holding the driver outputs by resistors to their levels perturbed the GB current of the off branches.
 
-The benches that take several operating points in one process (sparam, compress and wake) therefore hold the logic instead (`decks/logic_holds.sp.j2`, `cahtune.benches.common.logic_hold_alters`). Each of the 75 nets of the latch and the driver inputs that `logic_levels` names, less the driver outputs G and GB, has a source behind a resistor of 1 mOhm with an ac value of 1 Tohm. Before each point the bench sets the sources to the levels of the code with EN high and joins them, and lets a net go that the state leaves floating. The latch then starts from its state, the operating point converges without gmin stepping, and the holds are open at 2 GHz, so the `sp` points see the bank alone. With them a sparam run at ss took 12.6 s against 25.0 s without, alone on this machine on 2026-12-23, and a compress run 53.8 s, where the `.ci/run` of commit 3bc9871 had printed 72.3 s for a run beside others, which is not measured alike. The two-port Y of the eight codes moved by at most 0.04 % of its real part, inside the tolerance of the operating point (reltol 1e-3), and the least bit Q at ss read 18.236 against 18.231.
+The benches that take several operating points in one process (sparam, compress and wake) therefore hold the logic instead (`decks/logic_holds.sp.j2`, `cahtune.benches.common.logic_hold_alters`). Each of the 75 nets of the latch and the driver inputs that `logic_levels` names, less the driver outputs G and GB, has a source behind a resistor of 1 mOhm with an ac value of 1 Tohm. Before each point the bench sets the sources to the levels of the code with EN high and joins them, and lets a net go that the state leaves floating. The latch then starts from its state, the operating point converges without gmin stepping, and the holds are open at 2 GHz, so the `sp` points see the bank alone. The compress bench keeps them joined through its RF transients too, where the code does not change, and the wake bench opens them for its transient, where the latch loads two codes. With them a sparam run at ss took 12.6 s against 25.0 s without, alone on this machine on 2026-12-23, and a compress run 53.8 s, where the `.ci/run` of commit 3bc9871 had printed 72.3 s for a run beside others, which is not measured alike. The two-port Y of the eight codes moved by at most 0.04 % of its real part, inside the tolerance of the operating point (reltol 1e-3), and the least bit Q at ss read 18.236 against 18.231.
 
 ## Guard rings
 
