@@ -43,7 +43,7 @@ First review
        low and D at the complement, and exits non-zero unless every latch
        bit stays at its code's level through the hold and every G and GB
        stays low. It takes the sleep and sleep_mc rows at tt, ss and ff and
-       over 40 samples at 27 C in ``signoff run`` (SLEEP_REVIEW).
+       over 40 samples at 27 C in ``signoff run`` (41.33 nA at ff, the worst, and 7.12 to 7.36 nA over the samples in the 2-core ``.ci/run`` of commit 9ae40be).
        ``tests/test_sleep.py`` fails a saved run in which LD never falls
        and a copy of a saved run with a bit that flips during the hold, and
        runs codes 21 and 42 at tt between codes 0 and 63. The latch6 bench

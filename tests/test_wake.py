@@ -360,7 +360,7 @@ def test_rbias_tenfold_prints_a_failing_wake(tools, slower_banks):
 
 
 def test_rbias_tenfold_wakes_several_times_slower_than_the_bank(tools, slower_banks):
-    """The bank wakes in about 15 ns at tt; a bench that held G in place of the switch gate would not see Rbias."""
+    """The bank wakes in about 14.5 ns at tt; a bench that held G in place of the switch gate would not see Rbias."""
     assert slower_banks[10] > 60
 
 

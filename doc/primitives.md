@@ -104,7 +104,7 @@ The bench steps A with a 100 ps edge into four branches' gate networks of kit de
 | out_rise_ns, A to Y | 0.2535 | 0.4161 | 0.1716 |
 | out_fall_ns, A to Y | 0.3474 | 0.5570 | 0.2276 |
 
-These are from `signoff sim` of the bench on the extracted inv_buf on 2026-12-22, when the load was four branches of 1450 um. At the crossings, run outside CI with `--corner` on the same day, rise_ns ran from 4.998 (ff_hot_low) to 6.128 (ff_passive_wcs) and fall_ns from 6.184 to 7.727 (ss_cold), inside the range of the corners. INV_BUF_4_FIGURES
+These are from `signoff sim` of the bench on the extracted inv_buf on 2026-12-22, when the load was four branches of 1450 um. At the crossings, run outside CI with `--corner` on the same day, rise_ns ran from 4.998 (ff_hot_low) to 6.128 (ff_passive_wcs) and fall_ns from 6.184 to 7.727 (ss_cold), inside the range of the corners. In the `.ci/run` on a clean clone of commit 9ae40be, with its cores held to 2, the bench read rise_ns 6.11, 7.21 and 5.26 and fall_ns 7.26, 8.72 and 6.25 for inv_buf, and 7.00, 8.60 and 5.84 and 8.60, 11.47 and 7.12 for inv_buf_4, at tt, ss and ff into four branches of 1420 um. The four Rbias of 2 kOhm in parallel dominate the smaller driver's pull-up, so it adds 0.9 to 1.4 ns to the rise.
 
 ## latch6
 

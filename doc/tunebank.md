@@ -297,7 +297,15 @@ The wake bench (`python3 -m cahtune.benches.wake`, `cahtune/benches/wake.py` wit
 
 The holds are resistors with an ac value rather than the plan's inductor of 1 H, because an inductor slowed every held operating point to over 1,000 Newton iterations and 36 s, and in the transient, even behind 1 Tohm, it held the steps to tens of ps (a trial run was stopped after 10 minutes). The logic holds of the sparam bench are joined at every point too (Simulation cost). A run costs one transient of 634 ns without RF, two final points and up to twelve held points, and prints its seconds.
 
-WAKE_FIGURES
+From the `.ci/run` on a clean clone of commit 9ae40be with its cores held to 2 (`taskset -c 0,1`), 2026-12-23:
+
+| figure | row | tt | ss | ff | 40 samples at tt |
+|---|---|---|---|---|---|
+| wake_ns | at most 200 | 14.49 | 22.68 | 9.36 | 14.31 to 14.60 (sample 19 the slowest) |
+| wake of 7/7 (ns) | | 14.49 | 22.68 | 9.36 | |
+| wake of the code of highest Re(Zin) (ns) | | 5.44 (0/7) | 9.37 (0/6) | 5.05 (1/6) | |
+| Zin_final of 7/7 (ohm) | | 3.442 + j0.367 | 3.107 + j0.953 | 3.994 - j0.268 | |
+| seconds of the run | 30 at ss | 32.4 | 30.4 | 38.0 | |
 
 The slower code is 7/7 at every corner. Its Cvar gates charge through Rbias from drivers that scale with their load, so the bits of the Cvar bank charge with about the same time constant. The code of highest Re(Zin) wakes first, because it has the fewest gates to charge, and its off X, which charge through Rx and Rx2 with a time constant of about 35 ns, move Zin by only a few percent (2.40 % at 20 ns for 0/6 at ss, in the run of the table).
 
@@ -307,7 +315,7 @@ The slower code is 7/7 at every corner. Its Cvar gates charge through Rbias from
 
 - Finding 14 of the review: 5 ns after enable, holding the switch gate and X gives a capacitance under 90 % of the final one, while holding G and X instead gives the final one within 1 %, because the free switch gate then settles to G.
 - A second simulation: with the branch at RFV of the lumped network, beside 0.5 pF of ideal Cvar and the Cpar that resonates it, Zin at RFP from the held `ac` point must agree within 1 % with V and I at RFP demodulated over one period of a transient with 10 mV at 2 GHz on RFP at 64 points a period, 3 and 10 ns after enable. In a run of the test's set-up at tt on 2026-12-23 they differed by 0.69 % at 3 ns (Zin 31 % from final) and 0.44 % at 10 ns, where the final value lies 1.9 % away, with 0.39 % of that from the trapezoidal step (0.03 to 0.10 % at 256 points a period). At 6 ns, where Zin swings fastest, they differ by 1.9 % (2.0 % at 256 points a period), because the network takes about 1.6 ns to follow the bank and the bank moves within it. The wake crossings lie later, at 7 to 23 ns, where the state moves more slowly. This limit of the method is listed as a weakness.
-- On copies of the extracted bank at tt with every Rbias 10 and 30 times as long, the bench prints a slower figure. The thirtyfold copy prints a failing wake_ns (243.3 ns in a run on 2026-12-23). The tenfold copy woke in 85.2 ns (6 samples), several times the bank's 14.7 ns but inside the row, so the test that it prints a failing figure stays as a listed miss (`open:case:wake_rbias_tenfold` in `signoff/pending`), beside a test that it prints over 60 ns.
+- On copies of the extracted bank at tt with every Rbias 10 and 30 times as long, the bench prints a slower figure. The thirtyfold copy prints a failing wake_ns (243.3 ns in a run on 2026-12-23). The tenfold copy woke in 85.2 ns (6 samples), several times the bank's 14.5 ns but inside the row, so the test that it prints a failing figure stays as a listed miss (`open:case:wake_rbias_tenfold` in `signoff/pending`), beside a test that it prints over 60 ns.
 - The settling function is held with a last sample at 4.9 and 5.1 %, a curve that leaves the band again after entering it, samples in any order, two codes with unequal wake times in both orders, and missing or garbled records and points.
 
 ### Corner crossings
@@ -329,7 +337,16 @@ The sleep bench (`python3 -m cahtune.benches.sleep`, `cahtune/benches/sleep.py` 
 
 Codes 0 and 63 bound every code. The latch and gating of the six bits are the same cells, and every driver output is low asleep whatever the code, so the current is linear in the number of bits held high. `tests/test_sleep.py` runs codes 0, 63, 21 and 42 in one transient at tt and requires 21 and 42 to lie between 0 and 63, and their sum within 5 % of the sum of 0 and 63. In a run of the test's set-up on 2026-12-23 they drew 5.75, 7.20, 6.45 and 6.76 nA, and 21 and 42 together 2.0 % more than 0 and 63.
 
-SLEEP_FIGURES
+From the same run, at 27 C:
+
+| figure | row | tt | ss | ff | 40 samples at tt |
+|---|---|---|---|---|---|
+| sleep_na | at most 100 | 7.196 | 2.107 | 41.33 | 7.121 to 7.355 (sample 19 the highest) |
+| code 0 (nA) | | 5.751 | 0.955 | 38.61 | |
+| code 63 (nA) | | 7.196 | 2.107 | 41.33 | |
+| seconds of the run | 18 at ss | 11.8 | 11.7 | 9.9 | |
+
+The worst, 41.33 nA at ff, leaves 59 % of the row.
 
 At ff and 27 C the twelve drivers take 28.1 nA of the 41.3 nA (`doc/primitives.md`), against 65.3 nA had they stayed at eight fingers each; a trial run of the sleep deck with the eight-finger drivers drew 76 and 79 nA at codes 0 and 63. The latch6 bench drew 12.3 nA at ff (2026-12-22), most of the remaining 13.2 nA. Code 63 draws 2.7 nA more than code 0 at ff.
 
