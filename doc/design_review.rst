@@ -353,7 +353,7 @@ sleep benches, closes the table.
        sparam, compress and wake benches join holds on the logic at the
        levels of each code, which are open at 2 GHz, so no operating point of
        theirs takes gmin stepping. A sleep run of two 200 ns holds took
-       SLEEP_SS_SECONDS s at ss in the 2-core ``.ci/run`` of commit CI_COMMIT,
+       8.6 s at ss in the 2-core ``.ci/run`` of commit d19a83a,
        against the 75 s of the finding.
    * - 12
      - A transient cannot settle onto an AC value.
@@ -418,8 +418,8 @@ sleep benches, closes the table.
        refines at most six held points a code toward the crossing, stopping
        once the bracket is within 15 % or 1 ns; the sleep bench holds codes
        0 and 63 in one transient of 414 ns. With the logic holds, a wake run
-       took WAKE_SS_SECONDS s and a sleep run SLEEP_SS_SECONDS s at ss, a
-       sparam run SPARAM_SS_SECONDS s and a compress run COMPRESS_SS_SECONDS s, and the whole
-       ``.ci/run`` CI_MINUTES minutes with its cores held to 2, in the run
-       of commit CI_COMMIT on a clean clone. ``make test`` prints the seconds
+       took 25.9 s and a sleep run 8.6 s at ss, a
+       sparam run 12.2 s and a compress run 37.4 s (four power steps), and
+       the whole ``.ci/run`` 46.6 minutes with its cores held to 2, in the
+       run of commit d19a83a on a clean clone. ``make test`` prints the seconds
        of each of these benches at ss.

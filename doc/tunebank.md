@@ -314,7 +314,7 @@ The slower code is 7/7 at every corner. Its Cvar gates charge through Rbias from
 `tests/test_wake.py` holds the method on one extracted branch_var with its driver inv_buf_1, GB at VSS (`tests/cases/wake_branch.sp.j2`):
 
 - Finding 14 of the review: 5 ns after enable, holding the switch gate and X gives a capacitance under 90 % of the final one, while holding G and X instead gives the final one within 1 %, because the free switch gate then settles to G.
-- A second simulation: with the branch at RFV of the lumped network, beside 0.5 pF of ideal Cvar and the Cpar that resonates it, Zin at RFP from the held `ac` point must agree within 1 % with V and I at RFP demodulated over one period of a transient with 10 mV at 2 GHz on RFP at 64 points a period, 3 and 10 ns after enable. In a run of the test's set-up at tt on 2026-12-23 they differed by 0.69 % at 3 ns (Zin 31 % from final) and 0.44 % at 10 ns, where the final value lies 1.9 % away, with 0.39 % of that from the trapezoidal step (0.03 to 0.10 % at 256 points a period). At 6 ns, where Zin swings fastest, they differ by 1.9 % (2.0 % at 256 points a period), because the network takes about 1.6 ns to follow the bank and the bank moves within it. The wake crossings lie later, at 7 to 23 ns, where the state moves more slowly. This limit of the method is listed as a weakness.
+- A second simulation: with the branch at RFV of the lumped network, beside 0.5 pF of ideal Cvar and the Cpar that resonates it, Zin at RFP from the held `ac` point must agree within 1 % with V and I at RFP demodulated over one period of a transient with 10 mV at 2 GHz on RFP at 64 points a period, 3 and 10 ns after enable. In a run of the test's set-up at tt on 2026-12-23 they differed by 0.69 % at 3 ns (Zin 31 % from final) and 0.44 % at 10 ns, where the final value lies 1.9 % away, with 0.39 % of that from the trapezoidal step (0.03 to 0.10 % at 256 points a period). At 6 ns, where Zin swings fastest, they differ by 1.9 % (2.0 % at 256 points a period), because the network takes about 1.6 ns to follow the bank and the bank moves within it. The wake figure is set by code 7/7, whose crossings lie at 9 to 23 ns, where the state moves more slowly. The other code crosses at 5 to 9 ns, in the region where the two differ most. This limit of the method is listed as a weakness.
 - On copies of the extracted bank at tt with every Rbias 10 and 30 times as long, the bench prints a slower figure. The thirtyfold copy prints a failing wake_ns (243.3 ns in a run on 2026-12-23). The tenfold copy woke in 85.2 ns (6 samples), several times the bank's 14.5 ns but inside the row, so the test that it prints a failing figure stays as a listed miss (`open:case:wake_rbias_tenfold` in `signoff/pending`), beside a test that it prints over 60 ns.
 - The settling function is held with a last sample at 4.9 and 5.1 %, a curve that leaves the band again after entering it, samples in any order, two codes with unequal wake times in both orders, and missing or garbled records and points.
 
@@ -380,6 +380,8 @@ The cost ratio is 1.77 for the transient and 1.68 for the operating point, or 3.
 The direct Newton iteration of the operating point fails on every tunebank netlist, old and new, because the kit's PSP transistor models carry no voltage limiting. From 0 V the node voltages of the latch and the drivers reach about 1e25 V by the fourth iteration, the matrix turns singular at the fifth, and ngspice falls back to dynamic gmin stepping. The schematic of the latch with its drivers fails in the same way, and a chain of four minimum inverters already does, while the extracted latch alone, one driver alone and one branch alone converge. Neither the floating rppd nets (tied to ground by 1e15 ohm in the extraction), nor the rppd model, nor ngspice's tolerances change this. Start values (`.nodeset`) on the named logic nets at the levels of the code and EN (`cahtune.benches.common.logic_levels`) split the chain, and the operating point then converges directly in 25 to 37 iterations at every code k/k. A `.nodeset` holds for every analysis of an ngspice process, so it cannot serve a bench that changes the code between its points. In a trial on an earlier extraction of the revision, with the controlled sources on D of the earlier deck, one `.nodeset` for all eight points of the sparam bench made them slower (268 to 466 s of analysis against 19.5 s for plain sources without it), and holding the driver outputs by resistors to their levels perturbed the GB current of the off branches.
 
 The benches that take several operating points in one process (sparam, compress and wake) therefore hold the logic instead (`decks/logic_holds.sp.j2`, `cahtune.benches.common.logic_hold_alters`). Each of the 75 nets of the latch and the driver inputs that `logic_levels` names, less the driver outputs G and GB, has a source behind a resistor of 1 mOhm with an ac value of 1 Tohm. Before each point the bench sets the sources to the levels of the code with EN high and joins them, and lets a net go that the state leaves floating. The latch then starts from its state, the operating point converges without gmin stepping, and the holds are open at 2 GHz, so the `sp` points see the bank alone. The compress bench keeps them joined through its RF transients too, where the code does not change, and the wake bench opens them for its transient, where the latch loads two codes. With them a sparam run at ss took 12.6 s against 25.0 s without, alone on this machine on 2026-12-23, and a compress run 53.8 s, where the `.ci/run` of commit 3bc9871 had printed 72.3 s for a run beside others, which is not measured alike. The two-port Y of the eight codes moved by at most 0.04 % of its real part, inside the tolerance of the operating point (reltol 1e-3), and the least bit Q at ss read 18.236 against 18.231.
+
+With the wake and sleep benches, the `.ci/run` on a clean clone of commit d19a83a with its cores held to 2 (`taskset -c 0,1`) took 2,797 s (46.6 minutes) on 2026-12-24: pytest 121 s, `signoff run` 2,615 s, of which the spec group 2,315 s and the faults 300 s. At ss a sparam run took 12.2 s, a compress run 37.4 s, a wake run 25.9 s and a sleep run 8.6 s. The same run of commit 9ae40be, with six compress steps and four crossing runs beside it on the other cores, had taken 3,572 s, over the 60 minutes less a margin, which is why compress went to four steps.
 
 ## Guard rings
 
