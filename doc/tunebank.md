@@ -381,7 +381,7 @@ The direct Newton iteration of the operating point fails on every tunebank netli
 
 The benches that take several operating points in one process (sparam, compress and wake) therefore hold the logic instead (`decks/logic_holds.sp.j2`, `cahtune.benches.common.logic_hold_alters`). Each of the 75 nets of the latch and the driver inputs that `logic_levels` names, less the driver outputs G and GB, has a source behind a resistor of 1 mOhm with an ac value of 1 Tohm. Before each point the bench sets the sources to the levels of the code with EN high and joins them, and lets a net go that the state leaves floating. The latch then starts from its state, the operating point converges without gmin stepping, and the holds are open at 2 GHz, so the `sp` points see the bank alone. The compress bench keeps them joined through its RF transients too, where the code does not change, and the wake bench opens them for its transient, where the latch loads two codes. With them a sparam run at ss took 12.6 s against 25.0 s without, alone on this machine on 2026-12-23, and a compress run 53.8 s, where the `.ci/run` of commit 3bc9871 had printed 72.3 s for a run beside others, which is not measured alike. The two-port Y of the eight codes moved by at most 0.04 % of its real part, inside the tolerance of the operating point (reltol 1e-3), and the least bit Q at ss read 18.236 against 18.231.
 
-With the wake and sleep benches, the `.ci/run` on a clean clone of commit d19a83a with its cores held to 2 (`taskset -c 0,1`) took 2,797 s (46.6 minutes) on 2026-12-24: pytest 121 s, `signoff run` 2,615 s, of which the spec group 2,315 s and the faults 300 s. At ss a sparam run took 12.2 s, a compress run 37.4 s, a wake run 25.9 s and a sleep run 8.6 s. The same run of commit 9ae40be, with six compress steps and four crossing runs beside it on the other cores, had taken 3,572 s, over the 60 minutes less a margin, which is why compress went to four steps.
+With the wake and sleep benches, the `.ci/run` on a clean clone of commit d19a83a with its cores held to 2 (`taskset -c 0,1`) took 2,797 s (46.6 minutes) on 2026-12-24: pytest 121 s, `signoff run` 2,615 s, of which the spec group 2,315 s and the faults 300 s. At ss a sparam run took 12.2 s, a compress run 37.4 s, a wake run 25.9 s and a sleep run 8.6 s. The same run of commit 9ae40be, with six compress steps and four crossing runs beside it on the other cores, had taken 3,572 s, within 30 s of the 60 minutes, which is why compress went to four steps.
 
 ## Guard rings
 
