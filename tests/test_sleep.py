@@ -54,7 +54,7 @@ def test_a_bit_held_firmly_at_the_wrong_level_fails():
 
 
 @pytest.mark.parametrize("name, value, message", [("en_1", "0.2", "EN reaches"), ("gb4_max_0", "0.3", "GB4 reaches"),
-                                                  ("g0_max_1", "0.14", "G0 reaches")])
+                                                  ("g0_max_1", "0.14", "G0 reaches"), ("ld_0", "0.1321", "LD reaches")])
 def test_a_hold_that_is_not_asleep_fails(name, value, message):
     with pytest.raises(spice.SimulationError, match=message):
         sleep.report(altered(RECORDED, name, value), SUPPLY, 10.0)
@@ -62,6 +62,7 @@ def test_a_hold_that_is_not_asleep_fails(name, value, message):
 
 def test_levels_just_inside_the_read_back_thresholds_pass():
     vdd = 1.32
+    sleep.report(altered(altered(RECORDED, "ld_0", "0.1319"), "gb2_max_1", "0.1319"), SUPPLY, 10.0)
     edge = altered(altered(RECORDED, "q0_max_0", f"{0.1 * vdd - 1e-4:.6f}"), "q0_min_1", f"{0.9 * vdd + 1e-4:.6f}")
     sleep.report(edge, SUPPLY, 10.0)
     with pytest.raises(spice.SimulationError):

@@ -72,6 +72,8 @@ def test_next_sample_goes_to_the_guess_then_halves_then_brackets():
     assert 20 * NS * 12.5 ** 0.2 - 1e-15 <= found <= 20 * NS * 12.5 ** 0.8 + 1e-15
     assert wake.next_time([(250 * NS, 0.06)]) is None
     assert wake.next_time([(20 * NS, 0.06), (22 * NS, 0.04), (250 * NS, 0.0)]) is None
+    just_past = wake.next_time([(20 * NS, 0.06), (20 * NS * (wake.BRACKET + 0.01), 0.04), (250 * NS, 0.0)])
+    assert just_past is not None and 20 * NS < just_past < 20 * NS * (wake.BRACKET + 0.01)
 
 
 def test_worst_code_in_either_order():
