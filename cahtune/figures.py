@@ -40,6 +40,12 @@ class Network:
     def of(cls, plan):
         return cls(plan.transformer, plan.c2, plan.rl, plan.l3, plan.q3)
 
+    def elements(self):
+        """Values of the deck elements of decks/lumped_network.sp.j2, L3's series resistance at 2 GHz."""
+        t = self.transformer
+        return dict(l1=t.l1, l2=t.l2, r1=t.r1, r2=t.r2, km=t.km, c2=self.c2, rl=self.rl, l3=self.l3,
+                    r3=2 * math.pi * FREQ * self.l3 / self.q3)
+
 
 def bank(freq, y):
     """freq (F,) and y (8, F, 2, 2) as checked arrays; anything else raises."""

@@ -106,27 +106,32 @@ def render(template, out, search=DECKS, **values):
     return Path(out)
 
 
-def _spiceinit(folder):
-    """A start-up file with the kit's OSDI models and one thread, for runs outside signoff."""
+def _spiceinit(folder, osdi=()):
+    """A start-up file with the kit's OSDI models, any of the project's, and one thread, for runs outside signoff."""
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi {path}" for path in sorted((pdk_root() / OSDI).glob("*.osdi"))]
+    for path in osdi:
+        if not Path(path).is_file():
+            raise SimulationError(f"no compiled model {path}: run make")
+        lines.append(f"osdi {Path(path).resolve()}")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     return folder
 
 
-def _environment(folder):
+def _environment(folder, osdi=()):
+    """Under signoff its own start-up file loads the models of [spice] osdi; outside, one is written here."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     if "SPICE_USERINIT_DIR" not in environment:
-        environment["SPICE_USERINIT_DIR"] = str(_spiceinit(folder))
+        environment["SPICE_USERINIT_DIR"] = str(_spiceinit(folder, osdi))
     return environment
 
 
-def run(deck, timeout=600):
+def run(deck, timeout=600, osdi=()):
     """Run a deck in batch in its own folder and return ngspice's output, or raise on any sign of failure."""
     deck = Path(deck).resolve()
-    environment = _environment(deck.parent)
+    environment = _environment(deck.parent, osdi)
     try:
         done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
                               cwd=deck.parent, env=environment, timeout=timeout)

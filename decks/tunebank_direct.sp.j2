@@ -1,4 +1,5 @@
 * tunebank direct: {{ 'the lumped network driven at RFP' if network else 'the bank at RFV with RFP shorted' }}, codes loaded through the latch
+{% import "lumped_network.sp.j2" as lumped -%}
 .include {{ header }}
 .include {{ netlist }}
 * without the 1 Tohm shunt from every node, the operating point of some extractions of the bank inside the
@@ -15,15 +16,7 @@ x1 rfp rfv d0 d1 d2 d3 d4 d5 ld en vdd 0 {{ cell }}
 vin in 0 dc 0 ac 1
 vprobe in rfp dc 0
 
-l3  rfp x3  {{ l3 }}
-r3  x3  rfv {{ r3 }}
-r1  rfv p1  {{ r1 }}
-l1  p1  0   {{ l1 }}
-l2  s1  0   {{ l2 }}
-r2  s1  out {{ r2 }}
-k1  l1  l2  {{ km }}
-c2  out 0   {{ c2 }}
-rl  out 0   {{ rl }}
+{{ lumped.network(l1, l2, r1, r2, km, c2, rl, l3, r3) }}
 {% else %}
 x1 rfp rfv d0 d1 d2 d3 d4 d5 ld en vdd 0 {{ cell }}
 vin rfv 0 dc 0 ac 1

@@ -4,7 +4,7 @@ import importlib
 import pytest
 
 BENCHES = ["switch", "branch", "inv_buf", "latch6", "mirror", "diffpair", "bias", "sparam", "compress", "wake",
-           "sleep"]
+           "sleep", "model"]
 
 
 @pytest.mark.parametrize("name", BENCHES)

@@ -102,11 +102,7 @@ def direct(folder, corner, netlist, codes, network=None, freq=figures.BAND, cell
     header.write_text(spice.header(corner))
     data = folder / "direct.data"
     data.unlink(missing_ok=True)
-    lumped = {}
-    if network:
-        t = network.transformer
-        lumped = dict(l1=t.l1, l2=t.l2, r1=t.r1, r2=t.r2, km=t.km, c2=network.c2, rl=network.rl, l3=network.l3,
-                      r3=2 * math.pi * figures.FREQ * network.l3 / network.q3)
+    lumped = network.elements() if network else {}
     codes = [(code, 0) if isinstance(code, int) else tuple(code) for code in codes]
     spice.run_template("tunebank_direct.sp.j2", folder, timeout=3600, header=header, netlist=netlist, cell=cell,
                        vdd=corner.vdd, network=bool(network), codes=codes, points=len(freq), fstart=freq[0], fstop=freq[-1],

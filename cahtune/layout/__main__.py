@@ -23,6 +23,8 @@ CELLS = {
     "diffpair": diffpair.cells,
     "tunebank": tunebank.cells,
 }
+# cells handed over as blocks, with a LEF view
+LEF = {"tunebank"}
 
 
 def main(argv=None):
@@ -35,7 +37,7 @@ def main(argv=None):
         parser.error(f"no generator for {', '.join(unknown)}")
     for name in args.cells or CELLS:
         try:
-            print(magic.run(CELLS[name](), args.build))
+            print(magic.run(CELLS[name](), args.build, lef=name in LEF))
         except magic.LayoutError as error:
             print(f"layout of {name} failed: {error}", file=sys.stderr)
             return 1

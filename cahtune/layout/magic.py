@@ -146,12 +146,18 @@ def draw_script(cells, mag_dir):
     return "\n".join(lines) + "\n"
 
 
-def write_script(top, mag_dir, gds_path):
-    """Tcl that reads the saved .mag files and writes the top cell to GDS."""
+def write_script(top, mag_dir, gds_path, lef_path=None):
+    """Tcl that reads the saved .mag files and writes the top cell to GDS, and with lef_path to LEF.
+
+    The LEF keeps the labelled metal of each pin and covers every other shape
+    of each layer by an obstruction (lef write -hide).
+    """
     mag_dir = Path(mag_dir).resolve()
-    return "\n".join(["drc off", "gds readonly false", f"addpath {mag_dir}", f"cd {mag_dir}",
-                      f"load {top}", "select top cell", "expand",
-                      f"gds write {Path(gds_path).resolve()}", "quit -noprompt"]) + "\n"
+    lines = ["drc off", "gds readonly false", f"addpath {mag_dir}", f"cd {mag_dir}",
+             f"load {top}", "select top cell", "expand", f"gds write {Path(gds_path).resolve()}"]
+    if lef_path:
+        lines.append(f"lef write {Path(lef_path).resolve()} -hide")
+    return "\n".join(lines + ["quit -noprompt"]) + "\n"
 
 
 def add_hints(mag, cell):
@@ -185,8 +191,8 @@ def _magic(tcl, cwd, log):
         raise LayoutError(f"magic failed on {tcl.name}: {problems[:3] or done.returncode}")
 
 
-def run(cells, build):
-    """Draw the cells with Magic in batch, then write build/gds/TOP.gds from the saved .mag files."""
+def run(cells, build, lef=False):
+    """Draw the cells with Magic in batch, then write build/gds/TOP.gds, and with lef build/lef/TOP.lef."""
     if shutil.which("magic") is None:
         raise LayoutError("magic is not on PATH")
     build = Path(build)
@@ -195,8 +201,11 @@ def run(cells, build):
     for folder in (tcl_dir, mag_dir, gds_dir, log_dir):
         folder.mkdir(parents=True, exist_ok=True)
     gds = gds_dir / f"{top}.gds"
+    lef_path = build / "lef" / f"{top}.lef" if lef else None
+    if lef_path:
+        lef_path.parent.mkdir(parents=True, exist_ok=True)
     log = log_dir / f"{top}.magic.log"
-    for stale in [gds, log] + [mag_dir / f"{cell.name}.mag" for cell in cells]:
+    for stale in [gds, log] + ([lef_path] if lef_path else []) + [mag_dir / f"{cell.name}.mag" for cell in cells]:
         if stale.exists():
             stale.unlink()
 
@@ -208,8 +217,9 @@ def run(cells, build):
             add_hints(mag_dir / f"{cell.name}.mag", cell)
 
     write = tcl_dir / f"{top}.gds.tcl"
-    write.write_text(write_script(top, mag_dir, gds))
+    write.write_text(write_script(top, mag_dir, gds, lef_path))
     _magic(write, mag_dir, log)
-    if not gds.is_file():
-        raise LayoutError(f"magic wrote no {gds}")
+    for written in (gds, lef_path):
+        if written and not written.is_file():
+            raise LayoutError(f"magic wrote no {written}")
     return gds
