@@ -12,8 +12,8 @@ L 4 -120 -140 120 -140 {}
 L 4 120 -140 120 140 {}
 L 4 120 140 -120 140 {}
 L 4 -120 140 -120 -140 {}
-L 7 -160 -40 -120 -40 {}
-L 7 -160 40 -120 40 {}
+L 4 -160 -40 -120 -40 {}
+L 4 -160 40 -120 40 {}
 L 4 120 -100 160 -100 {}
 L 4 120 -70 160 -70 {}
 L 4 120 -40 160 -40 {}
@@ -22,8 +22,8 @@ L 4 120 20 160 20 {}
 L 4 120 50 160 50 {}
 L 4 120 80 160 80 {}
 L 4 120 110 160 110 {}
-L 7 0 -180 0 -140 {}
-L 7 0 140 0 180 {}
+L 4 0 -180 0 -140 {}
+L 4 0 140 0 180 {}
 B 5 -162.5 37.5 -157.5 42.5 {name=RFV dir=inout}
 B 5 -162.5 -42.5 -157.5 -37.5 {name=RFP dir=inout}
 B 5 157.5 -102.5 162.5 -97.5 {name=D0 dir=in}

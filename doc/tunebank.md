@@ -363,6 +363,10 @@ Run outside CI on 2026-12-23 with `python3 -m cahtune.benches.sleep --corner NAM
 
 At 27 C no crossing draws more than ff. At ff_hot_low, 85 C and 1.08 V, where the bias bench had drawn 475 nA with LD high and the eight-finger drivers, the bank draws 246 nA asleep, well over the 100 nA that the sleep rows give at 27 C. Subthreshold conduction of the off pmos of the drivers' output stages sets it. One output finger leaks 4.06 nA there against 0.37 nA at ff and 27 C, and its nmos gate current falls from 0.28 to 0.11 nA, and the twelve drivers draw 178 nA of the 246 nA (`python3 doc/studies/sleep_leakage.py ff_hot_low FOLDER`, 2026-12-23). The latch draws most of the rest (62 nA in the latch6 bench at ff_hot_low, 2026-12-22). A transmitter that sleeps hot at the fast corner therefore draws about 2.5 times the sleep row, which no row of the specification covers.
 
+## Hand-over views
+
+The symbol, the LEF abstract and the Verilog-A model of the block, with the model bench and its figures, are described in `doc/views.md`.
+
 ## Simulation cost
 
 Every bench run pays for the extracted netlist, so the revision was also measured for cost. `doc/studies/netlist_cost.py` runs, at ss and one thread, an operating point of code 7/7 and a transient of code 7/0 with 10 ns of 2 GHz on both ports (RFV through 10 ohm, RFP through 25 ohm, the 10 dBm swings of the plan, 20 ps steps), on the netlist of the commit before the revision and on the new one, and reads ngspice's `rusage` (`cahtune/cost.py`). Each kind of run is repeated three times in turn and the least time counts. Run on 2026-12-23 on this machine with the netlist of commit cb4e57a (extracted in a worktree with `make netlists`) and a netlist of the landed layout, pinned to one core (`python3 doc/studies/netlist_cost.py --old OLD --new NEW --dir FOLDER`):
