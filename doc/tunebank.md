@@ -387,6 +387,8 @@ The benches that take several operating points in one process (sparam, compress 
 
 With the wake and sleep benches, the `.ci/run` on a clean clone of commit d19a83a with its cores held to 2 (`taskset -c 0,1`) took 2,797 s (46.6 minutes) on 2026-12-24: pytest 121 s, `signoff run` 2,615 s, of which the spec group 2,315 s and the faults 300 s. At ss a sparam run took 12.2 s, a compress run 37.4 s, a wake run 25.9 s and a sleep run 8.6 s. The same run of commit 9ae40be, with six compress steps and four crossing runs beside it on the other cores, had taken 3,572 s, within 30 s of the 60 minutes, which is why compress went to four steps.
 
+With the model bench (one run at tt) and the model_tables_exchanged fault, the `.ci/run` on a clean clone of commit 3d480a1 held to 2 cores took 2,916 s (48.6 minutes) on 2026-12-24: pytest 119 s, `signoff run` 2,737 s, of which the spec group 2,433 s and the faults 303 s. At ss a sparam run took 10.7 s, a compress run 42.8 s, a wake run 28.6 s and a sleep run 10.2 s, and the model run at tt 12.3 s.
+
 ## Guard rings
 
 `cahtune/checks/guard_ring.py` (run by `make check-guard-ring` and by `make test`) reads build/gds/tunebank.gds with KLayout's Python module. It fails, naming the instance path and place, unless every nmos active region lies inside a hole of the merged p+ tap. Two planted faults guard the block:

@@ -62,6 +62,8 @@ In the `.ci/run` of commit c3e0f54 on a clean clone with 8 cores (2026-12-24), t
 | phase_error_deg | at most 1 | 0.137813 | code 5/7, 1.95 GHz |
 | seconds | | 11.9 | |
 
+The `.ci/run` of commit 3d480a1 held to 2 cores printed 0.335909 % and 0.137813 degrees, in 12.3 s.
+
 A run of the bench outside CI on build/extracted/tunebank.spice of the same layout (`python3 -m cahtune.benches.model --corner tt --dir FOLDER --netlist build/extracted/tunebank.spice`, 2026-12-24) printed 0.335906 % and 0.137813 degrees at the same codes and frequency, and its data files were read again in Python for the figures below. At 2.00 GHz the worst was 0.309 % and 0.134 degrees. With the bank's Y12 set to zero in the composition, the difference fell to 5e-8 % at 2.00 GHz and 0.059 % at 1.95 and 2.05 GHz, so nearly all of it is the coupling of the two banks through the shared VSS return, whose Z12 is 12.8 mOhm at code 7/7, and the rest is the frequency dependence that a fixed R and C leave out.
 
 `tests/test_model.py` compiles a model made from `tests/cases/sparam_tt.data` through `make model` and holds:
