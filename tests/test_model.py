@@ -262,6 +262,17 @@ def test_an_error_just_inside_and_just_past_the_zin_row(error):
     assert (printed <= 2) == (error < 2)
 
 
+@pytest.mark.parametrize("error", [0.99, 1.01])
+def test_an_error_just_inside_and_just_past_the_phase_row(error):
+    extracted = flat(20.0)
+    model = extracted.copy()
+    model[6, 0, 2] *= np.exp(1j * np.radians(error))
+    lines, _ = bench.report(bench.compare(model, extracted), 1.0)
+    printed = float(next(line for line in lines if line.startswith("phase_error_deg")).split(" = ")[1])
+    assert printed == pytest.approx(error, abs=1e-6)
+    assert (printed <= 1) == (error < 1)
+
+
 @pytest.mark.parametrize("damage", ["shape", "nan", "zero"])
 def test_compare_refuses_bad_zin(damage):
     extracted, model = flat(20.0), flat(20.0)

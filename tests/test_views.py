@@ -6,6 +6,7 @@ case symbols are the committed one with RFP and RFV defined in each other's
 order, and with D0 and D1 named at each other's place.
 """
 
+import os
 import re
 import shutil
 import subprocess
@@ -48,7 +49,7 @@ def netlist(symbol, tmp_path):
     done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", "set undo_type memory",
                            "-o", str(out), "--netlist_filename", "top.spice", str(CASES / "tunebank_symbol.sch")],
                           capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL,
-                          env={"HOME": str(home), "PATH": "/usr/local/bin:/usr/bin:/bin"})
+                          env={"HOME": str(home), "PATH": os.environ.get("PATH", "")})
     spice = out / "top.spice"
     assert spice.is_file(), f"xschem wrote no netlist (exit {done.returncode}): {done.stderr[-300:]}"
     text = spice.read_text()
