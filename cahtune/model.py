@@ -87,14 +87,18 @@ def render(pairs, source):
                                                               banks=banks)
 
 
+def at_freq(y):
+    """The eight codes' Y of the band (8, F, 2, 2) at 2 GHz, (8, 2, 2)."""
+    return y[:, figures.index_of(figures.BAND, figures.FREQ)]
+
+
 def simulate(folder, netlist):
     """Y at 2 GHz of the codes k/k at tt, (8, 2, 2), from the sparam method."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(spice.header(spice.CORNERS[CORNER]))
-    y = sparam.simulate(folder, header, netlist)
-    return y[:, figures.index_of(figures.BAND, figures.FREQ)]
+    return at_freq(sparam.simulate(folder, header, netlist))
 
 
 def relative(path):
@@ -111,7 +115,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.data:
-            y = sparam.read_data(Path(args.data).read_text())[:, figures.index_of(figures.BAND, figures.FREQ)]
+            y = at_freq(sparam.read_data(Path(args.data).read_text()))
             source = f"the sparam points at tt in {relative(args.data)}"
         else:
             y = simulate(args.dir, args.netlist)

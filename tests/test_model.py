@@ -78,6 +78,20 @@ def test_an_inductive_point_is_refused():
         model.series_pairs(y)
 
 
+@pytest.mark.parametrize("z, refused", [(complex(0.5, 1e-6), True), (complex(0.5, -1e-6), False),
+                                        (complex(-1e-6, -2.0), True), (complex(1e-6, -2.0), False)],
+                         ids=["reactance just inductive", "reactance just capacitive", "loss just negative",
+                              "loss just positive"])
+def test_a_point_just_past_and_just_inside_each_bound(z, refused):
+    y = recorded()[:, AT].copy()
+    y[4, 0, 0] = 1 / z
+    if refused:
+        with pytest.raises(model.ModelError, match="var bank at code 4"):
+            model.series_pairs(y)
+    else:
+        assert model.series_pairs(y).r_var[4] == pytest.approx(z.real, rel=1e-9)
+
+
 def test_a_negative_loss_is_refused():
     y = recorded()[:, AT].copy()
     y[6, 0, 0] = 1 / complex(-0.1, -2.0)
@@ -212,8 +226,8 @@ def test_en_low_gives_the_values_of_code_0(compiled, pairs, tmp_path):
 
 def test_model_in_the_network_against_a_hand_calculation(compiled, pairs, tmp_path):
     zin = bench.simulate_model(tmp_path, VDD, NETWORK, compiled)
+    at = int(np.flatnonzero(bench.FREQS == figures.FREQ)[0])
     for code in [(0, 0), (5, 2), (7, 7), (3, 6)]:
-        at = int(np.flatnonzero(bench.FREQS == figures.FREQ)[0])
         assert zin[code + (at,)] == pytest.approx(model_zin(pairs, code), rel=1e-6)
 
 
