@@ -3,7 +3,7 @@ CONFIG := signoff/cahtune.toml
 VA ?= views/tunebank.va
 OSDI ?= build/tunebank.osdi
 
-.PHONY: all layout netlists model views sizing test pytest check-guard-ring signoff clean
+.PHONY: all layout netlists model views sizing test pytest check-guard-ring signoff datasheet clean
 
 all: layout netlists model
 
@@ -14,7 +14,7 @@ netlists: layout
 	signoff extract $(CONFIG)
 
 sizing: netlists
-	$(PYTHON) -m cahtune.sizing
+	$(PYTHON) -m cahtune.sizing_doc
 
 model: $(OSDI)
 
@@ -36,6 +36,10 @@ check-guard-ring: layout
 signoff: layout
 	signoff run $(CONFIG)
 
+# the datasheet of the last finished signoff run, into build/datasheet; doc/datasheet.md is a copy from CI
+datasheet:
+	$(PYTHON) -m cahtune.datasheet build/signoff/cahtune --out build/datasheet --command "signoff run -v $(CONFIG)"
+
 test: netlists model check-guard-ring pytest
 	@status=0; start=$$(date +%s); signoff run -v $(CONFIG) || status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; \
@@ -45,6 +49,7 @@ test: netlists model check-guard-ring pytest
 	  if [ -n "$$seconds" ]; then echo "$$bench run at $$(basename $$(dirname $$log)) took $$seconds s"; \
 	  else echo "no seconds from the $$bench run at ss (tt for model)"; status=1; fi; \
 	done; \
+	$(MAKE) --no-print-directory datasheet || status=1; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

@@ -71,17 +71,26 @@ def pdk_root():
     return Path(root)
 
 
-def header(corner):
-    """Model and temperature lines for a corner, as signoff writes them, for runs outside signoff."""
+def header(corner, sample=None):
+    """Model and temperature lines for a corner, as signoff writes them, for runs outside signoff.
+
+    With a sample number the libraries take their mismatch sections and the
+    seed is the sample's, as in signoff's headers of a row with samples.
+    """
     models = pdk_root() / MODELS
-    return "\n".join([
-        f"* {corner.name}",
-        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
-        f".lib {models}/cornerRES.lib res_{corner.res}",
-        f".lib {models}/cornerCAP.lib cap_{corner.cap}",
-        f".temp {corner.temp}",
-        f".param vdd={corner.vdd}",
-    ]) + "\n"
+    if sample is not None and (isinstance(sample, bool) or not isinstance(sample, int) or sample < 1):
+        raise SimulationError(f"sample {sample!r} is not a number from 1")
+    mismatch = "" if sample is None else "_mismatch"
+    lines = [
+        f"* {corner.name}" + ("" if sample is None else f" sample {sample}"),
+        f".lib {models}/cornerMOSlv.lib mos_{corner.process}{mismatch}",
+        f".lib {models}/cornerRES.lib res_{corner.res}{mismatch}",
+        f".lib {models}/cornerCAP.lib cap_{corner.cap}{mismatch}",
+    ]
+    if sample is not None:
+        lines.append(f".option seed={sample}")
+    lines += [f".temp {corner.temp}", f".param vdd={corner.vdd}"]
+    return "\n".join(lines) + "\n"
 
 
 def header_vdd(header):

@@ -7,13 +7,13 @@ calculation, a numpy model of the lumped network and small ngspice runs, one
 reviewer for each kind of failure (operation at tt, limits and mode changes,
 budgets). The second read the plan and the specification only and simulated
 nothing. The third and fourth worked cases through the changed plan with
-ngspice runs of one branch and of the extracted bank. No limit of the
-specification was changed by any of them.
+ngspice runs of one branch and of the extracted bank, and the fifth with a
+CI run, a network model fitted to its Touchstone files and runs of the
+extracted bank. No limit of the specification was changed by any of them.
 
 Each row gives the failing case, its severity, the fix taken into the plan,
 and the test or run that covers it. Where that test does not exist yet, the
-row says so and names the part that will bring it; every such part stands in
-``signoff/pending``.
+row says so and names the part that will bring it.
 
 First review
 ------------
@@ -43,7 +43,9 @@ First review
        low and D at the complement, and exits non-zero unless every latch
        bit stays at its code's level through the hold and every G and GB
        stays low. It takes the sleep and sleep_mc rows at tt, ss and ff and
-       over 40 samples at 27 C in ``signoff run`` (41.33 nA at ff, the worst, and 7.12 to 7.36 nA over the samples in the 2-core ``.ci/run`` of commit 9ae40be).
+       over 40 samples at 27 C in ``signoff run`` (41.33 nA at ff, the worst,
+       and 7.12 to 7.36 nA over the samples in the 2-core ``.ci/run`` of commit
+       9ae40be).
        ``tests/test_sleep.py`` fails a saved run in which LD never falls
        and a copy of a saved run with a bit that flips during the hold, and
        runs codes 21 and 42 at tt between codes 0 and 63. The latch6 bench
@@ -60,7 +62,8 @@ First review
        wiring.
      - ``tests/test_sizing.py::test_committed_plan_holds_its_margins`` takes
        Ron times W from an ngspice operating point of the extracted nsw at
-       each corner's own VDD (922 ohm um at ss, 1.08 V and 85 C, on the nsw of 10 um fingers) and fails
+       each corner's own VDD (922 ohm um at ss, 1.08 V and 85 C, on the nsw of
+       10 um fingers) and fails
        unless the least bit Q and the code-7 Q of each bank reach 18 at ss
        with cap wcs, the off capacitance and the wiring budget. The plan of
        ``make sizing`` gives a bit Q of 21.1 (Cvar) and 21.8 (Cpar) at ss, with
@@ -86,6 +89,7 @@ First review
        Three 300 ns wake transients and a compress transient for each of 13
        to 17 real codes, over 43 runs, came to over 1,100 core-minutes
        against 240.
+     - breaks CI
      - Bench cost is held by counts. Compress runs the two AC-ranked codes
        in transients of at most 30 ns, with the ranking confirmed outside CI
        over every real code. Wake runs two transients that stop once the 5 %
@@ -106,6 +110,7 @@ First review
        8 degrees, and p1db had no value, so the run failed, which signoff
        does not count as a catch. A first power step already past 1 dB had
        no value either.
+     - breaks CI and the faults check
      - With no real code, il_db, compress and wake take the code of least
        worst-case phase and say so. Small-signal gain comes from AC, and a
        first step already compressed is printed as an upper bound.
@@ -125,6 +130,7 @@ First review
        no Cpar code within 8 degrees over the band, so the real set ran from
        16.8 to 5.6 ohm, a ratio of 3.0 at tt. A Cvar of 4 to 18 pF caps the
        ratio at 4.4 even with continuous tuning, and gives 3.24 at cap bcs.
+     - blocks tuning_ratio
      - Both ranges come from the sizing code on the 3-bit grid with lossy
        banks at all three cap corners and 0.1 pF of wiring either way at
        RFP, with a 20 % margin: about 2.2 to 22 pF for Cvar and 0.7 to
@@ -147,6 +153,7 @@ First review
      - At 10 dBm the highest real Re(Zin) puts about 0.69 V on X of an off
        Cpar branch. At ff and 85 C a gate 0.35 V above VSS conducts
        4.5 uA/um, against 5.5 uA/um of displacement current.
+     - blocks p1db at the ff, 85 C crossing
      - X is biased through Rx from the complementary driver output, with a
        gate-follow ratio k of at most 0.25 and Vx of at least
        (1 - k) Vpk - 0.2 V. X is at 0 V in sleep. Peak terminal voltages
@@ -168,6 +175,7 @@ First review
      - The insertion-loss stretch row needs more switch.
      - With L3 of 440 pH the lowest real Re(Zin) code loses 3.18 dB at a
        Cvar Q of 15 and 3.01 dB at 20, at cap wcs.
+     - degrades a stretch figure
      - Cvar Q near 21 at ss, about 4.5 mm of switch, traded in the sizing
        code against the tuning ratio and recorded.
      - The trade is recorded in ``doc/sizing.md`` by ``make sizing`` for a
@@ -210,6 +218,7 @@ Second review
        and about 0.9 of the swing reaches it, so Vds peaks near 2.0 V (1.9 V
        at tt). The plan's lower bound on Vx is only about 0.3 V there, and
        stress_v has no row.
+     - lv device stress
      - Holds for the plan as written. The bias of an off X must keep Vx plus
        its peak swing within the lv rating, for example with an equal
        resistor from X to VSS so that X sits near VDD/2 while on and sleeping
@@ -244,6 +253,7 @@ Second review
        wake_ns is near 0 although the gates need 300 ns to reach 95 % of
        VDD. Without the early stop, the value at 250 ns counts as final while
        the gates are at 92 %.
+     - a slow bank passes the wake row
      - Holds for the plan as written. Zin_final comes from an AC run at the
        operating point with EN high. The transient stops early only after
        20 ns within 5 % of that value, and prints a failing figure when
@@ -423,3 +433,119 @@ sleep benches, closes the table.
        the whole ``.ci/run`` 46.6 minutes with its cores held to 2, in the
        run of commit d19a83a on a clean clone. ``make test`` prints the seconds
        of each of these benches at ss.
+
+Fifth round
+-----------
+
+The fifth round read the plan as changed after the compress bench and the
+first revision of tunebank landed, with a second revision of tunebank for the
+area and the tuning range, a budget for a CI machine of 2 cores, a second
+entry for the Cbias fault and the datasheet. It worked cases through the
+changed parts with the CI run of commit 3bc9871, a network model fitted to
+its Touchstone files and ngspice runs of the extracted bank at ss. No limit
+of the specification was changed. The row of finding 22, on the cost of the
+wake and sleep benches, closes the fourth table, and the rows below record
+the others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 12 30 26
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 19
+     - A figure of merit of 70 does not give 1:5 within 3 dB.
+     - The network model, within 0.02 of the CI tuning ratio at tt, ss and
+       ff, was run with a bit Q of 16.5 and C(7)/C(0) of 5.24 at ss and L3
+       searched from 340 to 610 pH. The best least ratio is 4.71 at 3.00 dB,
+       and 5.2 costs 3.1 dB. Both stretch rows together need a figure of
+       merit of about 85.
+     - blocks the 1:5 stretch row, and chasing it loses the loss row
+     - The second revision aims at a figure of merit of 65 and at the area.
+       The 1:5 row is out of reach in this topology unless an attempt beats
+       the ceiling without wiring, and each attempt is recorded.
+     - Covered by nothing yet. The second revision of tunebank is not built,
+       and it will bring the figure-of-merit rows of the sparam bench and the
+       record of its attempts in ``doc/tunebank.md``.
+   * - 20
+     - The wiring figures of the plan were two to three times too large.
+     - At ss the Cvar LSB has Cm of 3.59 pF and a delta C of 2.703 pF, so
+       Cm + C_X is 4.77 pF and the X wiring about 0.08 pF (0.12 pF in the
+       branch bench). Its series resistance is 0.84 ohm against 0.65 ohm of
+       switch, so about 0.19 ohm is wiring (0.27 ohm for an MSB branch).
+       With no wiring the switch reaches about 84 at C(7)/C(0) of 5.2.
+     - overstated headroom for the 1:5 row
+     - The decomposition in the plan is taken from the extracted figures,
+       with the ceiling.
+     - ``doc/studies/return_paths.py`` solves the resistor network of the
+       extraction at DC (``doc/tunebank.md``, Bit Q of the revision). Its run
+       on the landed layout of the first revision on 2026-12-23 gave an RF
+       path of 65.1, 38.7 and 15.4 mOhm, an X of 74.7 mOhm for one branch
+       and a VSS of 110.9, 60.6 and 48.5 mOhm for Cvar bits 0, 1 and 2, and
+       about 90 mOhm of wiring for the MSB against the 40 mOhm of the
+       sizing's budget. ``tests/test_return_paths.py`` checks its solver
+       against hand calculation. The study gives no figure at 2 GHz.
+   * - 21
+     - Fingers of 20 um add 59 % to the channel resistance.
+     - A Metal1 stripe of 0.16 um at 110 mOhm per square, collected at one
+       end, adds 18.3 ohm to each 31.3 ohm finger at 20 um (15 % at 10 um),
+       which takes the Cvar LSB bit Q at ss from 19.9 to about 16.3.
+     - figure of merit and the planned saving of the budget
+     - Fingers of 20 um only where they are fed from both ends, and no
+       Metal2 straps, which added 24 % of off capacitance in the first
+       revision.
+     - Covered by nothing yet. The second revision of tunebank is not built,
+       and it will bring the finger study on the extracted branch.
+   * - 23
+     - The margin of the sizing and the bit Q of the revision disagreed.
+     - The sizing fails below a bit Q of 18 at ss, so sizing for 16.5 would
+       make ``make sizing`` exit 1 and the check of ``doc/sizing.md`` fail.
+     - CI
+     - One margin of bit Q, 18 at ss, for the sizing and the revision.
+     - ``tests/test_sizing.py::test_committed_plan_holds_its_margins``
+       checks the committed plan on an ngspice operating point of the
+       extracted nsw and fails on any lost margin, or when the least bit Q
+       of a bank at ss is under ``BIT_Q_MIN`` of ``cahtune/sizing.py``,
+       which is 15 times the margin of 1.2, so 18.
+       ``test_check_reports_a_lost_margin`` raises it to 30 and expects both
+       banks to be named. Both tests hold the sizing only, and no test
+       holds the second revision yet.
+   * - 24
+     - Two of the three planned Cbias attempts could not fail.
+     - Compression is 0.21 dB at 20 dBm, so a 1 dB point past 20 dBm passes
+       the row. With the gates shorted the admittance barely depends on
+       code, and code 7/7 already clamps all 14 branches.
+     - an attempt that proves nothing
+     - The attempts are runs of the patched copy at tt, ss and ff, at the
+       four crossings and over the 40 samples, and the record says plainly
+       that none can be expected to fail.
+     - The tunebank document (Large-signal figures, Faults) records the
+       three runs of the patched copy outside CI on 2026-12-24, at tt, ss
+       and ff, at the four crossings (``python3 -m cahtune.crossings
+       --benches compress``) and over the 40 samples at tt (``--samples
+       40``), with the analysis, and says that none could be expected to
+       fail. Every run printed p1db_dbm = 20 as a lower bound, with 0.17 to
+       0.21 dB of compression at 20 dBm. The row of cbias_shorted in
+       ``signoff/pending`` has the out_of_reach form, and the second entry
+       cbias_shorted_codes fails spec:real_codes in ``signoff run``.
+   * - 25
+     - The named inputs of the datasheet lack its figures.
+     - ``report.json`` keeps only the worst value and the range of each
+       row, so real_codes (``11 at ss; 3 values from 11 to 15``) loses the
+       14 at ff. A CI run holds no crossing, and the compression, Zin(t) and
+       the sleep currents exist only in bench output.
+     - a hand-over view
+     - The generator reads ``spec/values.csv``, the benches' own data files,
+       ``cahtune/plan.toml`` and the crossings recorded in ``doc/``.
+     - ``cahtune/datasheet.py`` reads exactly those inputs, and ``make
+       test`` runs it on its own finished run into ``build/datasheet/``,
+       failing when an input is missing or damaged. The crossings come from
+       ``python3 -m cahtune.crossings`` into ``doc/crossings.csv``.
+       ``tests/test_datasheet.py`` fails a missing row, a garbled value, a
+       missing Touchstone file and a missing crossing of a recorded run,
+       and holds the margin of bit_q at ss by hand and the Smith chart's
+       64 points with its circles on exactly the real codes.

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cahtune import sizing, spice, tpmn
+from cahtune import sizing, sizing_doc, spice, tpmn
 from cahtune.benches import switch
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -279,8 +279,8 @@ def test_device_figures_agree_with_the_switch_bench(tools, tmp_path):
 
 def test_committed_plan_and_document_equal_a_fresh_run(tools, tmp_path):
     netlist = extracted_nsw()
-    status = sizing.main(["--dir", str(tmp_path / "run"), "--netlist", str(netlist),
-                          "--plan", str(tmp_path / "plan.toml"), "--doc", str(tmp_path / "sizing.md")])
+    status = sizing_doc.main(["--dir", str(tmp_path / "run"), "--netlist", str(netlist),
+                              "--plan", str(tmp_path / "plan.toml"), "--doc", str(tmp_path / "sizing.md")])
     assert status == 0
     assert (tmp_path / "plan.toml").read_text() == sizing.PLAN_FILE.read_text()
     assert (tmp_path / "sizing.md").read_text() == sizing.DOC.read_text()

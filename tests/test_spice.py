@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from cahtune import spice
+
+FIXTURES = Path(__file__).parent / "fixtures"
 
 
 def test_values_take_the_last_of_each_name():
@@ -22,6 +26,31 @@ def test_header_names_the_corner_models():
     text = spice.header(spice.CORNERS["ss"])
     assert "cornerMOSlv.lib mos_ss" in text and "res_wcs" in text and "cap_wcs" in text
     assert ".temp 85" in text and ".param vdd=1.08" in text
+
+
+def _sections(text):
+    """(library file, section) of every .lib line, and the seed, of a header."""
+    libs = {(Path(words[1]).name, words[2]) for words in (line.split() for line in text.splitlines())
+            if len(words) == 3 and words[0] == ".lib"}
+    seeds = [line.split("=")[1].strip() for line in text.splitlines() if line.startswith(".option seed")]
+    return libs, seeds
+
+
+def test_header_of_a_sample_takes_the_mismatch_sections_and_seed_of_signoff():
+    # the fixture is the header that signoff wrote for the compress run of sample 3 at tt
+    signoff_libs, signoff_seeds = _sections((FIXTURES / "signoff_header_tt_sample_3.spice").read_text())
+    libs, seeds = _sections(spice.header(spice.CORNERS["tt"], 3))
+    assert libs <= signoff_libs
+    assert {name for name, _ in libs} == {"cornerMOSlv.lib", "cornerRES.lib", "cornerCAP.lib"}
+    assert seeds == signoff_seeds == ["3"]
+    nominal, _ = _sections(spice.header(spice.CORNERS["tt"]))
+    assert not nominal & signoff_libs - {("cornerDIO.lib", "dio_tt")}
+
+
+@pytest.mark.parametrize("sample", [0, -1, 2.5, True, "3"])
+def test_header_of_a_garbled_sample_fails(sample):
+    with pytest.raises(spice.SimulationError):
+        spice.header(spice.CORNERS["tt"], sample)
 
 
 def test_header_without_pdk_fails(monkeypatch):

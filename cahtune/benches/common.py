@@ -28,12 +28,14 @@ def add_arguments(parser):
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--cell", help="subcircuit name of the cell")
     parser.add_argument("--temp", type=float, help="with --corner, this temperature in C in place of the corner's")
+    parser.add_argument("--sample", type=int, help="with --corner, this mismatch sample (seed) as signoff numbers them")
 
 
 def setup(args):
     """Take signoff's folder, header and netlist, or make a header for --corner."""
-    if args.temp is not None and not args.corner:
-        raise spice.SimulationError("--temp needs --corner; under signoff the run's header sets the temperature")
+    for given, name in ((args.temp, "--temp"), (args.sample, "--sample")):
+        if given is not None and not args.corner:
+            raise spice.SimulationError(f"{name} needs --corner; under signoff the run's header sets it")
     if args.corner:
         if not (args.dir and args.netlist):
             raise spice.SimulationError("--corner needs --dir and --netlist")
@@ -43,7 +45,7 @@ def setup(args):
         corner = spice.CORNERS[args.corner]
         if args.temp is not None:
             corner = replace(corner, temp=args.temp)
-        header.write_text(spice.header(corner))
+        header.write_text(spice.header(corner, args.sample))
         netlist = Path(args.netlist)
         process = spice.CORNERS[args.corner].process
     else:

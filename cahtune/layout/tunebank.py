@@ -62,20 +62,6 @@ class Wiring:
         self.shapes.append((layer, rect, net))
         return rect
 
-    def stack(self, x, y, bottom, top, net, track=None):
-        """Single cuts from metal{bottom} to metal{top} centred on (x, y).
-
-        On a cell's pin the bottom landing keeps to the height of the pin's
-        track, because a landing wider than the track would crowd the next one.
-        """
-        cut = magic.Rect(x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
-        for level in range(bottom, top + 1):
-            if level == bottom and track is not None:
-                self.wire(f"metal{level}", magic.Rect(x - 0.2, track.y1, x + 0.2, track.y2), net)
-            else:
-                self.wire(f"metal{level}", cut.grown(LANDING), net)
-        self.vias += [(f"via{level}", cut) for level in range(bottom, top)]
-
     def check(self):
         by_layer = {}
         for layer, rect, net in self.shapes:
@@ -92,6 +78,17 @@ class Wiring:
         self.check()
         for layer, rect in self.vias:
             self.cell.paint(layer, rect.x1, rect.y1, rect.x2, rect.y2)
+
+
+def cut(x, y):
+    """One via1 to via4 cut centred on (x, y), for parts.via_stack with an enclosure of LANDING."""
+    return magic.Rect(x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+
+def on_track(x, track):
+    """The landing of a via stack on a cell's pin: no wider than the height of the pin's track,
+    because a landing wider than the track would crowd the next one."""
+    return magic.Rect(x - 0.2, track.y1, x + 0.2, track.y2)
 
 
 def _gap(one, other):
@@ -238,14 +235,15 @@ def build(name, var, par, drivers, latch):
                 wiring.wire(layer, magic.Rect(x + lane[0], pin_y[0], x + lane[1], ty + TRACK / 2), net)
             else:
                 wiring.wire(layer, magic.Rect(x + lane[0], ty - TRACK / 2, x + lane[1], pin_y[1]), net)
-            wiring.stack(x + (lane[0] + lane[1]) / 2, ty, int(layer[-1]), 4, net)
+            parts.via_stack(wiring.cell, cut(x + (lane[0] + lane[1]) / 2, ty), int(layer[-1]), 4, LANDING,
+                            wiring=wiring, net=net)
     for (bit, kind), ty in track_y.items():
         lanes = [x + LANES[("high" if y == high_y else "low", kind)][0]
                  for (bank, b, index), (x, y) in var_places.items() if b == bit]
         source = logic["outputs"][(bit, kind)]
         net = f"{kind.lower()}{bit}"
         wiring.wire("metal3", magic.Rect(source.x1, source.y1, source.x2, ty + TRACK / 2), net)
-        wiring.stack((source.x1 + source.x2) / 2, ty, 3, 4, net)
+        parts.via_stack(wiring.cell, cut((source.x1 + source.x2) / 2, ty), 3, 4, LANDING, wiring=wiring, net=net)
         wiring.wire("metal4", magic.Rect(min(lanes) - 0.1, ty - TRACK / 2, source.x2, ty + TRACK / 2), net)
 
     # Metal5 lines beside the Cpar column, with taps to every Cpar branch
@@ -259,12 +257,13 @@ def build(name, var, par, drivers, latch):
         taps = [y + (PIN_Y[0] + PIN_Y[1]) / 2 for (bank, b, index), (_, y) in par_places.items() if b == bit]
         source = logic["par"][(bit, kind)]
         wiring.wire("metal4", magic.Rect(source.x1, source.y1, x + TRACK / 2, source.y2), net)
-        wiring.stack(x + TRACK / 2, (source.y1 + source.y2) / 2, 4, 5, net)
+        parts.via_stack(wiring.cell, cut(x + TRACK / 2, (source.y1 + source.y2) / 2), 4, 5, LANDING,
+                        wiring=wiring, net=net)
         wiring.wire("metal5", magic.Rect(x, min(taps + [source.y1]) - 0.3, x + TRACK, max(taps + [source.y2]) + 0.3),
                     net)
         level = 2 if kind == "G" else 3
         for tap in taps:
-            wiring.stack(x + TRACK / 2, tap, level, 5, net)
+            parts.via_stack(wiring.cell, cut(x + TRACK / 2, tap), level, 5, LANDING, wiring=wiring, net=net)
             wiring.wire(f"metal{level}", magic.Rect(x + TRACK / 2, tap - 0.1, par_x, tap + 0.1), net)
 
     # VSS: Metal5 over every rail with via4, TopMetal1 over it with TopVia1, and in the channel the same,
@@ -476,20 +475,21 @@ def draw_logic(cell, wiring, drivers, latch, x_left, x_right, base, taps):
         lx, ly, pin = at(latch_at, f"{kind}{bit}")
         bx, by, row = buffers[key]
         ax, ay, input_pin = at((bx, by), "A", drivers[key])
-        wiring.stack(lx, ly, 2, 3, net, track=pin)
+        parts.via_stack(wiring.cell, cut(lx, ly), 2, 3, LANDING, wiring=wiring, net=net, landing=on_track(lx, pin))
         wiring.wire("metal3", magic.Rect(lx - 0.15, ly, lx + 0.15, jog + 0.15), net)
-        wiring.stack(lx, jog, 3, 4, net)
+        parts.via_stack(wiring.cell, cut(lx, jog), 3, 4, LANDING, wiring=wiring, net=net)
         wiring.wire("metal4", magic.Rect(min(lx, ax) - 0.15, jog - 0.15, max(lx, ax) + 0.15, jog + 0.15), net)
-        wiring.stack(ax, jog, 3, 4, net)
+        parts.via_stack(wiring.cell, cut(ax, jog), 3, 4, LANDING, wiring=wiring, net=net)
         wiring.wire("metal3", magic.Rect(ax - 0.15, jog, ax + 0.15, ay), net)
-        wiring.stack(ax, ay, 2, 3, net, track=input_pin)
+        parts.via_stack(wiring.cell, cut(ax, ay), 2, 3, LANDING,
+                        wiring=wiring, net=net, landing=on_track(ax, input_pin))
         jog += TRACK_PITCH
 
     # inputs down to the bottom edge on Metal3
     ports = {}
     for port in [f"D{bit}" for bit in range(6)] + ["LD", "EN"]:
         x, y, pin = at(latch_at, port)
-        wiring.stack(x, y, 2, 3, port, track=pin)
+        parts.via_stack(wiring.cell, cut(x, y), 2, 3, LANDING, wiring=wiring, net=port, landing=on_track(x, pin))
         wiring.wire("metal3", magic.Rect(x - 0.15, 0.0, x + 0.15, y), port)
         ports[port] = magic.Rect(x - 0.15, 0.0, x + 0.15, 0.5)
 
@@ -510,13 +510,15 @@ def draw_logic(cell, wiring, drivers, latch, x_left, x_right, base, taps):
             # a smaller driver's Y track runs on Metal2 out to the column of its output
             pin = wiring.wire("metal2", magic.Rect(pin.x1, pin.y1, xx + 0.2, pin.y2), net)
         if row == 1:
-            wiring.stack(xx, yy, 2, 3, net, track=pin)
+            parts.via_stack(wiring.cell, cut(xx, yy), 2, 3, LANDING,
+                            wiring=wiring, net=net, landing=on_track(xx, pin))
             outputs[key] = magic.Rect(xx - 0.15, yy, xx + 0.15, yy + 0.3)
         else:
             band = bands.pop(0)
-            wiring.stack(xx, yy, 2, 3, net, track=pin)
+            parts.via_stack(wiring.cell, cut(xx, yy), 2, 3, LANDING,
+                            wiring=wiring, net=net, landing=on_track(xx, pin))
             wiring.wire("metal3", magic.Rect(xx - 0.15, yy, xx + 0.15, band + 0.15), net)
-            wiring.stack(xx, band, 3, 4, net)
+            parts.via_stack(wiring.cell, cut(xx, band), 3, 4, LANDING, wiring=wiring, net=net)
             par[key] = magic.Rect(xx - 0.15, band - 0.25, xx + 0.15, band + 0.25)
 
     ring = magic.Rect(x_left, base + 0.6, x_right, band + 1.2)
@@ -534,6 +536,7 @@ def draw_logic(cell, wiring, drivers, latch, x_left, x_right, base, taps):
                 wiring.wire("metal1", magic.Rect(rail.x1, rail.y1, x_right - 0.1, rail.y2), "VSS")
             else:
                 wiring.wire("metal1", magic.Rect(strap.x1, rail.y1, rail.x2, rail.y2), "VDD")
-                wiring.stack((strap.x1 + strap.x2) / 2, (rail.y1 + rail.y2) / 2, 1, 2, "VDD")
+                parts.via_stack(wiring.cell, cut((strap.x1 + strap.x2) / 2, (rail.y1 + rail.y2) / 2), 1, 2, LANDING,
+                                wiring=wiring, net="VDD")
     ports["VDD"] = magic.Rect(strap.x1, 0.0, strap.x2, 0.5)
     return {"ring": ring, "outputs": outputs, "par": par, "ports": ports}

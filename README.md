@@ -13,7 +13,9 @@ On a fresh machine, from the project's root:
 | `make` | draws every layout from source (build/gds/CELL.gds, and build/lef/tunebank.lef), extracts every netlist (build/extracted/CELL.spice) and compiles the Verilog-A view into build/tunebank.osdi |
 | `make views` | rewrites the committed hand-over views: views/tunebank.lef from the layout, and views/tunebank.va from the sparam points of the extracted bank at tt (`python3 -m cahtune.model`) |
 | `make sizing` | sizes the banks from ngspice runs of the extracted nsw and writes cahtune/plan.toml and doc/sizing.md |
-| `make test` | draws every layout, extracts every netlist and compiles the model, runs the guard-ring check on tunebank and pytest, runs `signoff run signoff/cahtune.toml` whole and prints signoff/pending |
+| `make test` | draws every layout, extracts every netlist and compiles the model, runs the guard-ring check on tunebank and pytest, runs `signoff run signoff/cahtune.toml` whole, writes the datasheet of that run into build/datasheet/ and prints signoff/pending |
+| `make datasheet` | the datasheet of the last finished `signoff run` into build/datasheet/ (`python3 -m cahtune.datasheet`) |
+| `python3 -m cahtune.crossings --netlist build/extracted/tunebank.spice --dir build/crossings --out doc/crossings.csv` | runs the bank benches outside CI at the four crossings of the corner ranges and records their figures for the datasheet |
 | `make check-guard-ring` | draws the layouts and checks that every nmos of tunebank lies inside a closed p+ ring |
 | `make layout` | the layouts alone |
 | `bash .ci/run` | installs the Python dependencies and runs `make test`, as CI does |
@@ -32,7 +34,7 @@ The project needs these on PATH, and none of them is installed by the project:
 | xschem 3.4 | netlisting the symbol views/tunebank.sym in its test |
 | patch | the test that the planted fault on the Verilog-A view still applies |
 
-The kit is ihp-sg13g2 under `$PDK_ROOT` (default /opt/pdk). The Python dependencies (jinja2, numpy, scipy, scikit-rf, klayout for reading GDS, and pytest for the tests) are all served by PyPI under their own names and are installed by `.ci/run`.
+The kit is ihp-sg13g2 under `$PDK_ROOT` (default /opt/pdk). The Python dependencies (jinja2, numpy, scipy, scikit-rf, klayout for reading GDS, matplotlib for the plots of the datasheet, and pytest and docutils for the tests) are all served by PyPI under their own names and are installed by `.ci/run`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed off. Until then the run ends in `SIGNOFF OPEN`, and every item still open is listed with its reason in `signoff/pending`, which `make test` prints.
 
@@ -49,10 +51,13 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed
 | `cahtune/figures.py` | the bank's figures from its two-port Y against code and frequency, and the composition of the 64 codes from the eight codes k/k |
 | `cahtune/cost.py` | the reader of ngspice's `rusage` and the netlist counts of the cost study (`doc/studies/netlist_cost.py`) |
 | `cahtune/model.py` | the generator of the Verilog-A view from the sparam points at tt, with its template in `cahtune/templates/` |
-| `cahtune/sizing.py` | the bank sizing search and its margin check, writing `cahtune/plan.toml` (generated, committed) |
+| `cahtune/sizing.py` | the bank sizing search, its margin check and the plan file `cahtune/plan.toml` (generated, committed) |
+| `cahtune/datasheet.py` | the generator of the datasheet from a finished `signoff run`, the plan and the crossings record |
+| `cahtune/crossings.py` | the runs of the bank benches at the crossings and the reader of their record `doc/crossings.csv` (generated, committed) |
+| `cahtune/sizing_doc.py` | the command of `make sizing` (`python3 -m cahtune.sizing_doc`), which runs the search and writes the plan and `doc/sizing.md` |
 | `cells/` | schematics, one .spice a cell |
 | `decks/` | Jinja2 SPICE templates of the benches |
 | `views/` | the hand-over views of tunebank: xschem symbol, LEF, and the Verilog-A model (generated, committed) |
 | `signoff/` | the configuration, the locked specification and the open items |
-| `tests/` | pytest, with `cases/` (inputs the project writes) and `faults/` (planted bugs) |
-| `doc/` | the primitives, tunebank (`tunebank.md`), the sizing (`sizing.md`, generated), the review of the plan, and `studies/` (decks and scripts of one-off runs named in the documents) |
+| `tests/` | pytest, with `cases/` (inputs the project writes), `fixtures/` (files taken from elsewhere) and `faults/` (planted bugs) |
+| `doc/` | the primitives, tunebank (`tunebank.md`), the hand-over views (`views.md`), the datasheet (`datasheet.md` and `datasheet/`, generated), the crossings record, the sizing (`sizing.md`, generated), the review of the plan, and `studies/` (decks and scripts of one-off runs named in the documents) |

@@ -38,7 +38,7 @@ Each bit has a driver for G and one for GB, sized for its own load from the inv_
 | Cvar 2 | inv_buf_4 | four branches | inv_buf | 160 uA |
 | Cpar 3, 4, 5 | inv_buf_1 | one, two and four Cpar branches, a fifth of the Cvar gate network each | inv_buf_2, inv_buf_4, inv_buf | 40, 80 and 160 uA |
 
-Asleep, every driver output is low, so each output stage leaks through its off pmos and the gate of its on nmos. The twelve drivers have 38 output fingers, against 96 when all twelve were of eight fingers, and draw 28.1 nA at ff and 27 C against 65.3 nA (operating points of the extracted cells, `doc/primitives.md`). Every G driver charges its bit with about the same time constant, because its pull-up scales with the Rbias it drives, and every GB driver keeps two fingers for each branch, so an off X sits where it did with the eight-finger drivers (0.582 to 0.588 V in the Cvar bank at tt in the bias bench of `signoff run` on commit c3f5f04, against 0.582 to 0.592 V before).
+Asleep, every driver output is low, so each output stage leaks through its off pmos and the gate of its on nmos. The twelve drivers have 38 output fingers, against 96 when all twelve were of eight fingers, and draw 28.1 nA at ff and 27 C against 65.3 nA (operating points of the extracted cells, in Primitives). Every G driver charges its bit with about the same time constant, because its pull-up scales with the Rbias it drives, and every GB driver keeps two fingers for each branch, so an off X sits where it did with the eight-finger drivers (0.582 to 0.588 V in the Cvar bank at tt in the bias bench of `signoff run` on commit c3f5f04, against 0.582 to 0.592 V before).
 
 ## Floorplan
 
@@ -108,16 +108,16 @@ The CI run of commit 5d3f2c0 took the bench when it probed only the LSB branch o
 
 Rx and Rx2 of 15 kOhm each put an off X at VDD/2 (0.60, 0.54 and 0.66 V). The switch's own leakage through Rx parallel Rx2 (7.5 kOhm) pulls it about 8 mV lower. Every off branch draws VDD/30 kOhm while active, 40 uA at 1.2 V, so a code with all fourteen branches off draws 558 uA at tt. The last column is not the sleep figure of the specification, which holds the code with LD low and belongs to the sleep bench.
 
-The bias bench is the shortest bench of tunebank, and it was run outside CI at the crossings of the corner ranges, each with `python3 -m cahtune.benches.bias --corner NAME --dir FOLDER --netlist build/extracted/tunebank.spice` on 2026-12-23 on the netlist of the first layout:
+The bias bench was run outside CI at the crossings of the corner ranges on the netlist of the first layout, on 2026-12-23, with the eight-finger drivers and only the LSB branch of each bank probed. At ff_hot_low (85 C, 1.08 V) it drew 475 nA with EN low and LD high. The bench as it stands, with every branch probed and the drivers sized for their loads, is in the crossings record of 2026-12-24 (`doc/crossings.csv`, Corner crossings below):
 
-| crossing | X of an off branch, Cvar and Cpar | X on | X asleep | VDD current, every branch off | every branch on | EN low, LD high |
-|---|---|---|---|---|---|---|
-| ss_cold, 1.08 V, -40 C | 0.534 V, 0.533 V | under 0.1 uV | under 0.1 uV | 462 uA | 0.03 uA | 0.44 nA |
-| ff_hot_low, 1.08 V, 85 C | 0.518 V, 0.529 V | 0.09 uV | 2.5 uV | 559 uA | 1.62 uA | 475 nA |
-| ss_passive_bcs, 1.08 V, 85 C | 0.532 V, 0.532 V | under 0.1 uV | 0.15 uV | 548 uA | 0.08 uA | 23.2 nA |
-| ff_passive_wcs, 1.32 V, -40 C | 0.653 V, 0.652 V | 0.12 uV | under 0.1 uV | 566 uA | 1.99 uA | 21.7 nA |
+| crossing | X of an off branch, Cvar | X off, Cpar | X on, greatest | X asleep, greatest | VDD current, every branch off | every branch on | EN low, LD high |
+|---|---|---|---|---|---|---|---|
+| ss_cold, 1.08 V, -40 C | 0.525 to 0.529 V | 0.526 to 0.529 V | under 0.1 uV | under 0.1 uV | 460.7 uA | 0.035 uA | 0.24 nA |
+| ff_hot_low, 1.08 V, 85 C | 0.503 to 0.509 V | 0.520 to 0.523 V | 0.11 uV | 1.7 uV | 559.3 uA | 1.48 uA | 233.9 nA |
+| ss_passive_bcs, 1.08 V, 85 C | 0.520 to 0.526 V | 0.522 to 0.526 V | under 0.1 uV | 0.12 uV | 546.1 uA | 0.078 uA | 10.05 nA |
+| ff_passive_wcs, 1.32 V, -40 C | 0.644 to 0.649 V | 0.645 to 0.649 V | 0.13 uV | under 0.1 uV | 565.2 uA | 2.01 uA | 10.64 nA |
 
-At ff and 85 C the leakage of the fast transistors pulls an off X of the Cvar bank 22 mV below the divider, and the block draws 475 nA with EN low. The sleep rows of the specification are taken at 27 C, where the same state draws 21.7 nA at ff, but a transmitter that sleeps hot at the fast corner draws several times the sleep row.
+At ff and 85 C the leakage of the fast transistors pulls an off X of the Cvar bank down to 0.503 V, 37 mV below the divider's 0.54 V, and the block draws 234 nA with EN low. The sleep rows of the specification are taken at 27 C, and at the ff corner (-40 C) the same state draws 10.6 nA, but a transmitter that sleeps hot with fast transistors draws more than twice the sleep row (Sleep current).
 
 The bench as described, with all fourteen branches in one process, was run outside CI on 2026-12-23 at tt, ss and ff (`--corner NAME`) on a copy of `build/extracted/tunebank.spice`. The layout was being revised at the time, so that netlist belongs to no commit. The X columns give the least and the greatest value over the seven branches of the bank, and the on and asleep columns the greatest over both banks.
 
@@ -195,14 +195,16 @@ With the VSS nodes below 113 um (the rail of the upper row) joined to the pin, t
 
 ### Corner crossings
 
-The bench was run outside CI at the crossings of the corner ranges on a netlist of the landed layout, each with `python3 -m cahtune.benches.sparam --corner NAME --dir FOLDER --netlist NETLIST` on 2026-12-23:
+From the crossings record of 2026-12-24 (`doc/crossings.csv`, Corner crossings below):
 
 | crossing | real codes | tuning ratio | Cvar bank Q | Cpar bank Q | least bit Q | step error | worst loss (dB) |
 |---|---|---|---|---|---|---|---|
-| ss_cold (ss at -40 C) | 11 | 4.21 | 24.34 | 25.69 | 20.66 | 0.0025 | 2.90 |
-| ff_hot_low (ff at 85 C and 1.08 V) | 19 | 4.76 | 27.78 | 29.35 | 23.27 | 0.0030 | 2.96 |
-| ss_passive_bcs (ss transistors, res and cap bcs) | 18 | 4.71 | 26.67 | 28.17 | 21.79 | 0.0028 | 2.98 |
-| ff_passive_wcs (ff transistors, res and cap wcs) | 10 | 3.38 | 28.39 | 29.94 | 25.03 | 0.0026 | 2.84 |
+| ss_cold (ss at -40 C) | 11 | 4.21 | 24.34 | 25.68 | 20.65 | 0.0028 | 2.90 |
+| ff_hot_low (ff at 85 C and 1.08 V) | 19 | 4.76 | 27.78 | 29.35 | 23.25 | 0.0034 | 2.96 |
+| ss_passive_bcs (ss transistors, res and cap bcs) | 18 | 4.71 | 26.67 | 28.17 | 21.77 | 0.0033 | 2.98 |
+| ff_passive_wcs (ff transistors, res and cap wcs) | 10 | 3.38 | 28.39 | 29.94 | 25.02 | 0.0028 | 2.84 |
+
+The runs of 2026-12-23 on another extraction of the same layout gave the same figures within 0.0005 LSB of step error and 0.02 of bit Q and bank Q.
 
 Every row holds at the crossings, but the tuning ratio at ff_passive_wcs fell from 4.19 on commit 5d3f2c0 to 3.38, the lowest figure of the bench, 13 % above the tuning_ratio row and below the sizing's margin of 3.6. It is the same effect as at ff: the highest codes of the Cpar range are no longer real there. This is listed as a miss of the revision.
 
@@ -270,20 +272,37 @@ The ranked codes hold the greatest terminal peak and the least P-1dB at every co
 
 ### Corner crossings
 
-The bench was run outside CI at the crossings on the same netlist, each with `python3 -m cahtune.benches.compress --corner NAME --dir FOLDER --netlist build/extracted/tunebank.spice` on 2026-12-23, four at a time at low priority beside a `signoff run`, so their seconds are not the bench's:
+From the crossings record of 2026-12-24 (`doc/crossings.csv`, Corner crossings below):
 
 | crossing | driven codes | p1db_dbm | greatest compression at 20 dBm | stress_v (V) | greatest shift of X (mV) |
 |---|---|---|---|---|---|
-| ss_cold | 0/5, 1/3 | 20 (lower bound) | 0.012 dB | 1.091 | -3.14 |
-| ff_hot_low | 1/5, 1/6 | 20 (lower bound) | 0.124 dB | 1.088 | -4.97 |
-| ss_passive_bcs | 1/5, 1/6 | 20 (lower bound) | 0.011 dB | 1.089 | -3.89 |
-| ff_passive_wcs | 1/3, 1/4 | 20 (lower bound) | 0.011 dB | 1.325 | -3.00 |
+| ss_cold | 0/5, 1/3 | 20 (lower bound) | 0.012 dB | 1.0913 | -2.99 |
+| ff_hot_low | 1/5, 1/6 | 20 (lower bound) | 0.126 dB | 1.0888 | -4.83 |
+| ss_passive_bcs | 1/5, 1/6 | 20 (lower bound) | 0.012 dB | 1.0895 | -3.73 |
+| ff_passive_wcs | 1/3, 1/4 | 20 (lower bound) | 0.011 dB | 1.3257 | -2.93 |
 
-The ff crossing at 85 C and 1.08 V, the case of the first review that Cbias was added for, compresses most (0.124 dB at 20 dBm on code 1/5) and is still far from 1 dB.
+The ff crossing at 85 C and 1.08 V, the case of the first review that Cbias was added for, compresses most (0.126 dB at 20 dBm on code 1/5) and is still far from 1 dB.
 
 ### Faults
 
-The fault cbias_shorted shorts Cbias of every branch in the schematics and the layout, with a Metal5 strip from the VSS drop of the Cbias top plates onto the gate plate, so every switch gate sits at VSS. LVS of the patched copy matched (`signoff run --only lvs` on 2026-12-23). The patched bank has no real code, and at tt, ss and ff the bench took the stand-in code 7/7 and printed p1db_dbm = 20 as a lower bound, with a compression at 20 dBm of 0.189, 0.207 and 0.171 dB. So spec:p1db does not fail, and the fault stands in `signoff/pending` as a miss. The drains of the coded-on bits sit at 0 V with their switches off, and on the negative half-cycle the switches do conduct backwards, but that charges the capacitor of each branch within a period, so X rises until its low point no longer turns the switch on (the mean of X rose 52 mV at 10 dBm at tt), and the charge that Rx and Rx2 take away again costs little gain. In the bench's own composition the patched copy has no real code, which the real_codes row would fail, but no fault is planted on the sparam rows to show it.
+The patch tests/faults/cbias_shorted.patch shorts Cbias of every branch in the schematics and the layout, with a Metal5 strip from the VSS drop of the Cbias top plates onto the gate plate, so every switch gate sits at VSS. LVS of the patched copy matched (`signoff run --only lvs` on 2026-12-23). Two faults apply it:
+
+| fault | must fail | result |
+|---|---|---|
+| cbias_shorted_codes | spec:real_codes | caught: the patched bank has no real code (real_codes = 0 at tt and ss in runs outside CI on 2026-12-24, every bit of the Cpar bank with a negative Q) |
+| cbias_shorted | spec:p1db, as the plan first named it | a listed miss, out of reach (below) |
+
+The plan expected the shorted Cbias to fail the P-1dB row, because the X of a bit coded on sits at 0 V with its switch off, and its drain swings below VSS. In this topology that cannot compress the gain. Cbias runs from the switch gate to VSS and holds the gate at VSS for RF, so a short only ties the gate to VSS for DC as well. Every switch is then off, whatever the code. On the negative half-cycle the drain of a switch falls below VSS, the channel conducts backwards and the drain junction forward-biases, but the charge that flows in within a period charges the branch capacitor, so X rises until its low point no longer turns the switch on (the mean of X rose 46 to 53 mV at 10 dBm at tt, ss, ff and over the samples below, and 5 to 116 mV at the crossings). The branch then acts as a clamp, and the only loss is the charge that Rx and Rx2 (7.5 kOhm in parallel) take away again, a few microwatts against the 10 mW of the drive. What is left of the compression, 0.17 to 0.21 dB at 20 dBm, follows the off capacitance of the switches as X moves. The bank loses its tuning instead: with every switch off its admittance barely depends on the code, and no code is real, which cbias_shorted_codes shows. The thesis "Transformer-Based Tunable Matching Networks implemented in Silicon CMOS" uses Cbias to couple the RF swing onto the gate (sections 4.1.1 and 4.2.1), where a short would tie the gate to the drain and clamp the swing, and that mechanism is absent here.
+
+The three runs that the plan names were made on the patched copy outside CI, each with the compress bench on one extraction of the copy of commit b2ed54f with the patch applied (`make netlists`), on 2026-12-24 unless given otherwise. With no real code, the bench drove the stand-in code 7/7 every time:
+
+| run | command | p1db_dbm | compression at 20 dBm | shift of the mean of X at 10 dBm |
+|---|---|---|---|---|
+| tt, ss and ff (first made on 2026-12-23: 0.189, 0.207 and 0.171 dB) | `python3 -m cahtune.benches.compress --corner NAME --dir FOLDER --netlist NETLIST` | 20 (lower bound) at each | 0.190, 0.209 and 0.171 dB | 51.5, 46.0 and 48.8 mV |
+| the four crossings | `python3 -m cahtune.crossings --netlist NETLIST --dir FOLDER --out FILE --benches compress --jobs 2` | 20 (lower bound) at each | 0.173 (ss_cold), 0.196 (ff_hot_low), 0.180 (ss_passive_bcs) and 0.195 dB (ff_passive_wcs) | 5.2, 115.5, 35.0 and 62.6 mV |
+| 40 mismatch samples at tt | the same with `--samples 40` in place of the crossings (the mismatch sections and seeds of signoff's samples 1 to 40, from `spice.header`) | 20 (lower bound) in every sample | 0.190 dB in every sample | 51.0 to 52.5 mV |
+
+None of these runs could be expected to fail, and none did. The mechanism that would compress the gain is absent at every corner, crossing and sample. Mismatch moves thresholds by millivolts and cannot bring it back, and neither can a drive carried past 20 dBm, because 0.21 dB at 20 dBm is far from 1 dB and every coded-on branch of code 7/7 already clamps. The clean design's own codes cannot fail either, for the same reason. The entry cbias_shorted therefore stays in `signoff/pending` in the out_of_reach form, with its best figure, 20 dBm as a lower bound, and the row of spec:p1db that it names cannot be reached by this fault in this topology.
 
 ## Wake-up
 
@@ -320,7 +339,7 @@ The slower code is 7/7 at every corner. Its Cvar gates charge through Rbias from
 
 ### Corner crossings
 
-Run outside CI on 2026-12-23 with `python3 -m cahtune.benches.wake --corner NAME --dir FOLDER --netlist build/extracted/tunebank.spice` on the netlist of the layout of commit c3f5f04 (unchanged since), three runs at a time beside a 2-core `.ci/run`, so their seconds are not the bench's:
+From the crossings record of 2026-12-24 (`doc/crossings.csv`, Corner crossings below):
 
 | crossing | codes | wake_ns | 7/7 | other code |
 |---|---|---|---|---|
@@ -348,11 +367,11 @@ From the same run, at 27 C:
 
 The worst, 41.33 nA at ff, leaves 59 % of the row.
 
-At ff and 27 C the twelve drivers take 28.1 nA of the 41.3 nA (`doc/primitives.md`), against 65.3 nA had they stayed at eight fingers each; a trial run of the sleep deck with the eight-finger drivers drew 76 and 79 nA at codes 0 and 63. The latch6 bench drew 12.3 nA at ff (2026-12-22), most of the remaining 13.2 nA. Code 63 draws 2.7 nA more than code 0 at ff.
+At ff and 27 C the twelve drivers take 28.1 nA of the 41.3 nA (Primitives), against 65.3 nA had they stayed at eight fingers each; a trial run of the sleep deck with the eight-finger drivers drew 76 and 79 nA at codes 0 and 63. The latch6 bench drew 12.3 nA at ff (2026-12-22), most of the remaining 13.2 nA. Code 63 draws 2.7 nA more than code 0 at ff.
 
 ### Corner crossings
 
-Run outside CI on 2026-12-23 with `python3 -m cahtune.benches.sleep --corner NAME --dir FOLDER --netlist build/extracted/tunebank.spice`, at the crossing's own temperature and with `--temp 27`, on the same netlist:
+From the crossings record of 2026-12-24 (`doc/crossings.csv`, Corner crossings below), at the crossing's own temperature and at 27 C (`--temp 27`):
 
 | crossing | at its temperature (nA) | at 27 C (nA) |
 |---|---|---|
@@ -363,9 +382,31 @@ Run outside CI on 2026-12-23 with `python3 -m cahtune.benches.sleep --corner NAM
 
 At 27 C no crossing draws more than ff. At ff_hot_low, 85 C and 1.08 V, where the bias bench had drawn 475 nA with LD high and the eight-finger drivers, the bank draws 246 nA asleep, well over the 100 nA that the sleep rows give at 27 C. Subthreshold conduction of the off pmos of the drivers' output stages sets it. One output finger leaks 4.06 nA there against 0.37 nA at ff and 27 C, and its nmos gate current falls from 0.28 to 0.11 nA, and the twelve drivers draw 178 nA of the 246 nA (`python3 doc/studies/sleep_leakage.py ff_hot_low FOLDER`, 2026-12-23). The latch draws most of the rest (62 nA in the latch6 bench at ff_hot_low, 2026-12-22). A transmitter that sleeps hot at the fast corner therefore draws about 2.5 times the sleep row, which no row of the specification covers.
 
+## Corner crossings
+
+Before the corners count as closed, every bench of the bank runs once outside CI at the four crossings of the corner ranges: ss transistors at -40 C (ss_cold), ff transistors at 85 C and 1.08 V (ff_hot_low), ss transistors with res and cap bcs (ss_passive_bcs), and ff transistors with res and cap wcs (ff_passive_wcs). `python3 -m cahtune.crossings` (`cahtune/crossings.py`) runs the sparam, compress, wake, sleep and bias benches there, and the sleep bench at 27 C as well, one ngspice process a run, and writes every figure that they print into `doc/crossings.csv` with its command, date, netlist and layout key. The layout key is a hash of the drawing scripts of every cell, the schematics and the plan, with the checkout's own path taken out. The datasheet generator fails unless the record carries the key of the build that it documents, so a change of the layout, a schematic or the plan needs a new record. The command exits non-zero and writes nothing when a run fails or prints a line that is not a figure.
+
+The record of 2026-12-24 was made with `python3 -m cahtune.crossings --netlist build/extracted/tunebank.spice --dir build/crossings --out doc/crossings.csv --jobs 4` on a netlist extracted that day from the layout of commit b2ed54f, whose drawing scripts this change leaves unchanged (every `build/tcl/*.draw.tcl` byte for byte). Its 24 runs took 154 s on four workers, and a second run on the same netlist printed the same figures. The worst crossing of every binding row:
+
+| row | limit | worst crossing |
+|---|---|---|
+| real_codes | at least 4 | 10 at ff_passive_wcs |
+| tuning_ratio | at least 3 | 3.38 at ff_passive_wcs |
+| bank_q_var | at least 15 | 24.34 at ss_cold |
+| bank_q_par | at least 15 | 25.68 at ss_cold |
+| bit_q | at least 15 | 20.65 at ss_cold |
+| cap_dnl | at most 0.5 LSB | 0.0034 at ff_hot_low |
+| p1db | at least 10 dBm | 20 (lower bound) at every crossing |
+| compress_stress (the project's) | at most 1.5 V | 1.326 at ff_passive_wcs |
+| wake | at most 200 ns | 22.64 at ss_cold |
+| sleep, at 27 C | at most 100 nA | 41.33 at ff_passive_wcs |
+| insertion_loss (stretch) | at most 3 dB | 2.98 at ss_passive_bcs |
+
+No binding row misses at a crossing, so none needed mending. The 1:5 stretch row is missed at every crossing, as at every corner. Two figures are listed as weaknesses rather than rows, and the datasheet gives both: the tuning ratio of 3.38 at ff_passive_wcs, 13 % above its row and under the sizing's margin of 3.6 (Small-signal figures), and the sleep current at ff_hot_low's own temperature, 246 nA against the 100 nA that the sleep rows give at 27 C (Sleep current).
+
 ## Hand-over views
 
-The symbol, the LEF abstract and the Verilog-A model of the block, with the model bench and its figures, are described in `doc/views.md`.
+The symbol, the LEF abstract and the Verilog-A model of the block, with the model bench and its figures, are described in Hand-over views of tunebank, and so is its datasheet, which `python3 -m cahtune.datasheet` generates from a finished `signoff run` and the crossings record.
 
 ## Simulation cost
 

@@ -1,6 +1,6 @@
 # Hand-over views of tunebank
 
-A chip team places and simulates tunebank from three views in `views/`, without its layout: an xschem symbol, a LEF abstract and a Verilog-A model. The ports and modes are those of `doc/tunebank.md`, in the order of `cells/tunebank.spice`:
+A chip team places and simulates tunebank from three views in `views/`, without its layout: an xschem symbol, a LEF abstract and a Verilog-A model. A radio designer reads its datasheet first. The ports and modes are those of the tunebank document, in the order of `cells/tunebank.spice`:
 
 ```
 .subckt tunebank RFP RFV D0 D1 D2 D3 D4 D5 LD EN VDD VSS
@@ -11,6 +11,7 @@ A chip team places and simulates tunebank from three views in `views/`, without 
 | symbol | views/tunebank.sym | written by hand for xschem 3.4 | `tests/test_views.py`, which netlists it |
 | LEF | views/tunebank.lef | Magic's `lef write -hide` on the tunebank layout (`make views` copies build/lef/tunebank.lef) | signoff's lef check, and a [[rebuilt]] entry against the build/lef/tunebank.lef that `make` writes |
 | Verilog-A | views/tunebank.va | `python3 -m cahtune.model` (generated, committed) | the model rows, run by the model bench at tt |
+| datasheet | doc/datasheet.md and doc/datasheet/*.png | `python3 -m cahtune.datasheet` from a finished `signoff run` (generated, committed from a clean-clone `.ci/run`) | `make test`, which writes it into build/datasheet/ from its own run and fails when an input is missing or damaged |
 
 ## Symbol
 
@@ -75,3 +76,24 @@ A run of the bench outside CI on build/extracted/tunebank.spice of the same layo
 - the comparison taking the worst of unequal errors in either order, a 1.99 % and a 2.01 % error printed as such, and a missing, short or garbled output of the model failing.
 
 The planted fault `model_tables_exchanged` (`tests/faults/model_tables_exchanged.patch`, written by `tests/faults/make_model_tables_exchanged.py`) exchanges the two banks' tables in the view, so that the Cvar code selects the Cpar values at RFV, and must fail spec:model_zin. In the same `.ci/run` it printed 523.97 % and was caught.
+
+## Datasheet
+
+The datasheet gives the ports and modes, the operating range and the limit that stress_v guards, every row of the specification with its limit, its values at tt, ss and ff, its worst mismatch sample and crossing, its margin and its status, the real codes with Re(Zin) at each corner, the supply current of each mode, and five plots: Zin of the 64 codes at tt on a Smith chart with the real codes circled, C and Q of each bank against code, the compression of the ranked codes against input power, the settling of Zin after enable, and the sleep current of the held codes. `python3 -m cahtune.datasheet RUN --out DIR --command CMD` (`cahtune/datasheet.py`) writes `DIR/datasheet.md` and `DIR/datasheet/*.png` from these inputs:
+
+| input | gives |
+|---|---|
+| `RUN/spec/values.csv` | every row's value at every corner and sample, which report.json keeps only as the worst and the range |
+| `RUN/spec/sparam/CORNER/touchstone/` and `sparam_codes.txt` | C and Q of each bank at the eight codes k/k, Zin of the 64 codes at tt, and the real codes |
+| `RUN/spec/compress/CORNER/compress_codes.txt` | the compression of the two ranked codes at each power step |
+| `RUN/spec/wake/CORNER/wake_samples.txt` | Zin(t) of the two codes at each held sample |
+| `RUN/spec/sleep/CORNER_temp_27/sleep_codes.txt` | the held currents of codes 0 and 63 |
+| `signoff/cahtune.toml` and the specification that it includes | the rows and their limits |
+| `cahtune/plan.toml` | the lumped network of the benches |
+| `doc/crossings.csv` | the figures of the bank benches at the four crossings (the tunebank document, Corner crossings) |
+| the run's `report.json` and git | the date of the run and the commit of the checkout |
+
+The margin of a row is the distance of its worst value, over the corners, the samples and the crossings, inside its limit, as a fraction of the limit; a row with both a least and a greatest value takes the nearer side. The status is met or missed at the corners and samples, as signoff judges them, and names any crossing that misses. The generator fails, naming the input and writing nothing, on a row of the block without a value at one of its corners or samples, a value that is not a finite number, a missing or unreadable Touchstone file or bench file, a crossing missing from the record, a record whose layout key is not that of the build, real codes that disagree between `sparam_codes.txt`, the Touchstone files and values.csv, and a run folder without report.json.
+
+`make test` runs it (`make datasheet`) on its own finished run into `build/datasheet/`, and fails when it fails. The committed copy in `doc/` is the `build/datasheet/` of the clean-clone `.ci/run` of the commit that its first line names. `tests/test_datasheet.py` runs it on a recorded run in `tests/cases/datasheet_run/` (the data files of the run of commit 783c8a7 that the generator reads, with the crossings record), holds every section and plot (each a PNG under 300 kB), the Smith chart's 64 points and its circles on exactly the 15 real codes of that run, the margin of bit_q at ss against (18.2361 - 15)/15 by hand, the worst of unequal values in both orders, a value just past each kind of limit, and each damaged input above.
+
