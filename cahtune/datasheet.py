@@ -255,6 +255,8 @@ def real_codes(run, corner):
     for line in lines[1:]:
         match = CODE_LINE.match(line)
         if not match:
+            if CODE_START.match(line):
+                raise DatasheetError(f"{path}: {line!r} is garbled")
             break
         try:
             found.append((int(match.group(1)), int(match.group(2))) + tuple(float(match.group(n)) for n in (3, 4, 5)))
@@ -263,6 +265,7 @@ def real_codes(run, corner):
     return found
 
 
+CODE_START = re.compile(r"^\s*\d/\d\s")
 STEPS = re.compile(r"^driven codes \(var/par\), drain swing at 10 dBm, compression in dB at ([0-9, ]+) dBm$")
 DRIVEN = re.compile(r"^\s*(\d)/(\d)\s+(\S+) V\s+([-0-9. ]+?)\s+P-1dB (\S+) dBm(?: \((lower|upper) bound\))?$")
 
@@ -279,6 +282,8 @@ def compression(run, corner):
     for line in lines[1:]:
         found = DRIVEN.match(line)
         if not found:
+            if CODE_START.match(line):
+                raise DatasheetError(f"{path}: {line!r} is garbled")
             continue
         steps = [float(word) for word in found.group(4).split()]
         if len(steps) != len(powers):
@@ -300,6 +305,8 @@ def wake_samples(run, corner):
     for line in read_text(path).splitlines()[1:]:
         head = WAKE_CODE.match(line)
         sample = WAKE_SAMPLE.match(line)
+        if not (head or sample) and (CODE_START.match(line) or re.match(r"^\s+[-0-9.]+ ns\s", line)):
+            raise DatasheetError(f"{path}: {line!r} is garbled")
         try:
             if head:
                 codes.append((f"{head.group(1)}/{head.group(2)}", complex(head.group(3).replace(" ", "")),
@@ -322,6 +329,8 @@ def sleep_currents(run, corner, temp):
     found = {}
     for line in read_text(path).splitlines():
         match = HELD.match(line)
+        if not match and line.startswith("code "):
+            raise DatasheetError(f"{path}: {line!r} is garbled")
         if match:
             try:
                 found[int(match.group(1))] = float(match.group(2))
@@ -548,6 +557,10 @@ def render(rows, record, plan, source, real, currents, top_step):
     out += ["", "## Supply current", ""]
     out.append(supply_table(by_name, currents, record))
 
+    # drains
+    out += ["", "## Bias of the switch drains", ""]
+    out.append(drain_table(by_name, record))
+
     # plots
     out += ["", "## Plots", ""]
     captions = {
@@ -658,6 +671,24 @@ def supply_table(by_name, currents, record):
                      f"{fmt(value, 'nA')} asleep, over the {sleep.max:g} nA that the sleep rows give at "
                      f"{sleep.temp:g} C. No row of the specification covers sleep at that temperature.")
     return text
+
+
+def drain_table(by_name, record):
+    """Least to greatest X of the off branches of each bank at each corner and crossing."""
+    lines = []
+    for bank, label in (("var", "Cvar"), ("par", "Cpar")):
+        low, high = by_name.get(f"tunebank_x_{bank}_off_min"), by_name.get(f"tunebank_x_{bank}_off_max")
+        if low is None or high is None:
+            raise DatasheetError(f"the configuration has no rows of X of the off {label} branches")
+        cells = [f"X of an off {label} branch"]
+        for corner in CORNERS:
+            cells.append(f"{low.values[corner]:.3f} to {high.values[corner]:.3f} V")
+        lows, highs = crossing_values(low, record, "the record"), crossing_values(high, record, "the record")
+        cells.append(", ".join(f"{lows[where]:.3f} to {highs[where]:.3f} V ({where})" for where in lows))
+        lines.append(cells)
+    return (table(["net", "tt", "ss", "ff", "crossings"], lines) +
+            "\n\nAn off branch holds X at Rx2/(Rx + Rx2) of VDD through the divider from its GB driver, code 0/0 "
+            "with EN and LD high in the bias bench. An on or sleeping branch holds X at VSS.")
 
 
 # the whole datasheet

@@ -183,6 +183,7 @@ def test_real_codes_that_disagree_with_values_csv_fail(case, tmp_path):
     ("compress/tt/compress_codes.txt", "driven codes\n"),
     ("wake/ss/wake_samples.txt", "code (var/par)\n  7/7  Zin_final 3.4+0.3j ohm  wake 14.49 ns\n"),
     ("sleep/ff_temp_27/sleep_codes.txt", "code 0: 5.751 nA held\ncode 63: x nA held\n"),
+    ("sleep/tt_temp_27/sleep_codes.txt", "code 0: 5.751 nA held\n"),
 ])
 def test_a_garbled_bench_file_fails(case, tmp_path, name, text):
     (case / "spec" / name).write_text(text)
@@ -214,3 +215,19 @@ def test_bank_capacitance_of_the_plot_is_the_sparam_figure():
 def test_a_run_outside_a_git_checkout_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no git checkout"):
         datasheet.checkout(tmp_path)
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("compress/ss/compress_codes.txt", "0.045  P-1dB", "0.0x45  P-1dB"),
+    ("wake/ff/wake_samples.txt", "  51.174 %", "  51.1.74 %"),
+    ("wake/ff/wake_samples.txt", "     5.654  +0.933j ohm", "     5.654  +0.933 ohm"),
+    ("sparam/ff/sparam_codes.txt", " ohm ", " Ohm "),
+])
+def test_a_garbled_line_among_good_ones_fails(case, tmp_path, name, old, new):
+    path = case / "spec" / name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(datasheet.DatasheetError, match="is garbled"):
+        generate(case, tmp_path / "out")
+
