@@ -95,5 +95,5 @@ The datasheet gives the ports and modes, the operating range and the limit that 
 
 The margin of a row is the distance of its worst value, over the corners, the samples and the crossings, inside its limit, as a fraction of the limit; a row with both a least and a greatest value takes the nearer side. The status is met or missed at the corners and samples, as signoff judges them, and names any crossing that misses. The generator fails, naming the input and writing nothing, on a row of the block without a value at one of its corners or samples, a value that is not a finite number, a missing or unreadable Touchstone file or bench file, a crossing missing from the record, a record whose layout key is not that of the build, real codes that disagree between `sparam_codes.txt`, the Touchstone files and values.csv, and a run folder without report.json.
 
-`make test` runs it (`make datasheet`) on its own finished run into `build/datasheet/`, and fails when it fails. The committed copy in `doc/` is the `build/datasheet/` of the clean-clone `.ci/run` of the commit that its first line names. `tests/test_datasheet.py` runs it on a recorded run in `tests/cases/datasheet_run/` (the data files of the run of commit 783c8a7 that the generator reads, with the crossings record), holds every section and plot (each a PNG under 300 kB), the Smith chart's 64 points and its circles on exactly the 15 real codes of that run, the margin of bit_q at ss against (18.2361 - 15)/15 by hand, the worst of unequal values in both orders, a value just past each kind of limit, and each damaged input above.
+`make test` runs it (`make datasheet`) on its own finished run into `build/datasheet/`, and fails when it fails. The committed copy in `doc/` is the `build/datasheet/` of the clean-clone `.ci/run` of the commit that its first line names. The copy of 2026-12-24 comes from the run of commit 3c8e8c5 on six cores, which took 1,391 s and ended in SIGNOFF OPEN with only the listed cbias_shorted miss open; the commit that adds the copy changes nothing else that the run reads. `tests/test_datasheet.py` runs it on a recorded run in `tests/cases/datasheet_run/` (the data files of the run of commit 783c8a7 that the generator reads, with the crossings record), holds every section and plot (each a PNG under 300 kB), the Smith chart's 64 points and its circles on exactly the 15 real codes of that run, the margin of bit_q at ss against (18.2361 - 15)/15 by hand, the worst of unequal values in both orders, a value just past each kind of limit, and each damaged input above.
 
