@@ -79,3 +79,25 @@ def test_rbias_keeps_extblock_when_read_back_from_its_mag(tools, tmp_path):
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic.pdk_root() / magic.RCFILE), str(script)],
                    cwd=tmp_path / "mag", capture_output=True, timeout=120, check=True)
     assert (111, 0) in gds.layers(tmp_path / "reread.gds")
+
+
+def test_via_stack_as_wiring_lands_on_the_track_and_defers_its_cuts():
+    from cahtune.layout import parts, tunebank
+    cell = magic.Cell("t")
+    wiring = tunebank.Wiring(cell)
+    track = magic.Rect(0.0, 1.0, 5.0, 1.3)
+    parts.via_stack(cell, tunebank.cut(2.0, 1.15), 2, 4, tunebank.LANDING, wiring=wiring, net="a",
+                    landing=tunebank.on_track(2.0, track))
+    assert [(layer, net) for layer, _, net in wiring.shapes] == [("metal2", "a"), ("metal3", "a"), ("metal4", "a")]
+    assert wiring.shapes[0][1] == magic.Rect(1.8, 1.0, 2.2, 1.3)
+    above = wiring.shapes[1][1]
+    assert (above.x1, above.y1, above.x2, above.y2) == pytest.approx((1.8, 0.95, 2.2, 1.35))
+    assert [layer for layer, _ in wiring.vias] == ["via2", "via3"]
+    assert not any(layer.startswith("via") for layer, _ in cell.shapes)
+
+
+def test_via_stack_as_wiring_without_a_net_is_refused():
+    from cahtune.layout import parts, tunebank
+    cell = magic.Cell("t")
+    with pytest.raises(magic.LayoutError, match="needs its net"):
+        parts.via_stack(cell, tunebank.cut(0.0, 0.0), 1, 2, tunebank.LANDING, wiring=tunebank.Wiring(cell))

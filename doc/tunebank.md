@@ -430,6 +430,8 @@ With the wake and sleep benches, the `.ci/run` on a clean clone of commit d19a83
 
 With the model bench (one run at tt) and the model_tables_exchanged fault, the `.ci/run` on a clean clone of commit 3d480a1 held to 2 cores took 2,916 s (48.6 minutes) on 2026-12-24: pytest 119 s, `signoff run` 2,737 s, of which the spec group 2,433 s and the faults 303 s. At ss a sparam run took 10.7 s, a compress run 42.8 s, a wake run 28.6 s and a sleep run 10.2 s, and the model run at tt 12.3 s.
 
+With the datasheet in `make test` and the cbias_shorted_codes fault, the `.ci/run` on a clean clone of commit a011826 held to 2 cores, alone on the machine, took 3,407 s (56.8 minutes) on 2026-12-24: pytest 171 s, `signoff run` 3,152 s, of which the spec group 2,765 s and the faults 387 s. At ss a sparam run took 14.2 s, a compress run 54.7 s, a wake run 33.4 s and a sleep run 9.1 s, and the model run at tt 13.1 s. Over the 43 runs of each bench, compress took 2,252 s (43 to 65 s a run, 52 s the median, against the 45 s of its share), wake 1,465 s, sparam 651 s and sleep 456 s. A compress run at ss alone on one core took 40.7 s on the same day, so the two parallel runs of signoff slow each other by about a quarter. The margin to the 60 minutes is 3.2 minutes, and the second revision's cheaper netlist must widen it.
+
 ## Guard rings
 
 `cahtune/checks/guard_ring.py` (run by `make check-guard-ring` and by `make test`) reads build/gds/tunebank.gds with KLayout's Python module. It fails, naming the instance path and place, unless every nmos active region lies inside a hole of the merged p+ tap. Two planted faults guard the block:
