@@ -10,6 +10,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,8 +19,7 @@ from cahtune import spice
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "doc" / "crossings.csv"
 BENCHES = ("sparam", "compress", "wake", "sleep", "bias")
-CROSSINGS = ("ss_cold", "ff_hot_low", "ss_passive_bcs", "ff_passive_wcs")
-ROW_TEMP = 27.0           # the sleep rows hold at 27 C at every corner
+CROSSINGS = spice.CROSSINGS
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 HEADER = ("figure", "where", "value")
 
@@ -54,13 +54,31 @@ def places(samples=0):
     return [(name, name, []) for name in CROSSINGS]
 
 
-def runs(benches, samples=0):
+def row_temps(limits=spice.LIMITS):
+    """{bench: temperatures} of the rows of the specification that name their own temperature (at = {temp})."""
+    try:
+        rows = tomllib.loads(Path(limits).read_text())["spec"]
+        found = {}
+        for row in rows:
+            temps = row.get("at", {}).get("temp")
+            if temps is not None:
+                for temp in temps if isinstance(temps, list) else [temps]:
+                    found.setdefault(row["figure"].split(".")[0], set()).add(float(temp))
+    except (OSError, KeyError, TypeError, ValueError, AttributeError, tomllib.TOMLDecodeError) as error:
+        raise CrossingsError(f"no rows in {limits}: {error!r}") from None
+    return {bench: sorted(temps) for bench, temps in found.items()}
+
+
+def runs(benches, samples=0, temps=None):
+    """(bench, where, --corner, extra arguments) of every run, with a run at each temperature of a bench's rows."""
+    temps = row_temps() if temps is None else temps
     found = []
     for bench in benches:
         for where, corner, extra in places(samples):
             found.append((bench, where, corner, extra))
-            if bench == "sleep" and spice.CORNERS[corner].temp != ROW_TEMP:
-                found.append((bench, f"{where} temp={ROW_TEMP:g}", corner, extra + ["--temp", f"{ROW_TEMP:g}"]))
+            for temp in temps.get(bench, []):
+                if spice.CORNERS[corner].temp != temp:
+                    found.append((bench, f"{where} temp={temp:g}", corner, extra + ["--temp", f"{temp:g}"]))
     return found
 
 
@@ -91,7 +109,7 @@ def number(text, what):
 
 
 def run_one(bench, where, corner, extra, netlist, folder):
-    folder = Path(folder) / bench / where.replace(" ", "_").replace("=", "_")
+    folder = Path(folder) / bench / spice.run_folder(where)
     folder.mkdir(parents=True, exist_ok=True)
     command = [sys.executable, "-m", f"cahtune.benches.{bench}", "--corner", corner, "--dir", str(folder),
                "--netlist", str(netlist)] + extra

@@ -18,10 +18,11 @@ import numpy as np  # noqa: E402
 import skrf  # noqa: E402
 
 from cahtune import crossings, figures, sizing, spice, tpmn, yparams  # noqa: E402
+from cahtune.markdown import table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "cahtune.toml"
-CORNERS = ("tt", "ss", "ff")
+CORNERS = spice.SPECIFIED
 PLOTS = ("zin_smith", "bank_c_q", "compression", "wake", "sleep")
 SMITH_Z0 = 10.0           # ohm; the real codes lie from 4 to 20 ohm
 DPI = 100
@@ -75,8 +76,8 @@ def read_rows(config=CONFIG, cell="tunebank"):
     except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
         raise DatasheetError(f"no rows in {config}: {error!r}") from None
     rows = []
-    for table, project in ((locked.get("spec", []), False), (own.get("spec", []), True)):
-        for spec in table:
+    for specs, project in ((locked.get("spec", []), False), (own.get("spec", []), True)):
+        for spec in specs:
             if project and spec.get("cell") != cell:
                 continue
             try:
@@ -194,7 +195,7 @@ def status(row, measured, crossed):
 # data files of the benches
 
 def folder(run, bench, where):
-    return Path(run) / "spec" / bench / where.replace(" ", "_").replace("=", "_")
+    return Path(run) / "spec" / bench / spice.run_folder(where)
 
 
 def read_text(path):
@@ -445,12 +446,6 @@ def fmt(value, unit=""):
             mantissa, exponent = text.split("e")
             text = f"{mantissa}e{int(exponent)}"
     return f"{text} {unit}".strip()
-
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell).replace("|", "\\|") for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
 
 
 def sample_number(where):
@@ -751,7 +746,7 @@ def generate(run, out, source, record_path=crossings.RECORD, config=CONFIG, plan
         banks[corner] = (c_var, q_var, c_par, q_par)
     compressed = {corner: compression(run, corner) for corner in CORNERS}
     woken = {corner: wake_samples(run, corner) for corner in CORNERS}
-    temp = crossings.ROW_TEMP
+    temp = {row.name: row for row in rows}["sleep"].temp
     currents = {corner: sleep_currents(run, corner, temp) for corner in CORNERS}
 
     top_step = max(max(powers) for powers, _ in compressed.values())

@@ -7,16 +7,11 @@ from pathlib import Path
 import numpy as np
 
 from cahtune import figures, sizing, spice, tpmn
+from cahtune.markdown import table
 from cahtune.layout import cmim_unit, nsw
 
 SWEEP_L3 = (200e-12, 400e-12, 800e-12, 1500e-12)
 SWEEP_CVAR = np.array([0.1, 1, 2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 22, 24, 26, 28, 30]) * 1e-12
-
-
-def _table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
 
 
 def _pf(value):
@@ -54,7 +49,7 @@ def render(report, devices, best, trade_rows):
     reduced = tpmn.reduce(plan.transformer, plan.c2, plan.rl, sizing.FREQ)
     t = plan.transformer
     out.append("## Network\n")
-    out.append(_table(["element", "value"], [
+    out.append(table(["element", "value"], [
         ["L1, R1", f"{t.l1 * 1e12:.0f} pH, {t.r1:g} ohm"],
         ["L2, R2", f"{t.l2 * 1e9:.2f} nH, {t.r2:g} ohm"],
         ["km", f"{t.km:g}"],
@@ -76,7 +71,7 @@ def render(report, devices, best, trade_rows):
         device = devices[name]
         rows.append([name, f"{device.ron_w:.1f}", f"{device.coff_w * 1e15:.3f}", f"{device.cgate_w * 1e15:.3f}",
                      f"{device.cap_scale:g}", f"{plan.unit_c(device) * 1e15:.1f}"])
-    out.append(_table(["corner", "Ron W (ohm um)", "Coff (fF/um)", "Cgate on (fF/um)", "cap_cmim scale",
+    out.append(table(["corner", "Ron W (ohm um)", "Coff (fF/um)", "Cgate on (fF/um)", "cap_cmim scale",
                        "unit C (fF)"], rows))
     out.append("")
 
@@ -97,7 +92,7 @@ def render(report, devices, best, trade_rows):
             rows.append([f"{label} bit {sizing.WEIGHTS.index(weight)}", weight, weight * bank.units,
                          _pf(weight * bank.units * unit), f"{weight * bank.width:g}",
                          f"{weight * bank.width / sizing.FINGER:.0f}", f"{wire / weight * 1e3:.0f}"])
-    out.append(_table(["bit", "LSB branches", "cmim units", "C at typ (pF)", "switch W (um)", f"{sizing.FINGER:g} um fingers",
+    out.append(table(["bit", "LSB branches", "cmim units", "C at typ (pF)", "switch W (um)", f"{sizing.FINGER:g} um fingers",
                        "wiring budget (mOhm)"], rows))
     out.append("")
     total = sum(sizing.WEIGHTS) * (plan.var.width + plan.par.width)
@@ -124,7 +119,7 @@ def render(report, devices, best, trade_rows):
             bits = sizing.bit_q(y)
             row += [f"{_pf(c[0])} to {_pf(c[-1])}", f"{q[-1]:.1f}", f"{min(bits):.1f}"]
         rows.append(row)
-    out.append(_table(["corner", "Cvar (pF)", "Cvar Q, code 7", "Cvar least bit Q", "Cpar (pF)", "Cpar Q, code 7",
+    out.append(table(["corner", "Cvar (pF)", "Cvar Q, code 7", "Cvar least bit Q", "Cpar (pF)", "Cpar Q, code 7",
                        "Cpar least bit Q"], rows))
     out.append("")
 
@@ -145,7 +140,7 @@ def render(report, devices, best, trade_rows):
         rows.append([c.corner, f"{c.wiring * 1e12:+.1f}", c.real_codes, f"{c.tuning_ratio:.2f}",
                      f"{low[2]:.2f}" if low else "none", f"{c.il_lowest:.2f}" if low else "none",
                      f"{max(row[3] for row in c.real):.2f}" if c.real else "none"])
-    out.append(_table(["corner", "wiring at RFP (pF)", "real codes", "tuning ratio", "lowest Re(Zin) (ohm)",
+    out.append(table(["corner", "wiring at RFP (pF)", "real codes", "tuning ratio", "lowest Re(Zin) (ohm)",
                        "loss there (dB)", "worst loss (dB)"], rows))
     out.append("")
     out.append(f"At ss the least bit Q is {report.bit_q['var']:.2f} for Cvar and {report.bit_q['par']:.2f} for Cpar, "
@@ -166,7 +161,7 @@ def render(report, devices, best, trade_rows):
         f"The large-signal benches drive each bank with the swing of the real code of highest Re(Zin), where the "
         f"node voltages are greatest, at {sizing.SWING_POWER_DBM:g} dBm available from a source of resistance "
         f"Re(Zin), with no wiring at RFP. The branch bench reads these peaks from cahtune/plan.toml.\n")
-    out.append(_table(["corner", "code", "Re(Zin) (ohm)", "RFP peak (V)", "RFV peak (V)"],
+    out.append(table(["corner", "code", "Re(Zin) (ohm)", "RFP peak (V)", "RFV peak (V)"],
                       [[found.corner, f"{found.var}/{found.par}", f"{found.re_zin:.2f}", f"{found.rfp:.3f}",
                         f"{found.rfv:.3f}"] for found in report.swings]))
     out.append("")
@@ -179,7 +174,7 @@ def render(report, devices, best, trade_rows):
             continue
         out.append(f"### {c.corner}\n")
         rows = [[f"{v}/{p}", f"{z:.2f}", f"{il:.2f}"] for v, p, z, il in sorted(c.real, key=lambda row: -row[2])]
-        out.append(_table(["code", "Re(Zin) (ohm)", "loss (dB)"], rows))
+        out.append(table(["code", "Re(Zin) (ohm)", "loss (dB)"], rows))
         out.append("")
 
     # trade
@@ -199,7 +194,7 @@ def render(report, devices, best, trade_rows):
         rows.append([f"{q_var:g}", f"{p.l3 * 1e12:.0f}", f"{p.side:g} um, {p.var.units}/{p.par.units}",
                      f"{sum(sizing.WEIGHTS) * p.var.width / 1000:.2f}", f"{candidate.tuning_ratio:.2f}",
                      f"{candidate.il_lowest:.2f}"])
-    out.append(_table(["Cvar bit Q aimed at", "L3 (pH)", "unit, LSB units var/par", "Cvar switch (mm)",
+    out.append(table(["Cvar bit Q aimed at", "L3 (pH)", "unit, LSB units var/par", "Cvar switch (mm)",
                        "least tuning ratio", "greatest loss at lowest Re(Zin) (dB)"], rows))
     out.append("")
 
@@ -218,14 +213,14 @@ def render(report, devices, best, trade_rows):
             point = rows_by_l3[l3][index]
             row.append(f"{point['re_zin']:.1f} ohm, {_pf(point['cpar'])} pF, {point['il_db']:.2f} dB")
         rows.append(row)
-    out.append(_table(header, rows))
+    out.append(table(header, rows))
     out.append("")
     fine = np.linspace(0.1e-12, 30e-12, 300)
     spans = []
     for l3 in SWEEP_L3:
         span = tpmn.negative_span(tpmn.pi_sweep(t, plan.c2, plan.rl, sizing.FREQ, l3, tpmn.L3_Q, fine))
         spans.append([f"{l3 * 1e12:.0f}", f"{_pf(span[0])} to {_pf(span[1])}" if span else "none from 0.1 to 30"])
-    out.append(_table(["L3 (pH)", "Cvar where Cpar is negative (pF)"], spans))
+    out.append(table(["L3 (pH)", "Cvar where Cpar is negative (pF)"], spans))
     out.append("")
     return "\n".join(out)
 

@@ -62,6 +62,13 @@ def corners(limits=LIMITS):
 
 
 CORNERS = corners()
+SPECIFIED = ("tt", "ss", "ff")       # the specification's corners, which corners() requires by name
+CROSSINGS = tuple(name for name in CORNERS if name not in SPECIFIED)
+
+
+def run_folder(where):
+    """The folder name that signoff gives a run at a place such as 'ff temp=27' or 'tt sample 3'."""
+    return where.replace(" ", "_").replace("=", "_")
 
 
 def pdk_root():

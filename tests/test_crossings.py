@@ -102,3 +102,24 @@ def test_command_line_with_a_missing_netlist_fails_and_writes_nothing(tmp_path):
     out = tmp_path / "r.csv"
     assert crossings.main(["--netlist", str(tmp_path / "none.spice"), "--dir", str(tmp_path), "--out", str(out)]) == 1
     assert not out.exists()
+
+
+def test_row_temperatures_come_from_the_specification(tmp_path):
+    assert crossings.row_temps() == {"sleep": [27.0]}
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "a"\nfigure = "sleep.sleep_na"\nat = { temp = [27, -40] }\n'
+                      '[[spec]]\nname = "b"\nfigure = "wake.wake_ns"\n')
+    assert crossings.row_temps(limits) == {"sleep": [-40.0, 27.0]}
+    limits.write_text('[[spec]]\nname = "a"\nfigure = "sleep.sleep_na"\nat = { temp = "hot" }\n')
+    with pytest.raises(crossings.CrossingsError, match="no rows"):
+        crossings.row_temps(limits)
+    with pytest.raises(crossings.CrossingsError, match="no rows"):
+        crossings.row_temps(tmp_path / "missing.toml")
+
+
+def test_a_row_temperature_equal_to_the_crossing_adds_no_run():
+    found = crossings.runs(["sleep"], temps={"sleep": [85.0, 27.0]})
+    places = [where for _, where, _, _ in found]
+    assert "ff_hot_low temp=85" not in places and "ss_passive_bcs temp=85" not in places
+    assert "ss_cold temp=85" in places and "ss_cold temp=27" in places
+    assert len(found) == 4 + 2 + 4

@@ -157,3 +157,9 @@ def test_session_past_its_time_out_fails(tools, tmp_path):
     with spice.Session(deck, timeout=3) as session:
         with pytest.raises(spice.SimulationError, match="ran past"):
             session.command(["tran 1p 20u"])
+
+
+def test_crossings_are_the_corners_outside_the_specification():
+    assert spice.SPECIFIED == ("tt", "ss", "ff")
+    assert spice.CROSSINGS == ("ss_cold", "ff_hot_low", "ss_passive_bcs", "ff_passive_wcs")
+    assert spice.run_folder("ff temp=27 sample 3") == "ff_temp_27_sample_3"

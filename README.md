@@ -53,6 +53,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed
 | `cahtune/model.py` | the generator of the Verilog-A view from the sparam points at tt, with its template in `cahtune/templates/` |
 | `cahtune/sizing.py` | the bank sizing search, its margin check and the plan file `cahtune/plan.toml` (generated, committed) |
 | `cahtune/datasheet.py` | the generator of the datasheet from a finished `signoff run`, the plan and the crossings record |
+| `cahtune/markdown.py` | the Markdown table of the generated documents |
 | `cahtune/crossings.py` | the runs of the bank benches at the crossings and the reader of their record `doc/crossings.csv` (generated, committed) |
 | `cahtune/sizing_doc.py` | the command of `make sizing` (`python3 -m cahtune.sizing_doc`), which runs the search and writes the plan and `doc/sizing.md` |
 | `cells/` | schematics, one .spice a cell |
