@@ -54,16 +54,18 @@ def places(samples=0):
     return [(name, name, []) for name in CROSSINGS]
 
 
-def row_temps(limits=spice.LIMITS):
-    """{bench: temperatures} of the rows of the specification that name their own temperature (at = {temp})."""
+def row_temps(limits=spice.LIMITS, benches=BENCHES):
+    """{bench: temperatures} of the rows of the bank's benches that name their own temperature (at = {temp})."""
     try:
         rows = tomllib.loads(Path(limits).read_text())["spec"]
         found = {}
         for row in rows:
             temps = row.get("at", {}).get("temp")
             if temps is not None:
+                bench = row["figure"].split(".")[0]
                 for temp in temps if isinstance(temps, list) else [temps]:
-                    found.setdefault(row["figure"].split(".")[0], set()).add(float(temp))
+                    if bench in benches:
+                        found.setdefault(bench, set()).add(float(temp))
     except (OSError, KeyError, TypeError, ValueError, AttributeError, tomllib.TOMLDecodeError) as error:
         raise CrossingsError(f"no rows in {limits}: {error!r}") from None
     return {bench: sorted(temps) for bench, temps in found.items()}

@@ -18,6 +18,7 @@ import numpy as np  # noqa: E402
 import skrf  # noqa: E402
 
 from cahtune import crossings, figures, sizing, spice, tpmn, yparams  # noqa: E402
+from cahtune.benches import sparam  # noqa: E402
 from cahtune.markdown import table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -66,8 +67,9 @@ class Row:
 
 # rows and values
 
-def read_rows(config=CONFIG, cell="tunebank"):
-    """The rows of the block: every row of the included specification and the project's rows of the cell."""
+def read_rows(config=CONFIG, cell="tunebank", parts=("nsw",)):
+    """The rows of the block: the rows of the included specification that name no cell, the block or one of
+    its parts, and the project's rows of the block; rows of other blocks (the PA driver, the spirals) are left out."""
     config = Path(config)
     try:
         own = tomllib.loads(config.read_text())
@@ -79,6 +81,8 @@ def read_rows(config=CONFIG, cell="tunebank"):
     for specs, project in ((locked.get("spec", []), False), (own.get("spec", []), True)):
         for spec in specs:
             if project and spec.get("cell") != cell:
+                continue
+            if not project and spec.get("cell", cell) not in (cell,) + tuple(parts):
                 continue
             try:
                 at = spec.get("at", {})
@@ -216,14 +220,10 @@ def read_touchstone(path):
 
 def bank_y(run, corner):
     """(freq, Y of the eight codes k/k) from the sparam run's Touchstone files."""
-    place = folder(run, "sparam", corner) / "touchstone"
-    networks = [read_touchstone(place / f"bank_{k}_{k}.s2p") for k in range(figures.CODES)]
-    freq = networks[0].f
-    y = np.array([network.y for network in networks])
     try:
-        return figures.bank(freq, y)
-    except figures.FigureError as error:
-        raise DatasheetError(f"{place}: {error}") from None
+        return sparam.read_touchstone(folder(run, "sparam", corner) / "touchstone")
+    except spice.SimulationError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def zin_at_2ghz(run, corner):

@@ -21,6 +21,8 @@ CODES = 8
 WEIGHTS = (1, 2, 4)
 BANKS = ("var", "par")
 PORT = {"var": 0, "par": 1}
+# figure of merit that the second revision of the layout aims at for each bank at ss
+MERIT_AIM = 65.0
 
 
 class FigureError(ValueError):
@@ -147,6 +149,31 @@ def capacitances(freq, y, name):
     return yparams.capacitor_at(FREQ, port_y(freq, y, name))[0]
 
 
+def merit(freq, y, name):
+    """Figure of merit of a bank: its least bit Q times C(7)/C(0) - 1, both at its own port at 2 GHz.
+
+    A wider switch raises the bit Q and lowers the capacitance ratio in
+    about the same proportion, so the product measures the switch and its
+    wiring apart from the sizing.
+    """
+    qs = bit_qs(freq, y)[3 * BANKS.index(name):3 * BANKS.index(name) + len(WEIGHTS)]
+    try:
+        c = capacitances(freq, y, name)
+    except yparams.DataError as error:
+        raise FigureError(f"the {name} bank has no capacitance at every code: {error}") from None
+    if not (np.all(np.isfinite(c)) and c[0] > 0):
+        raise FigureError(f"the {name} bank has no positive C(0): {c[0]!r}")
+    return least(qs)[1] * (c[-1] / c[0] - 1)
+
+
+def merit_note(name, value, aim=MERIT_AIM):
+    """One line of the notes on a bank's figure of merit against the aim."""
+    if not math.isfinite(value):
+        raise FigureError(f"the figure of merit of the {name} bank is {value!r}")
+    verdict = "reaches" if value >= aim else "is under"
+    return f"figure of merit of the {name} bank {value:.2f}, which {verdict} the aim of {aim:g}"
+
+
 def step_errors(c):
     """abs((C(k) - C(k-1))/LSB - 1) for k = 1 to 7, LSB = (C(7) - C(0))/7."""
     c = np.asarray(c, dtype=float)
@@ -196,6 +223,8 @@ class Figures:
     loss_code: tuple      # (var, par) of il_db
     stand_in: bool        # no real code, so il_db is taken at the code of least worst phase
     bit_qs: tuple = ()    # D0 to D5
+    fom_var: float = math.nan
+    fom_par: float = math.nan
 
 
 def figures(freq, y, network):
@@ -221,4 +250,4 @@ def figures(freq, y, network):
                    q_var=bank_q(freq, y, "var"), q_par=bank_q(freq, y, "par"), bit_q=bit_q,
                    cap_dnl=float(steps[worst_bank].max()), il_db=float(loss[code + (at,)]), real=real,
                    least_bit=least_bit, worst_step=(worst_bank, worst_k), loss_code=code, stand_in=stand_in,
-                   bit_qs=each_bit)
+                   bit_qs=each_bit, fom_var=merit(freq, y, "var"), fom_par=merit(freq, y, "par"))

@@ -108,7 +108,8 @@ def test_row_temperatures_come_from_the_specification(tmp_path):
     assert crossings.row_temps() == {"sleep": [27.0]}
     limits = tmp_path / "limits.toml"
     limits.write_text('[[spec]]\nname = "a"\nfigure = "sleep.sleep_na"\nat = { temp = [27, -40] }\n'
-                      '[[spec]]\nname = "b"\nfigure = "wake.wake_ns"\n')
+                      '[[spec]]\nname = "b"\nfigure = "wake.wake_ns"\n'
+                      '[[spec]]\nname = "c"\nfigure = "pa_dc.sleep_na"\nat = { temp = 27 }\n')
     assert crossings.row_temps(limits) == {"sleep": [-40.0, 27.0]}
     limits.write_text('[[spec]]\nname = "a"\nfigure = "sleep.sleep_na"\nat = { temp = "hot" }\n')
     with pytest.raises(crossings.CrossingsError, match="no rows"):

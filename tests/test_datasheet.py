@@ -6,7 +6,11 @@ import pytest
 
 from cahtune import datasheet
 
-# a copy of the data files of the signoff run of commit 783c8a7, with the crossings record of the bank benches
+# a copy of the data files of the signoff run of commit 783c8a7, with the crossings record of the bank benches;
+# that run came before the rows fom_var and fom_par, so their six values at the end of values.csv were
+# computed from the run's own Touchstone files by cahtune.figures.merit, and the eight of crossings.csv come from
+# sparam runs at the four crossings on 2026-12-24 on an extraction of the same drawing scripts, whose other
+# figures equal the record's to the printed digits (cap_dnl to 1e-8)
 CASE = Path(__file__).parent / "cases" / "datasheet_run"
 SOURCE = datasheet.Source("783c8a7", "2026-12-24", "signoff run -v signoff/cahtune.toml")
 

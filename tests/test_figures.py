@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,6 +10,7 @@ BAND = figures.BAND
 W = 2 * math.pi * BAND
 NETWORK = figures.Network.of(sizing.read_plan())
 AT = figures.index_of(BAND, figures.FREQ)
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def series(c, q):
@@ -254,3 +256,98 @@ def test_bank_data_that_is_wrong_fails(change):
         freq = freq[::-1]
     with pytest.raises(figures.FigureError):
         figures.figures(freq, y, NETWORK)
+
+
+# figure of merit
+
+def lossy_bank(q_bits, c_bits=(1e-12, 2e-12, 4e-12), base=1.5e-12):
+    """Y11 over the band of a lossless base with one series RC a bit, (8, F), each bit of its own Q."""
+    y = np.zeros((8, BAND.size), dtype=complex)
+    for code in range(8):
+        y[code] = 1j * W * base
+        for bit, (c, q) in enumerate(zip(c_bits, q_bits)):
+            if code >> bit & 1:
+                y[code] += series(c, q)
+    return y
+
+
+def bank_pair(q_var, q_par, c_var=(2.5e-12, 5e-12, 10e-12), c_par=(0.5e-12, 1e-12, 2e-12)):
+    y = np.zeros((8, BAND.size, 2, 2), dtype=complex)
+    y[:, :, 0, 0] = lossy_bank(q_var, c_var, base=6e-12)
+    y[:, :, 1, 1] = lossy_bank(q_par, c_par, base=1.3e-12)
+    return y
+
+
+def merit_by_hand(y11):
+    """Least Im/Re of the step of each bit at 2 GHz, times the series-equivalent C(7)/C(0) - 1."""
+    at = y11[:, AT]
+    steps = [at[weight] - at[0] for weight in (1, 2, 4)]
+    q = min(step.imag / step.real for step in steps)
+    c = -1 / (2 * math.pi * figures.FREQ * np.imag(1 / at))
+    return q * (c[7] / c[0] - 1)
+
+
+def test_merit_against_a_hand_calculation_of_a_synthetic_bank():
+    y = bank_pair((24.0, 21.0, 19.0), (30.0, 28.0, 35.0))
+    assert figures.merit(BAND, y, "var") == pytest.approx(merit_by_hand(y[:, :, 0, 0]), rel=1e-9)
+    assert figures.merit(BAND, y, "par") == pytest.approx(merit_by_hand(y[:, :, 1, 1]), rel=1e-9)
+    # the least bit Q of the Cvar bank is its MSB's 19, its ratio near 1 + 17.5/6
+    assert 19.0 * 2.5 < figures.merit(BAND, y, "var") < 19.0 * 3.1
+
+
+def test_merit_of_the_recorded_sparam_case_by_hand():
+    from cahtune.benches import sparam
+    rows = np.array([[float(word) for word in line.split()]
+                     for line in (CASES / "sparam_tt.data").read_text().splitlines() if line.strip()])
+    table = rows.reshape(8, BAND.size, 14)
+    y11 = table[:, :, 3] + 1j * table[:, :, 4]
+    y22 = table[:, :, 12] + 1j * table[:, :, 13]
+    y = sparam.read_data((CASES / "sparam_tt.data").read_text())
+    assert figures.merit(BAND, y, "var") == pytest.approx(merit_by_hand(y11), rel=1e-9)
+    assert figures.merit(BAND, y, "par") == pytest.approx(merit_by_hand(y22), rel=1e-9)
+    found = figures.figures(BAND, y, NETWORK)
+    assert (found.fom_var, found.fom_par) == (figures.merit(BAND, y, "var"), figures.merit(BAND, y, "par"))
+
+
+@pytest.mark.parametrize("order", ["var low", "par low"])
+def test_merit_keeps_each_bank_to_its_own_port(order):
+    low, high = (18.0, 18.0, 18.0), (30.0, 30.0, 30.0)
+    y = bank_pair(low, high) if order == "var low" else bank_pair(high, low)
+    var, par = figures.merit(BAND, y, "var"), figures.merit(BAND, y, "par")
+    ratio_var = merit_by_hand(y[:, :, 0, 0]) / min(low if order == "var low" else high)
+    ratio_par = merit_by_hand(y[:, :, 1, 1]) / min(high if order == "var low" else low)
+    assert var == pytest.approx((18.0 if order == "var low" else 30.0) * ratio_var, rel=1e-9)
+    assert par == pytest.approx((30.0 if order == "var low" else 18.0) * ratio_par, rel=1e-9)
+
+
+@pytest.mark.parametrize("bits", [(16.0, 25.0, 30.0), (30.0, 25.0, 16.0)])
+def test_merit_takes_the_least_bit_in_both_orders(bits):
+    y = bank_pair(bits, (30.0, 30.0, 30.0))
+    c = -1 / (2 * math.pi * figures.FREQ * np.imag(1 / y[:, AT, 0, 0]))
+    assert figures.merit(BAND, y, "var") == pytest.approx(16.0 * (c[7] / c[0] - 1), rel=1e-9)
+
+
+def aimed(target):
+    """A bank pair whose Cvar figure of merit is target, by scaling every bit Q."""
+    from scipy import optimize
+
+    def off(q):
+        return figures.merit(BAND, bank_pair((q, q, q), (30.0, 30.0, 30.0)), "var") - target
+    q = optimize.brentq(off, 5.0, 60.0, xtol=1e-12)
+    return bank_pair((q, q, q), (30.0, 30.0, 30.0))
+
+
+@pytest.mark.parametrize("target, verdict", [(64.99, "is under"), (65.01, "reaches")])
+def test_merit_just_under_and_just_over_the_aim(target, verdict):
+    value = figures.merit(BAND, aimed(target), "var")
+    assert value == pytest.approx(target, abs=1e-6)
+    assert f"which {verdict} the aim of 65" in figures.merit_note("var", value)
+
+
+def test_merit_of_a_bank_without_capacitance_at_code_0_fails():
+    y = bank_pair((20.0, 20.0, 20.0), (30.0, 30.0, 30.0))
+    y[0, :, 0, 0] = 1e-3
+    with pytest.raises(figures.FigureError):
+        figures.merit(BAND, y, "var")
+    with pytest.raises(figures.FigureError):
+        figures.merit_note("var", math.nan)

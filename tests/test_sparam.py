@@ -110,7 +110,10 @@ def test_report_prints_every_figure_once():
     found = figures.figures(figures.BAND, recorded(), NETWORK)
     lines, notes = sparam.report(found, 42.0)
     values = printed(lines)
-    assert list(values) == ["real_codes", "tuning_ratio", "q_var", "q_par", "bit_q", "cap_dnl", "il_db", "seconds"]
+    assert list(values) == ["real_codes", "tuning_ratio", "q_var", "q_par", "bit_q", "cap_dnl", "il_db", "fom_var",
+                            "fom_par", "seconds"]
+    assert values["fom_var"] == pytest.approx(figures.merit(figures.BAND, recorded(), "var"), rel=1e-5)
+    assert sum("figure of merit of the" in note for note in notes) == 2
     assert values["real_codes"] == len(found.real) and values["seconds"] == 42.0
     assert len([note for note in notes if "/" in note and "ohm" in note]) == found.real_codes
     assert not any("no real code" in note for note in notes)
@@ -134,6 +137,29 @@ def test_touchstone_files_read_back_to_the_bank(tmp_path):
     port = skrf.Network(str(tmp_path / "touchstone" / "zin_5_2.s1p"))
     assert np.allclose(port.z[:, 0, 0], zin[5, 2], rtol=1e-9)
     assert len(list((tmp_path / "touchstone").iterdir())) == 8 + 64
+
+
+def test_touchstone_files_read_back_through_the_reader(tmp_path):
+    y = recorded()
+    sparam.write_touchstone(tmp_path, figures.BAND, y, NETWORK)
+    freq, found = sparam.read_touchstone(tmp_path / "touchstone")
+    assert np.allclose(freq, figures.BAND) and np.allclose(found, y, rtol=1e-9, atol=1e-12)
+    assert figures.merit(freq, found, "par") == pytest.approx(figures.merit(figures.BAND, y, "par"), rel=1e-9)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "frequencies"])
+def test_a_missing_or_garbled_touchstone_file_fails(tmp_path, damage):
+    sparam.write_touchstone(tmp_path, figures.BAND, recorded(), NETWORK)
+    path = tmp_path / "touchstone" / "bank_4_4.s2p"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_text(path.read_text().replace("2000000000.0 ", "2000000000.0 x"))
+    else:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+        path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(spice.SimulationError, match="bank_4_4.s2p|frequencies"):
+        sparam.read_touchstone(tmp_path / "touchstone")
 
 
 def test_bench_without_a_netlist_fails(tmp_path, capsys):

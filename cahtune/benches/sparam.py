@@ -155,6 +155,29 @@ def write_touchstone(folder, freq, y, network):
             port.write_touchstone(f"zin_{var}_{par}", dir=place)
 
 
+def read_touchstone(place):
+    """(freq, Y of the eight codes k/k) from the bank files that write_touchstone put in place.
+
+    A missing or damaged file raises, naming it.
+    """
+    networks = []
+    for code in CODES:
+        path = Path(place) / f"bank_{code}_{code}.s2p"
+        if not path.is_file():
+            raise spice.SimulationError(f"no Touchstone file {path}")
+        try:
+            networks.append(skrf.Network(str(path)))
+        except Exception as error:   # scikit-rf raises many kinds on a damaged file
+            raise spice.SimulationError(f"Touchstone file {path} cannot be read: {error}") from None
+    freq = networks[0].f
+    if any(network.f.shape != freq.shape or not np.allclose(network.f, freq) for network in networks):
+        raise spice.SimulationError(f"the bank files in {place} are not at the same frequencies")
+    try:
+        return figures.bank(freq, np.array([network.y for network in networks]))
+    except figures.FigureError as error:
+        raise spice.SimulationError(f"{place}: {error}") from None
+
+
 def code_table(found):
     lines = ["real codes (var/par), Re(Zin) at 2 GHz, worst phase over the band, loss at 2 GHz"]
     lines += [f"  {v}/{p}  {re:8.3f} ohm  {phase:5.2f} deg  {loss:5.3f} dB" for v, p, re, phase, loss in found.real]
@@ -168,12 +191,14 @@ def report(found, seconds):
     notes.append(f"least bit Q at D{found.least_bit}, worst step {step - 1} to {step} of the {bank} bank, "
                  f"il_db at {found.loss_code[0]}/{found.loss_code[1]}")
     notes.append("bit Q, D0 to D5: " + ", ".join(f"{q:.3f}" for q in found.bit_qs))
+    notes += [figures.merit_note("var", found.fom_var), figures.merit_note("par", found.fom_par)]
     if found.stand_in:
         notes.append(f"no real code: il_db taken at {found.loss_code[0]}/{found.loss_code[1]}, "
                      "the code of least worst-case phase")
     lines = [f"real_codes = {found.real_codes}", f"tuning_ratio = {found.tuning_ratio:.6g}",
              f"q_var = {found.q_var:.6g}", f"q_par = {found.q_par:.6g}", f"bit_q = {found.bit_q:.6g}",
-             f"cap_dnl = {found.cap_dnl:.6g}", f"il_db = {found.il_db:.6g}", f"seconds = {seconds:.1f}"]
+             f"cap_dnl = {found.cap_dnl:.6g}", f"il_db = {found.il_db:.6g}", f"fom_var = {found.fom_var:.6g}",
+             f"fom_par = {found.fom_par:.6g}", f"seconds = {seconds:.1f}"]
     return lines, notes
 
 
