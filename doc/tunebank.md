@@ -42,7 +42,14 @@ Asleep, every driver output is low, so each output stage leaks through its off p
 
 ## Floorplan
 
-The block is 454.0 um wide and 188.8 um high. From left to right:
+The bounding box and the MIM layer (36/0) of the flattened top cell, as `python3 -m cahtune.layout.cover build/gds/tunebank.gds tunebank` reads them, are:
+
+| figure | value |
+|---|---|
+| bounding box | 454.04 x 188.8 um |
+| MIM | 30,240 um2 (35 %) |
+
+From left to right:
 
 | region | contents |
 |---|---|
