@@ -515,7 +515,7 @@ def render(rows, record, plan, source, real, currents, top_step):
          f"the lv device rating of the kit's model library; greatest simulated {stress_text}"),
         ("available RF power at RFP, settled carrier", "", "10 dBm",
          "the level of X settles within 10 mV at 10 dBm; above it the compress figures hold for bursts of "
-         "about 1.5 ns, not for a settled carrier"),
+         "about 1 ns, not for a settled carrier"),
     ]))
 
     # specification

@@ -27,8 +27,10 @@ T = compress.PERIOD
 POWERS = [10.0, 12.0, 14.0, 16.0, 18.0, 20.0]
 CASE = CASES / "compress_0_6_tt.data"
 CASE_NAMES = ["v(rfv)", "v(rfp)", "i(vrv)", "i(vrp)", "v(x1.xp4_0_x)", "v(x1.xp4_0_gate)"]
-# the recorded case was taken with six power steps of 2 dB; its first step is the 10 dBm of the bench
-CASE_STOP = 6 * compress.STEP_PERIODS * T
+# the recorded case was taken with six power steps of 2 dB, three periods a step at 20 ps, and its first step is the
+# 10 dBm of the bench
+CASE_STEP = 20e-12
+CASE_STOP = 6 * 3 * T
 
 
 # compression
@@ -72,6 +74,13 @@ def test_p1db_of_too_few_or_broken_steps_fails(powers, compression):
         compress.p1db(powers, compression)
 
 
+def test_p1db_of_more_or_fewer_compressions_than_steps_fails():
+    with pytest.raises(compress.CompressError, match="compressions"):
+        compress.p1db(POWERS, [0.1, 0.2, 0.3, 0.4, 0.5])
+    with pytest.raises(compress.CompressError, match="compressions"):
+        compress.p1db(POWERS[:5], [0.1, 0.2, 0.3, 0.4, 0.5, 1.5])
+
+
 def test_least_p1db_of_no_code_fails():
     with pytest.raises(compress.CompressError):
         compress.least_p1db({})
@@ -83,12 +92,24 @@ def window(periods=2, steps=25, start=3e-9):
     return start + np.arange(periods * steps + 1) * T / steps
 
 
-def test_fundamental_of_a_sine_of_known_amplitude_and_phase():
-    time_points = window()
+@pytest.mark.parametrize("periods", [1, 2])
+def test_fundamental_of_a_sine_of_known_amplitude_and_phase(periods):
+    time_points = window(periods)
     values = 0.3 + 0.7 * np.sin(W * time_points + 0.4) + 0.1 * np.sin(2 * W * time_points)
-    phasor = compress.fundamental(time_points, values)
+    phasor = compress.fundamental(time_points, values, periods=periods)
     assert abs(phasor) == pytest.approx(0.7, rel=1e-9)
     assert np.angle(phasor) == pytest.approx(0.4 - math.pi / 2, abs=1e-9)
+
+
+def test_ringing_that_alternates_at_every_point_drops_out_of_a_window_of_the_bench():
+    """A sign that flips at every point leaks into one period of an odd count of points, not of the bench's count."""
+    assert compress.SAMPLES_PER_PERIOD % 2 == 0
+    assert compress.TIME_STEP * compress.SAMPLES_PER_PERIOD == pytest.approx(T)
+    for samples, leaks in ((compress.SAMPLES_PER_PERIOD, False), (25, True)):
+        time_points = window(compress.WINDOW_PERIODS, samples)
+        ringing = 0.05 * (-1.0) ** np.arange(time_points.size)
+        phasor = compress.fundamental(time_points, 0.7 * np.sin(W * time_points) + ringing)
+        assert (abs(phasor + 0.7j) > 1e-3) == leaks, samples
 
 
 @pytest.mark.parametrize("span, periods", [(2, 3), (2.5, 2), (2, 1)])
@@ -170,7 +191,7 @@ def test_drive_alters_add_up_to_each_step():
                            {"var": 2.5e-11, "par": 0.0})
     steps = len(compress.POWERS_DBM)
     lines = compress.drive_alters(drive)
-    assert len(lines) == 2 * steps == 8
+    assert len(lines) == 2 * steps == 6
     rises = {"var": [], "par": []}
     for line in lines:
         name = line.split("[")[0].removeprefix("alter @")
@@ -179,9 +200,18 @@ def test_drive_alters_add_up_to_each_step():
     for bank in ("var", "par"):
         assert np.cumsum([rise for rise, _ in rises[bank]]) == pytest.approx(drive.amplitudes[bank])
         starts = [start for _, start in rises[bank]]
-        assert starts == pytest.approx([drive.delay[bank] + 3 * step * T for step in range(steps)])
-    assert drive.stop == pytest.approx(12 * T)
-    assert drive.window(0) == pytest.approx((T, 3 * T)) and drive.window(3) == pytest.approx((10 * T, 12 * T))
+        assert starts == pytest.approx([drive.delay[bank] + 2 * step * T for step in range(steps)])
+    assert drive.stop == pytest.approx(6 * T)
+    assert drive.window(0) == pytest.approx((T, 2 * T)) and drive.window(2) == pytest.approx((5 * T, 6 * T))
+
+
+@pytest.mark.parametrize("delay", [{"var": T / 2, "par": 0.0}, {"var": 0.0, "par": T / 2}, {"var": 0.0, "par": 0.0}])
+def test_window_opens_half_a_period_after_the_lagging_port_steps(delay):
+    drive = compress.Drive((0, 6), 20 + 0j, np.eye(2), {"var": [0.4] * 3, "par": [0.6] * 3}, delay)
+    for step in range(len(compress.POWERS_DBM)):
+        start, stop = drive.window(step)
+        assert stop - start == pytest.approx(compress.WINDOW_PERIODS * T)
+        assert start - max(delay.values()) - step * compress.STEP_PERIODS * T >= T / 2 - 1e-15
 
 
 def test_rank_takes_the_greater_swings_in_either_order():
@@ -220,7 +250,7 @@ def test_no_real_code_takes_the_code_of_least_worst_phase():
 # the recorded record
 
 def case_record(text=None):
-    return compress.read_record(CASE.read_text() if text is None else text, CASE_NAMES, CASE_STOP)
+    return compress.read_record(CASE.read_text() if text is None else text, CASE_NAMES, CASE_STOP, CASE_STEP)
 
 
 def test_recorded_record_reads_back():
@@ -255,9 +285,9 @@ def test_stress_against_a_hand_reading_of_the_recorded_switch():
     record = case_record()
     times, waves = record.window(T, 3 * T)
     x = waves["v(x1.xp4_0_x)"]
-    by_hand = max(float(np.mean(x[:-1])) + abs(compress.fundamental(times, x)),
+    by_hand = max(float(np.mean(x[:-1])) + abs(compress.fundamental(times, x, periods=2)),
                   float(np.max(np.abs(waves["v(x1.xp4_0_gate)"]))))
-    first = record.time <= 3 * T + compress.TIME_STEP / 4
+    first = record.time <= 3 * T + CASE_STEP / 4
     found = compress.terminal_peak(record.columns["v(x1.xp4_0_x)"][first],
                                    record.columns["v(x1.xp4_0_gate)"][first])
     assert found == pytest.approx(by_hand, rel=0.01)
@@ -295,12 +325,12 @@ def run_of(steps, ranked=None, stand_in=False, missing=()):
 
 
 def test_report_prints_the_least_p1db_and_the_greatest_stress():
-    """Steps of 10, 14, 17 and 20 dBm: 1 dB is reached at 17 dBm by the first code, never by the second."""
-    run = run_of([steps_of((0, 6), [0, 0.3, 1.0, 2], (1.21, "xp4_0")),
-                  steps_of((1, 4), [0, 0.1, 0.2, 0.3], (1.25, "xv2_0"))])
+    """Steps of 10, 16 and 20 dBm: 1 dB is reached at 16 dBm by the first code, never by the second."""
+    run = run_of([steps_of((0, 6), [0, 1.0, 2], (1.21, "xp4_0")),
+                  steps_of((1, 4), [0, 0.2, 0.3], (1.25, "xv2_0"))])
     lines, notes = compress.report(run, 12.0)
     found = printed(lines)
-    assert found["p1db_dbm"] == pytest.approx(17.0) and found["stress_v"] == pytest.approx(1.25)
+    assert found["p1db_dbm"] == pytest.approx(16.0) and found["stress_v"] == pytest.approx(1.25)
     assert found["seconds"] == 12.0 and len(lines) == 3
     assert any("xv2_0 at 1/4" in note for note in notes)
 
@@ -341,9 +371,10 @@ def test_bench_without_a_netlist_fails(tmp_path, capsys):
 def test_method_against_a_full_transient_of_the_network_with_branch_par(tools, tmp_path):
     """branch_par with ideal Cpar and Cvar in the lumped network at 26 dBm, where the branch itself compresses.
 
-    The method drives the branch alone with the small-signal RFP voltage for
-    three periods, as the bench does, and takes the gain from its large-signal
-    Y; the full transient settles the whole network for 40 periods.
+    The method drives the branch alone with the small-signal RFP voltage and
+    reads it over the window of the bench's first step, then takes the gain
+    from its large-signal Y. The full transient settles the whole network for
+    40 periods.
     """
     netlist = EXTRACTED / "branch_par.spice"
     assert netlist.is_file(), "build/extracted/branch_par.spice is missing; run make netlists"
@@ -373,10 +404,12 @@ def test_method_against_a_full_transient_of_the_network_with_branch_par(tools, t
     time_points = table[:, 0]
 
     last = time_points >= stop - 2 * T - compress.TIME_STEP / 4
-    out = compress.fundamental(time_points[last], table[last, 1] - table[last, 2])
+    out = compress.fundamental(time_points[last], table[last, 1] - table[last, 2], periods=2)
     full = 10 * math.log10(abs(out) ** 2 / (2 * NETWORK.rl) / (10 ** (power / 10) * 1e-3))
 
-    early = (time_points >= T - compress.TIME_STEP / 4) & (time_points <= 3 * T + compress.TIME_STEP / 4)
+    settle = (compress.STEP_PERIODS - compress.WINDOW_PERIODS) * T
+    early = ((time_points >= settle - compress.TIME_STEP / 4)
+             & (time_points <= compress.STEP_PERIODS * T + compress.TIME_STEP / 4))
     v_port = compress.fundamental(time_points[early], table[early, 3])
     i_port = -compress.fundamental(time_points[early], table[early, 4])
     y_large = np.array([[1j * W * cvar, 0], [0, i_port / v_port + 1j * W * cpar]])
@@ -419,15 +452,16 @@ def phases(tmp_path_factory):
     return drive, nets, delayed, phased
 
 
-def x_shifts(record, nets):
-    chosen = (record.time >= T - compress.TIME_STEP / 4) & (record.time < 3 * T - compress.TIME_STEP / 4)
+def x_shifts(record, nets, drive):
+    start, stop = drive.window(0)
+    chosen = (record.time >= start - compress.TIME_STEP / 4) & (record.time < stop - compress.TIME_STEP / 4)
     return {net: float(np.mean(record.columns[f"v(x1.{net})"][chosen]) - record.columns[f"v(x1.{net})"][0])
             for net in nets if net.endswith("_x")}
 
 
 def test_x_keeps_its_dc_level_over_the_10_dbm_step(tools, phases):
     drive, nets, delayed, _ = phases
-    shifts = x_shifts(delayed, nets)
+    shifts = x_shifts(delayed, nets, drive)
     assert len(shifts) == 14
     assert max(abs(value) for value in shifts.values()) <= 0.010, shifts
 
@@ -435,7 +469,7 @@ def test_x_keeps_its_dc_level_over_the_10_dbm_step(tools, phases):
 def test_a_sin_phase_in_place_of_a_delay_moves_x(tools, phases):
     drive, nets, _, phased = phases
     assert max(drive.delay.values()) > 0, "the ports of this code are in phase"
-    shifts = x_shifts(phased, nets)
+    shifts = x_shifts(phased, nets, drive)
     assert max(abs(value) for value in shifts.values()) > 0.010, shifts
 
 

@@ -22,12 +22,16 @@ from cahtune.layout import tunebank
 
 FREQ = figures.FREQ
 PERIOD = 1 / FREQ
-# four steps, closer near the top where a 1 dB point would fall; six steps of 2 dB gave the same figures
-POWERS_DBM = (10.0, 14.0, 17.0, 20.0)
+# 10 dBm carries the stress and the level of X, and 20 dBm the bound. 16 dBm splits the span where a crossing is
+# interpolated. Steps of 10, 14, 17 and 20 dBm gave the same figures.
+POWERS_DBM = (10.0, 16.0, 20.0)
 REFERENCE_DBM = POWERS_DBM[0]
-STEP_PERIODS = 3
-WINDOW_PERIODS = 2
-TIME_STEP = 20e-12
+STEP_PERIODS = 2
+WINDOW_PERIODS = 1
+# keep this even, because each step starts a trapezoidal ringing whose sign alternates from point to point, and it
+# drops out of the fundamental only over an even count of points
+SAMPLES_PER_PERIOD = 24
+TIME_STEP = PERIOD / SAMPLES_PER_PERIOD
 RANKED = 2
 COMPRESSION_DB = 1.0
 # series resistance of an sp port source during the transient, so the drive reaches the port unloaded
@@ -208,7 +212,10 @@ def p1db(powers, compression, limit=COMPRESSION_DB):
     bound is "" for a crossing, "upper" when the lowest step is already past
     the limit and "lower" when no step reaches it; steps may come in any order.
     """
-    pairs = sorted(zip((float(p) for p in powers), (float(c) for c in compression)))
+    powers, compression = [float(p) for p in powers], [float(c) for c in compression]
+    if len(powers) != len(compression):
+        raise CompressError(f"{len(compression)} compressions for {len(powers)} steps")
+    pairs = sorted(zip(powers, compression))
     if len(pairs) < 2 or len({p for p, _ in pairs}) != len(pairs):
         raise CompressError(f"P-1dB needs two or more distinct steps, not {pairs!r}")
     if not all(math.isfinite(p) and math.isfinite(c) for p, c in pairs):

@@ -238,13 +238,23 @@ The compress bench (`python3 -m cahtune.benches.compress`, `cahtune/benches/comp
 
 1. Two-port `sp` at the eight codes k/k, as in the sparam bench, and the 64 codes composed and solved in Python.
 2. The real codes ranked by the peak swing that 10 dBm puts on the drains of their off switches. That swing is the peak at the bank's RF port times 1 - C(0)/C(7) of the bank, the part of the port's swing that an off branch passes to X; a bank whose code is 7 has no off switch. With no real code, the code of least worst-case phase stands in, and the notes say so.
-3. The two highest codes driven in turn at RFV and RFP by voltage sources, at the amplitudes and phases that the lumped network with the small-signal bank gives for 10, 14, 17 and 20 dBm available from a source of Re(Zin). Each port is its `sp` source in series with four sine sources, one a power step, each starting at 0 V and adding the rise of amplitude of its step. The phase between the ports is carried as a delay of at most half a period on the port that lags, so both ports sit at 0 V in the operating point. Each step lasts three periods at 20 ps steps.
-4. The fundamental of the voltage and current at each port over the last two periods of each step of the leading port gives Y11 and Y22 of the bank at that power (Y12 is the small-signal one), and the network then gives the transducer gain into RL. The compression is the small-signal gain from `sp` less that gain.
+3. The two highest codes driven in turn at RFV and RFP by voltage sources, at the amplitudes and phases that the lumped network with the small-signal bank gives for 10, 16 and 20 dBm available from a source of Re(Zin). Each port is its `sp` source in series with three sine sources, one a power step, each starting at 0 V and adding the rise of amplitude of its step. The phase between the ports is carried as a delay of at most half a period on the port that lags, so both ports sit at 0 V in the operating point. Each step lasts two periods at 24 points a period (20.83 ps).
+4. The fundamental of the voltage and current at each port over the last period of each step of the leading port gives Y11 and Y22 of the bank at that power (Y12 is the small-signal one), and the network then gives the transducer gain into RL. The compression is the small-signal gain from `sp` less that gain.
 5. p1db_dbm is the least over the two codes of the power at which the compression first reaches 1 dB, interpolated between steps. When no step reaches it, the highest step (20 dBm) is printed as a lower bound, and when the first step is past it, the first step is printed as an upper bound. stress_v is the greatest of abs(Vx), abs(Vgate) and abs(Vgate - Vx) of every switch over the 10 dBm step, read from the fourteen labelled X and switch gate nets (VSS is the source).
 
-The `sp` port sources keep their 50 ohm z0 in series in every analysis of ngspice, so the bench alters it to 1 uohm before the transients. A run costs ten operating points (the eight of `sp` and one at the start of each transient) and 12 ns of RF, and prints its seconds. The notes on standard error, also written to `compress_codes.txt` of the run folder, give each driven code's swing, its compression at every step, the switch of the greatest terminal peak and the greatest shift of the mean of X over the 10 dBm window against its operating point. A netlist that lacks a labelled net, as the planted cbias_shorted copy does because its gates are VSS, still prints p1db_dbm and leaves stress_v out, so the compress_stress row has no figure to judge. This departs from the rule that a bench with a missing value prints no figure, so that such a copy is judged on its p1db row by a printed figure rather than by a failed run.
+The `sp` port sources keep their 50 ohm z0 in series in every analysis of ngspice, so the bench alters it to 1 uohm before the transients. A run costs ten operating points (the eight of `sp` and one at the start of each transient) and 6 ns of RF, and prints its seconds. The notes on standard error, also written to `compress_codes.txt` of the run folder, give each driven code's swing, its compression at every step, the switch of the greatest terminal peak and the greatest shift of the mean of X over the 10 dBm window against its operating point. A netlist that lacks a labelled net, as the planted cbias_shorted copy does because its gates are VSS, still prints p1db_dbm and leaves stress_v out, so the compress_stress row has no figure to judge. This departs from the rule that a bench with a missing value prints no figure, so that such a copy is judged on its p1db row by a printed figure rather than by a failed run.
 
-The bench took six steps of 2 dB (10 to 20 dBm, 18 ns of RF) until the wake and sleep benches joined the CI budget. Four steps at 10, 14, 17 and 20 dBm, run outside CI on 2026-12-23 at tt, ss and ff (`--corner NAME`, one core each), drove the same ranked codes and printed the same p1db_dbm, stress_v and shift of X as the six steps of the 2-core `.ci/run` of commit 9ae40be, to the printed digits: p1db_dbm 20 (lower bound) at every corner, stress_v 1.20916, 1.0934 and 1.32557 V, compression at 20 dBm of 0.004 and 0.014 dB (tt), 0.033 and 0.045 dB (ss) and 0.001 and 0.001 dB (ff), in 43.6, 43.5 and 42.6 s against 61.3, 57.7 and 58.9 s.
+The bench took six steps of 2 dB (10 to 20 dBm, 18 ns of RF) until the wake and sleep benches joined the CI budget. Four steps at 10, 14, 17 and 20 dBm, run outside CI on 2026-12-23 at tt, ss and ff (`--corner NAME`, one core each), drove the same ranked codes and printed the same p1db_dbm, stress_v and shift of X as the six steps of the 2-core `.ci/run` of commit 9ae40be, to the printed digits, in 43.6, 43.5 and 42.6 s against 61.3, 57.7 and 58.9 s.
+
+The four steps of three periods each (12 ns of RF a run) spent, at ss, about 3 s reading the netlist and the models, 11 s in the `sp` points of the eight codes and 16 to 17 s in each of the two transients, nearly all of it in 309 points at 20 ps. The 10 dBm step carries stress_v, the level of X and the reference, and the 20 dBm step carries the bound, so one step at 16 dBm between them is enough to interpolate a crossing. The fundamental of a periodic response is exact over one whole period, so each step now lasts two periods and is read over its last one, and the port that lags still has half a period of its new amplitude before the window opens. A window of one period needs an even number of points a period, because each step starts a ringing of the trapezoidal rule that alternates in sign from point to point. Over 25 points that ringing added up to 0.03 dB to the compression of the first step at ff, and at 24 points (20.83 ps) it cancels. The `sp` points and the operating points stay, because the ranking and the small-signal Y need them, and ngspice sets the circuit up again for every analysis at about 0.45 s each. Run outside CI on 2026-12-24 at tt, ss and ff on the extracted bank of commit dcf98da (`python3 -m cahtune.benches.compress --corner NAME`, three at a time), the three steps drove the same codes as the four and printed p1db_dbm 20 dBm (lower bound) at every corner:
+
+| corner | ranked codes | stress_v, four steps / three (V) | compression at 20 dBm, four steps / three (dB) | shift of X at 10 dBm, four steps / three (mV) | seconds, four steps / three |
+|---|---|---|---|---|---|
+| tt | 0/6, 1/4 | 1.20916 / 1.20917 | 0.004, 0.014 / 0.004, 0.016 | -3.67 / -3.83 | 50.5 / 34.8 |
+| ss | 0/5, 1/3 | 1.09340 / 1.09339 | 0.033, 0.045 / 0.037, 0.051 | -2.84 / -2.95 | 52.9 / 33.5 |
+| ff | 1/5, 1/6 | 1.32557 / 1.32554 | 0.001, 0.001 / 0.000, 0.000 | -4.07 / -4.35 | 53.9 / 37.2 |
+
+Run one at a time at ss, the bench took 31.9 and 35.9 s against 49.9 and 51.9 s. No code of this bank reaches 1 dB of compression, so the wider spans of 6 and 4 dB between steps have not been exercised on a real crossing. For a compression that grows faster than linearly with power, linear interpolation reads the 1 dB point low, which is the safe side.
 
 From the `.ci/run` on a clean clone of commit d27c70e, 2026-12-23, where the spec group took 579 s, the whole `signoff run` 765 s and `make test` 914 s:
 
@@ -257,7 +267,7 @@ From the `.ci/run` on a clean clone of commit d27c70e, 2026-12-23, where the spe
 | greatest shift of the mean of X at 10 dBm (mV) | | -3.73 | -2.95 | -4.39 | -3.75 (sample 31) |
 | seconds of the run | | 66.5 | 69.7 | 63.8 | |
 
-No real code loses 1 dB of gain up to 20 dBm at any corner, so P-1dB is above the highest step, and the bench prints 20 dBm as a lower bound. The greatest terminal peak is the gate of an on Cpar switch, which sits at VDD and carries a little of the RF on top. Off drains peak lower, at about Vx + Vpk = 1.06 V at tt (branch bench). Within each 1.5 ns step the level of X has no time to move under the larger swings, which the divider settles with a time constant of tens of ns, so figures above 10 dBm hold for bursts that short and not for a settled carrier. At 10 dBm the transient's Y agrees with the `sp` point to 0.5 % in Im(Y), the warp of the trapezoidal rule at 20 ps ((2/h) tan(wh/2) against w), which puts the compression of the first step at -0.006 to +0.012 dB instead of 0.
+No real code loses 1 dB of gain up to 20 dBm at any corner, so P-1dB is above the highest step, and the bench prints 20 dBm as a lower bound. The greatest terminal peak is the gate of an on Cpar switch, which sits at VDD and carries a little of the RF on top. Off drains peak lower, at about Vx + Vpk = 1.06 V at tt (branch bench). Within each 1 ns step the level of X has no time to move under the larger swings, which the divider settles with a time constant of tens of ns, so figures above 10 dBm hold for bursts that short and not for a settled carrier. At 10 dBm the transient's Y agrees with the `sp` point to 0.6 % in Im(Y), the warp of the trapezoidal rule at 20.83 ps ((2/h) tan(wh/2) against w), which puts the compression of the first step at -0.007 to +0.004 dB instead of 0.
 
 ### Checks of the method
 
@@ -267,7 +277,7 @@ The same file holds, on the extracted bank at tt, the mean of each of the fourte
 
 ### Every real code
 
-`doc/studies/compress_codes.py` drives every real code, in the order of the bench's ranking, in one ngspice process (`python3 doc/studies/compress_codes.py CORNER FOLDER`, run on 2026-12-23 at tt, ss and ff on build/extracted/tunebank.spice of the layout of commit ffbfabe, which the compress work did not change, three at a time, 378, 309 and 347 s):
+`doc/studies/compress_codes.py` drives every real code, in the order of the bench's ranking, in one ngspice process (`python3 doc/studies/compress_codes.py CORNER FOLDER`, run on 2026-12-23 at tt, ss and ff on build/extracted/tunebank.spice of the layout of commit ffbfabe, which the compress work did not change, with the four power steps the bench had then, three at a time, 378, 309 and 347 s):
 
 | corner | real codes | greatest peak | least P-1dB | greatest compression at 20 dBm | the two ranked codes |
 |---|---|---|---|---|---|
