@@ -468,9 +468,16 @@ the others.
      - The second revision aims at a figure of merit of 65 and at the area.
        The 1:5 row is out of reach in this topology unless an attempt beats
        the ceiling without wiring, and each attempt is recorded.
-     - Covered by nothing yet. The second revision of tunebank is not built,
-       and it will bring the figure-of-merit rows of the sparam bench and the
-       record of its attempts in ``doc/tunebank.md``.
+     - The sparam bench prints ``fom_var`` and ``fom_par`` as stretch rows
+       of the project's configuration, and ``tests/test_figures.py`` holds
+       them against a hand calculation from a recorded case. The tunebank
+       document (Small-signal figures, Figure of merit and the second
+       revision) records the seven layout attempts of 2026-12-24 with their
+       figures at ss, and ``doc/studies/l3_search.py`` the best least tuning
+       ratio over L3 (4.198 at 450 pH on the layout of commit dcf98da, which
+       the sizing's check refuses at ff with -0.1 pF at RFP, and 4.061 at the
+       plan's 430 pH on the revised layout). The figure of merit at ss is 52.5
+       and 57.9, and the 1:5 row stays missed with its best figure.
    * - 20
      - The wiring figures of the plan were two to three times too large.
      - At ss the Cvar LSB has Cm of 3.59 pF and a delta C of 2.703 pF, so
@@ -488,7 +495,14 @@ the others.
        and a VSS of 110.9, 60.6 and 48.5 mOhm for Cvar bits 0, 1 and 2, and
        about 90 mOhm of wiring for the MSB against the 40 mOhm of the
        sizing's budget. ``tests/test_return_paths.py`` checks its solver
-       against hand calculation. The study gives no figure at 2 GHz.
+       against hand calculation. The study gives no figure at 2 GHz, so
+       ``doc/studies/wiring_classes.py`` merges the resistors of the RF, X
+       and VSS nets in copies of the extracted netlist and runs the sparam
+       bench on each: on 2026-12-24 at ss, shorting VSS took the figures of
+       merit from 52.4 and 56.8 to 67.1 and 79.0, X to 57.0 and 66.4, RF to
+       58.2 and 59.1, and all three to 91.8 and 110.9, above the plan's
+       ceiling of 84. ``tests/test_wiring_classes.py`` checks its classes
+       and its reader.
    * - 21
      - Fingers of 20 um add 59 % to the channel resistance.
      - A Metal1 stripe of 0.16 um at 110 mOhm per square, collected at one
@@ -498,8 +512,16 @@ the others.
      - Fingers of 20 um only where they are fed from both ends, and no
        Metal2 straps, which added 24 % of off capacitance in the first
        revision.
-     - Covered by nothing yet. The second revision of tunebank is not built,
-       and it will bring the finger study on the extracted branch.
+     - ``doc/studies/fingers.py`` draws rows of 200 um with 10 um fingers
+       fed from one end and 20 um fingers fed from both, checks them with
+       Magic DRC and Netgen, extracts them as the cells are and runs the
+       switch bench at ss. On 2026-12-24 the 20 um row had 19.0 % more
+       Ron Coff on 4.4 um buses and 9.8 % more on 2 um buses, so the bank
+       keeps 10 um fingers. ``tests/test_fingers.py`` holds the verdict
+       margin in both directions, DRC and LVS of a small both-ends row, and
+       the one-end row's Tcl against a recorded copy. The extraction treats
+       the diffusion under a stripe as one node, so it shows about twice,
+       not four times, the stripe loss at 20 um.
    * - 23
      - The margin of the sizing and the bit Q of the revision disagreed.
      - The sizing fails below a bit Q of 18 at ss, so sizing for 16.5 would

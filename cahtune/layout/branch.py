@@ -130,9 +130,9 @@ def cells(name, sizes):
     cell.paint("metal1", res_ring.x1 + 0.5, RAIL - 0.5, res_ring.x1 + 1.5, res_ring.y1 + r.TAP_WIDTH)
     pad = {key: moved(rect, rdx, rdy) for key, rect in resistors.anchors.items() if key != "ring"}
 
-    # Cbias units, bottom plates on the gate, top plates to VSS
+    # Cbias units over the resistors, bottom plates on the gate, top plates to VSS
     columns_b = 1 if sizes.cbias_units == 1 else 2
-    xb = res_ring.x2 + ZONE_GAP + r.MIM_M5_ENC
+    xb = res_ring.x1 + r.MIM_M5_ENC
     cbias, gate_plate = place_units(cell, unit, xb, base + r.MIM_M5_ENC, sizes.cbias_units, columns_b, side, "cb")
     cell.paint("metal5", gate_plate.x1, gate_plate.y1, gate_plate.x2, gate_plate.y2)
 
@@ -253,6 +253,7 @@ def cells(name, sizes):
     cell.anchors["main_units"] = [magic.Rect(x, y, x + side, y + side) for x, y in corners]
     cell.anchors["cbias_units"] = [magic.Rect(x, y, x + side, y + side) for x, y in cbias]
     cell.anchors["bars"] = [left_bar, right_bar]
+    cell.anchors["drop"] = drop
     # where the block labels the nets of each placed branch: G and GB at their pins, the switch gate on the
     # gate bar between the rows, X on the Metal5 landing of the resistors
     middle_y = round((low + high) / 2 / magic.GRID) * magic.GRID

@@ -33,8 +33,7 @@ HEADER = 28.0             # RF header along the top edge
 VSS_GAP = 2.0             # footer to the lower Cvar row
 FOOTER_LOW = 3.0          # TopMetal1 of the footer starts here, so it and the rail above stay under 30 um
 TOP_BUS = 9.0             # VSS bus above the MSB row, fed by the tops of its source bars
-SIDE_STRIP = 11.5         # VSS strip over the drops and resistors of a column
-STRIP_GAP = 5.0           # TM2.bR between two VSS strips of one column
+SIDE_LEAST = 2.0          # narrowest VSS strip between two columns worth drawing
 TV2_LEAST = 1.9           # Magic's least TopVia2 area, a 0.9 um cut with 0.5 um of border
 PIN_Y = (4.51, 4.71)      # G on Metal2 and GB on Metal3 at the left edge of a branch
 BUFFER_PITCH = 11.1
@@ -267,20 +266,22 @@ def build(name, var, par, drivers, latch):
             wiring.wire(f"metal{level}", magic.Rect(x + TRACK / 2, tap - 0.1, par_x, tap + 0.1), net)
 
     # VSS: Metal5 over every rail with via4, TopMetal1 over it with TopVia1, and in the channel the same,
-    # shielding the tracks; TopMetal2 strips take it to the bottom edge
+    # shielding the tracks; TopMetal2 strips take it to the bottom edge. The rail vias keep clear of the
+    # drop that takes the Cbias top plates down to the rail.
+    drop = anchor(var, "drop")
     for row, places in rows.items():
         y = places[0][1]
         x1, x2 = min(x for x, _ in places) - GAP + 0.3, max(x for x, _ in places) + width_v - 0.3
         m5_low = channel[0] + 0.8 if row == "high" else y
         cell.paint("metal5", x1, m5_low, x2, y + 2.9)
         for x, _ in places:
-            for segment in ((x - GAP + 0.5, x + 14.0), (x + 19.0, x + width_v - 0.5)):
+            for segment in ((x - GAP + 0.5, x + drop.x1 - 0.5), (x + drop.x2 + 0.5, x + width_v - 0.5)):
                 for strip in branch.strips(magic.Rect(segment[0], y + 0.3, segment[1], y + 2.7)):
                     vias += via_area("via4", strip)
     for x, y in rows["low"] + rows["high"]:
         cap = y + 2.2 if y == low_y else y + 1.95
-        vias += via_area("via5", magic.Rect(x + 0.5, y + 0.4, x + 14.0, cap))
-        vias += via_area("via5", magic.Rect(x + 19.0, y + 0.4, x + width_v - 1.0, cap))
+        vias += via_area("via5", magic.Rect(x + 0.5, y + 0.4, x + drop.x1 - 0.5, cap))
+        vias += via_area("via5", magic.Rect(x + drop.x2 + 0.5, y + 0.4, x + width_v - 1.0, cap))
     tm1_bus = magic.Rect(0.0, channel[0] + 1.6, columns[3] + width_v, high_y + 2.4)
     cell.paint("metal6", tm1_bus.x1, tm1_bus.y1, tm1_bus.x2, tm1_bus.y2)
     vias += (via_area("via5", magic.Rect(0.5, channel[0] + 2.0, columns[3] + width_v - 0.5,
@@ -309,24 +310,32 @@ def build(name, var, par, drivers, latch):
     par_vss_at = min(unit.x1 for unit in par_cbias) - 1.0
     lowest = min(y for _, y in par_places.values())
     rf_par = magic.Rect(par_x + par_rf_at, lowest + 3.7, par_x + par_rf_at + STRIP, edge)
-    par_vss = magic.Rect(par_x + par_vss_at, 0.0, par_x + par_vss_at + STRIP, top - 2.0)
+    # the Cpar strip starts as near the Cvar header as TM2.bR allows, so that it also covers a TopMetal1
+    # strip beside the column that joins the Cpar rails on their way to the footer
+    par_left = min(par_x + par_vss_at, header.x2 + TM2_SPACE)
+    par_vss = magic.Rect(par_left, 0.0, par_left + STRIP, top - 2.0)
+    par_tm1 = magic.Rect(columns[3] + width_v, FOOTER_LOW,
+                         par_x + min(unit.x1 for unit in par_cbias) - TM1_SPACE, top - 2.0)
+    cell.paint("metal6", par_tm1.x1, par_tm1.y1, par_tm1.x2, par_tm1.y2)
+    vias += top_vias(magic.Rect(par_vss.x1, par_tm1.y1 + 0.5, par_tm1.x2, par_tm1.y2), [par_vss])
     rf_regions.append(rf_par)
     vss_regions.append(par_vss)
 
-    # a second VSS strip over the gate drops and resistors of each column, on TopMetal2 and TopMetal1
-    # TopMetal2 of a Cvar side strip reaches out to its neighbour's RF strip, to take the VSS of that
-    # neighbour's right bar from the rails and the channel
-    for index, (x, strip_top, tm1_top) in enumerate([(x, header.y1 - 2.0, edge) for x in columns]
-                                                     + [(par_x, top - 2.0, top - 2.0)]):
-        side_strip = magic.Rect(x + vss_at - STRIP_GAP - SIDE_STRIP, 0.0, x + vss_at - STRIP_GAP, strip_top)
-        reach = side_strip.x1
-        if 0 < index < len(columns):
-            reach = columns[index - 1] + rf_at + STRIP + TM2_SPACE
-        elif index == 0:
-            reach = max(0.0, side_strip.x1 - (STRIP - SIDE_STRIP))
-        vss_regions.append(magic.Rect(min(reach, side_strip.x1), 0.0, side_strip.x2, strip_top))
-        cell.paint("metal6", side_strip.x1, FOOTER_LOW, side_strip.x2 + 4.3, tm1_top)
-        vias.append(("via6", magic.Rect(side_strip.x1, FOOTER_LOW + 0.5, side_strip.x2, strip_top)))
+    # the Cbias strips cover the resistors too, so between two columns a narrower VSS strip on TopMetal2
+    # over one on TopMetal1 takes the right bars of the column on its left from the rails and the channel
+    main_end = max(unit.x2 for unit in var_main)
+    cbias_start = min(unit.x1 for unit in var_cbias)
+    for index, x in enumerate(columns):
+        left = columns[index - 1] + rf_at + STRIP + TM2_SPACE if index else 0.0
+        side_strip = magic.Rect(left, 0.0, x + cbias_at - TM2_SPACE, header.y1 - 2.0)
+        under = magic.Rect(columns[index - 1] + main_end + TM1_SPACE if index else 0.0, FOOTER_LOW,
+                           x + cbias_start - TM1_SPACE, edge)
+        if side_strip.width < SIDE_LEAST or under.width < SIDE_LEAST:
+            continue
+        vss_regions.append(side_strip)
+        cell.paint("metal6", under.x1, under.y1, under.x2, under.y2)
+        vias += top_vias(magic.Rect(under.x1, FOOTER_LOW + 0.5, under.x2, side_strip.y2), [side_strip])
+
     for region in rf_regions + vss_regions:
         cell.paint("metal7", region.x1, region.y1, region.x2, region.y2)
 
@@ -364,10 +373,11 @@ def build(name, var, par, drivers, latch):
     vias += top_vias(magic.Rect(0.0, channel[0] + 2.1, tm1_bus.x2, high_y + 1.9), vss_regions)
 
     # Cpar rails up to TopMetal1 under the VSS strip
+    par_drop = anchor(par, "drop")
     for x, y in par_places.values():
         cell.paint("metal5", x + 0.3, y, x + width_p - 0.3, y + 2.9)
-        cell.paint("metal6", x, y + 0.1, x + width_p, y + 2.5)
-        for segment in ((x + 0.5, x + 14.0), (x + 19.0, x + width_p - 0.5)):
+        cell.paint("metal6", par_tm1.x1, y + 0.1, x + width_p, y + 2.5)
+        for segment in ((x + 0.5, x + par_drop.x1 - 0.5), (x + par_drop.x2 + 0.5, x + width_p - 0.5)):
             for strip in branch.strips(magic.Rect(segment[0], y + 0.3, segment[1], y + 2.7)):
                 vias += via_area("via4", strip)
             vias += via_area("via5", magic.Rect(segment[0], y + 0.5, segment[1], y + 2.1))

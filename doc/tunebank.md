@@ -46,8 +46,8 @@ The bounding box and the MIM layer (36/0) of the flattened top cell, as `python3
 
 | figure | value |
 |---|---|
-| bounding box | 454.04 x 188.8 um |
-| MIM | 30,240 um2 (35 %) |
+| bounding box | 390.44 x 188.8 um |
+| MIM | 30,240 um2 (41 %) |
 
 From left to right:
 
@@ -58,9 +58,11 @@ From left to right:
 | gate lines | six Metal5 lines beside the Cpar column, which carry G and GB of bits 3 to 5 |
 | Cpar bank | a column of seven branch_par, the four of the MSB (bit 5) on top, then bit 4 and bit 3 |
 
-The MSB of each bank is nearest its RF pin. A TopMetal2 header runs along the top edge of the Cvar bank, and TopMetal2 strips drop from it over the main capacitors of each column, with a TopVia2 on every unit. The Cpar bank has one such strip. VSS rises from the rail of every branch row through Via4 and TopVia1 to TopMetal1, and runs to the footer on TopMetal2 strips over the Cbias units and over the gate drops and resistors of each column, with TopMetal1 under the latter. The strip over the resistors of a column reaches across the gap to 5 um from the RF strip of the column on its left, so that it also takes the VSS of that column's right source bars where it crosses the rails and the channel. The source bars of each branch are also tapped at their top end: the MSB row into a Metal4, Metal5 and TopMetal1 bus 8.4 um high along the top edge, the lower row into the channel between the two rows. No TopMetal2 shape is wider than 28 um, because wider TopMetal2 needs slits.
+The MSB of each bank is nearest its RF pin. A TopMetal2 header runs along the top edge of the Cvar bank, and TopMetal2 strips drop from it over the main capacitors of each column, with a TopVia2 on every unit. The Cpar bank has one such strip. VSS rises from the rail of every branch row through Via4 and TopVia1 to TopMetal1, and runs to the footer on TopMetal2 strips over the Cbias units of each column, which sit over the resistors of their branch. Between two columns a narrower TopMetal2 strip over a TopMetal1 strip, from 5 um past the RF strip of the column on the left to 5 um short of the Cbias strip of the next, takes the VSS of the right source bars of the column on its left where it crosses the rails and the channel. A TopMetal1 strip beside the Cpar column joins the Cpar rails and runs from the footer to the top branch, under the Cpar VSS strip, which starts 5 um past the end of the Cvar header. The source bars of each branch are also tapped at their top end: the MSB row into a Metal4, Metal5 and TopMetal1 bus 8.4 um high along the top edge, the lower row into the channel between the two rows. No TopMetal2 shape is wider than 28 um, because wider TopMetal2 needs slits.
 
-Each branch carries its switch under its main capacitor as rows of 10 um fingers, three rows of 48, 48 and 46 fingers in branch_var and one row of 30 in branch_par. The drain and source buses of a Cvar row are 4.4 um high, which leaves room for three strips of three rows of Via1 to Via4 cuts each, and those of a Cpar row 2 um. The sources leave each row on a Metal3 and Metal4 sheet to a VSS bar of 7 um at each side, and both bars run the full height of the branch on Metal3 and Metal4 (Metal2 as well on the right), down to the rail and up to the top edge of the branch.
+Each branch places its resistors at its left edge under its Cbias units, and carries its switch under its main capacitor as rows of 10 um fingers, three rows of 48, 48 and 46 fingers in branch_var and one row of 30 in branch_par. The drain and source buses of a Cvar row are 4.4 um high, which leaves room for three strips of three rows of Via1 to Via4 cuts each, and those of a Cpar row 2 um. The sources leave each row on a Metal3 and Metal4 sheet to a VSS bar of 7 um at each side, and both bars run the full height of the branch on Metal3 and Metal4 (Metal2 as well on the right), down to the rail and up to the top edge of the branch.
+
+The rows keep fingers of 10 um collected at one end. Rows of 20 um fingers collected at both ends (`nsw.build` with `both_ends`, which adds a Metal2 bus with a Via1 on every stripe at its far end) were compared with them in `doc/studies/fingers.py`, run as `python3 doc/studies/fingers.py FOLDER` on 2026-12-24 at ss on rows of 200 um at the bus heights of both banks, extracted as the cells are, on the layout of commit ec83315. Every row was free of Magic DRC errors and matched its schematic in Netgen. With the far Metal2 buses joined to D and S at their middles, Ron Coff of the 20 um row was 809.5 fs against 716.1 fs for the 10 um row at a bus of 4.4 um (+19.0 %), and 762.4 fs against 718.0 fs at 2 um (+9.8 %), so 20 um fingers are not used and the rows keep their transistor count. The far buses push the near buses away from the active by their own height, which lengthens every stripe, and they add 3 to 8 % of off capacitance. Note that the extraction treats the diffusion under a stripe as one node, so it rates a 20 um finger fed from one end at about twice the wiring loss of a 10 um one (24 % against 13 % of Ron), not four times. The kit's KLayout DRC deck has not been run on a both-ends row, because no cell of the block uses one.
 
 The latch and the twelve drivers sit in one closed p+ ring in the fourth slot of the lower row, at the far edge from both RF pins. Driver outputs reach the Cvar branches on Metal4 tracks in the 9 um channel between the two rows, under a Metal5 VSS shield where the RF strips cross, and drop to each branch on Metal2 (G) and Metal3 (GB) in the gap at its left edge. The Cpar branches take their lines from the Metal5 lines through via stacks. Every switch row keeps the closed p+ ring of its nsw.
 
@@ -119,10 +121,10 @@ The bias bench was run outside CI at the crossings of the corner ranges on the n
 
 | crossing | X of an off branch, Cvar | X off, Cpar | X on, greatest | X asleep, greatest | VDD current, every branch off | every branch on | EN low, LD high |
 |---|---|---|---|---|---|---|---|
-| ss_cold, 1.08 V, -40 C | 0.525 to 0.529 V | 0.526 to 0.529 V | under 0.1 uV | under 0.1 uV | 460.7 uA | 0.035 uA | 0.24 nA |
-| ff_hot_low, 1.08 V, 85 C | 0.503 to 0.509 V | 0.520 to 0.523 V | 0.11 uV | 1.7 uV | 559.3 uA | 1.48 uA | 233.9 nA |
-| ss_passive_bcs, 1.08 V, 85 C | 0.520 to 0.526 V | 0.522 to 0.526 V | under 0.1 uV | 0.12 uV | 546.1 uA | 0.078 uA | 10.05 nA |
-| ff_passive_wcs, 1.32 V, -40 C | 0.644 to 0.649 V | 0.645 to 0.649 V | 0.13 uV | under 0.1 uV | 565.2 uA | 2.01 uA | 10.64 nA |
+| ss_cold, 1.08 V, -40 C | 0.525 to 0.529 V | 0.526 to 0.529 V | under 0.1 uV | under 0.1 uV | 460.8 uA | 0.035 uA | 0.24 nA |
+| ff_hot_low, 1.08 V, 85 C | 0.503 to 0.509 V | 0.520 to 0.523 V | 0.11 uV | 1.7 uV | 559.5 uA | 1.48 uA | 233.9 nA |
+| ss_passive_bcs, 1.08 V, 85 C | 0.520 to 0.526 V | 0.522 to 0.526 V | under 0.1 uV | 0.11 uV | 546.3 uA | 0.078 uA | 10.05 nA |
+| ff_passive_wcs, 1.32 V, -40 C | 0.644 to 0.649 V | 0.645 to 0.649 V | 0.12 uV | under 0.1 uV | 565.3 uA | 2.01 uA | 10.64 nA |
 
 At ff and 85 C the leakage of the fast transistors pulls an off X of the Cvar bank down to 0.503 V, 37 mV below the divider's 0.54 V, and the block draws 234 nA with EN low. The sleep rows of the specification are taken at 27 C, and at the ff corner (-40 C) the same state draws 10.6 nA, but a transmitter that sleeps hot with fast transistors draws more than twice the sleep row (Sleep current).
 
@@ -200,18 +202,80 @@ The 10 um fingers alone lost Q, because each row then carries 480 um of switch t
 
 With the VSS nodes below 113 um (the rail of the upper row) joined to the pin, the VSS of the MSB falls from 48.5 to 21.3 mohm, and below 28 um (the footer) to 41.6 mohm. So the return of the MSB is now held about equally by its own rows and bars and by the path from its rail down to the footer. The MSB as a whole has about 90 mohm of wiring (VSS, RF and a quarter of its X) against the 40 mohm of the sizing's budget. Its Q at ss now clears the planned 18, and the next steps, if a larger margin is wanted, are a VSS pin or TopMetal2 return nearer the upper row and bus stacks with more cuts.
 
+### Figure of merit and the second revision
+
+The sparam bench prints, for each bank, its least bit Q times C(7)/C(0) - 1 at its own port, as fom_var and fom_par. Both are stretch rows of the project's configuration with no bound, and the bench's notes say when one is under the aim of 65 (`MERIT_AIM` in `cahtune/figures.py`). A wider switch raises the one factor and lowers the other in proportion, so the figure measures the wiring whatever the sizing. `tests/test_figures.py` holds it against a hand calculation from a recorded case.
+
+The second revision moved the Cbias units of every branch over its resistors (Floorplan). That took 12.7 um off each branch_var and each branch_par, narrowed the block from 454.04 to 390.44 um, cut its area from 85,723 to 73,715 um2 and raised the MIM cover from 35 to 41 %. The VSS strips between the columns and the TopMetal1 strip beside the Cpar column were redrawn for it. The sparam bench gave, outside CI on 2026-12-24, on the extraction of commit dcf98da before and on one of the revised layout after (`python3 -m cahtune.benches.sparam --corner NAME --netlist NETLIST --dir FOLDER`):
+
+| figure | tt, before / after | ss, before / after | ff, before / after |
+|---|---|---|---|
+| fom_var | 64.88 / 65.07 | 52.38 / 52.50 | 74.94 / 75.22 |
+| fom_par | 77.79 / 79.63 | 56.80 / 57.86 | 105.84 / 109.10 |
+| least bit Q | 24.22 / 24.32 | 18.24 / 18.29 | 30.33 / 30.48 |
+| Cvar bank Q | 28.34 / 28.56 | 21.87 / 22.01 | 34.62 / 34.92 |
+| Cpar bank Q | 29.91 / 30.40 | 23.08 / 23.40 | 36.54 / 37.21 |
+| tuning ratio | 4.643 / 4.642 | 4.173 / 4.173 | 4.062 / 4.061 |
+| loss at the lowest real Re(Zin) (dB) | 2.924 / 2.921 | 2.944 / 2.939 | 2.875 / 2.871 |
+| real codes | 15 / 15 | 11 / 11 | 14 / 14 |
+
+The narrower header shortened the RF path of every Cvar bit (`doc/studies/return_paths.py` on the same extractions: 65.1, 38.7 and 15.4 mohm before, 60.1, 37.5 and 13.5 mohm after for bits 0 to 2). The VSS of the Cvar MSB went from 48.5 to 49.9 mohm, that of Cvar bit 0 from 110.9 to 109.0 mohm and that of the Cpar MSB from 235.3 to 234.2 mohm, while the Cpar LSB went from 710.2 to 747.0 mohm. Neither bank reaches the aim of 65 at ss, and the bank_area and tuning_ratio stretch rows stay missed.
+
+#### The wiring taken apart by net
+
+`doc/studies/wiring_classes.py` writes copies of the extracted netlist with the two nodes of every parasitic resistor of one class merged, and runs the sparam bench on each. RF is RFV, RFP and the MIM top plates, X is the switch drains of each branch, and VSS is the VSS net. The resistors of the gates, drivers and latch stay in every copy. Run on 2026-12-24 on the extraction of commit dcf98da (`python3 doc/studies/wiring_classes.py --corner ss --margins 0 2`, and `--corner tt`):
+
+| shorted | resistors | fom_var at ss | fom_par at ss | least bit Q at ss, Cvar / Cpar | fom_var at tt | fom_par at tt |
+|---|---|---|---|---|---|---|
+| none | 0 | 52.4 | 56.8 | 18.2 / 21.9 | 64.9 | 77.8 |
+| RF | 876 | 58.2 | 59.1 | 20.3 / 22.8 | 74.0 | 82.1 |
+| X | 1,750 | 57.0 | 66.4 | 19.9 / 25.6 | 72.1 | 97.0 |
+| VSS | 12,671 | 67.1 | 79.0 | 23.3 / 30.4 | 88.9 | 127.2 |
+| RF, X and VSS | 15,297 | 91.8 | 110.9 | 32.0 / 42.7 | 137.9 | 233.4 |
+
+VSS is the costliest class in both banks, worth 15 of the Cvar figure and 22 of the Cpar figure at ss. X costs the Cpar bank more than the Cvar bank, in line with the 544 mohm from the drains of a Cpar branch to its capacitors, where a Cpar row has one strip of three rows of cuts on each 2 um bus. The classes do not add, because each lies in series with the switch. With all three shorted the banks reach 92 and 111 at ss, above the ceiling of about 84 that the plan gives for the switch with no wiring, so part of what the plan counts as switch resistance lies in row metal and vias that the extraction puts in these classes.
+
+The VSS class was also split on Magic's own resistor network of the same extraction. A resistor counts as inside the rows when both of its nodes lie in the rectangle of the drain and source terminals of one branch's switches. The source sheets and buses cross that edge, so the split depends on how far the rectangle is grown. Shorting the VSS inside the rows as drawn gave 55.2 and 56.8 at ss, and outside them 63.3 and 79.0. With the rectangle grown by 2 um the two gave 58.2 and 60.8, and 61.7 and 72.5. Either way two thirds or more of what VSS costs lies outside the switch rows, in the bars, the rails, the channel, the strips and the footer.
+
+#### Attempts
+
+Each attempt below was one change to the layout of commit dcf98da, built with `make all` in a worktree and measured at ss with the sparam bench and `doc/studies/return_paths.py` on 2026-12-24:
+
+| attempt | change | figures at ss | kept |
+|---|---|---|---|
+| 1 | Cpar buses of 4.4 um with 10 um fingers | the Cpar column no longer fits between the top of the block and the footer, and its lowest branch shorts RFP to VSS in the extraction, so nothing was measured | no |
+| 2 | a Cpar row of 60 fingers of 5 um on 4.4 um buses | Cpar bit Q from 23.15, 22.49 and 21.88 to 25.48, 24.67 and 24.04, and X of a Cpar branch from 543.8 to 215.0 mohm, but fom_par only from 56.80 to 58.48, because C(7)/C(0) of the Cpar bank fell, with 210 more nmos and a block 9.5 um wider | no |
+| 3 | VSS bars of 9 um instead of 7 um | VSS of the Cvar MSB from 48.5 to 46.7 mohm and its bit Q from 18.24 to 18.26, but fom_var from 52.38 to 51.65 and fom_par from 56.80 to 56.00 | no |
+| 4 | source sheets on Metal3 alone, one layer further from the Metal5 plate of X | fom_var 53.90 and fom_par 59.11, but the tuning ratio at the plan's L3 fell to 3.32, and the best L3 for it gave 4.10 against 4.20 for the layout as it was | no |
+| 5 | a channel of 13 um instead of 9 um between the Cvar rows | VSS of the Cvar MSB 47.7 mohm, fom_var 52.52, fom_par 56.85 | no |
+| 6 | the VSS label along the whole bottom edge instead of 2 um at its middle | the extraction still takes the pin at one point of the label, and the VSS of Cvar bit 1 rose from 60.6 to 67.7 mohm, fom_var 52.13 | no |
+| 7 | Cbias units over the resistors | the table above | yes |
+
+The plan's return through a plane directly below each row was not drawn. Each row lies under its own MIM, with X on the Metal5 plate and RF on TopMetal1 and TopMetal2 above, so its source current must leave the row sideways on the Metal3 and Metal4 sheets to the bars. Attempts 3, 5 and 6 changed the bars, the channel and the pin, and none moved either figure of merit by more than 0.8.
+
+#### The 1:5 row
+
+The tuning_ratio stretch row asks for 5. Its best figure is 4.061, at ff on the revised layout, and 4.062 before it. `doc/studies/l3_search.py` composes the 64 codes of the sparam bench's Touchstone files at tt, ss and ff with L3 on the sizing's grid and the plan's C2, and prints the least tuning ratio, the worst loss and the least count of real codes over the three for each L3. Run on 2026-12-24 on the runs of the table above, it gave:
+
+| layout | best L3 within 3 dB and 5 real codes | least tuning ratio | worst loss (dB) | at the plan's 430 pH |
+|---|---|---|---|---|
+| commit dcf98da | 450 pH | 4.198 | 2.983 | 4.062 |
+| revised | 430 pH | 4.061 | 2.939 | 4.061 |
+
+No L3 of the grid gives more than 4.2 on either layout. L3 of 450 pH was not taken for the earlier layout, because the sizing's own check of it (`python3 -m cahtune.sizing_doc --check` on a copy of the plan) loses the margin of the tuning ratio at ff with -0.1 pF of wiring at RFP (3.389 against 3.6). As the plan's analysis says, 1:5 within 3 dB needs a figure of merit of about 85 at ss, and the revision reaches 52.5 and 57.9, so the row is printed as missed with its best figure.
+
 ### Corner crossings
 
-From the crossings record of 2026-12-24 (`doc/crossings.csv`, Corner crossings below):
+From the crossings record of 2026-12-24 on the revised layout (`doc/crossings.csv`, Corner crossings below):
 
 | crossing | real codes | tuning ratio | Cvar bank Q | Cpar bank Q | least bit Q | step error | worst loss (dB) |
 |---|---|---|---|---|---|---|---|
-| ss_cold (ss at -40 C) | 11 | 4.21 | 24.34 | 25.68 | 20.65 | 0.0028 | 2.90 |
-| ff_hot_low (ff at 85 C and 1.08 V) | 19 | 4.76 | 27.78 | 29.35 | 23.25 | 0.0034 | 2.96 |
-| ss_passive_bcs (ss transistors, res and cap bcs) | 18 | 4.71 | 26.67 | 28.17 | 21.77 | 0.0033 | 2.98 |
-| ff_passive_wcs (ff transistors, res and cap wcs) | 10 | 3.38 | 28.39 | 29.94 | 25.02 | 0.0028 | 2.84 |
+| ss_cold (ss at -40 C) | 11 | 4.21 | 24.52 | 26.09 | 20.73 | 0.0028 | 2.89 |
+| ff_hot_low (ff at 85 C and 1.08 V) | 19 | 4.76 | 27.97 | 29.78 | 23.33 | 0.0033 | 2.96 |
+| ss_passive_bcs (ss transistors, res and cap bcs) | 19 | 4.71 | 26.84 | 28.56 | 21.84 | 0.0033 | 2.97 |
+| ff_passive_wcs (ff transistors, res and cap wcs) | 10 | 3.38 | 28.63 | 30.49 | 25.14 | 0.0028 | 2.83 |
 
-The runs of 2026-12-23 on another extraction of the same layout gave the same figures within 0.0005 LSB of step error and 0.02 of bit Q and bank Q.
+The record was made on the revised layout with the Cbias units over the resistors. On the layout before it (the record of commit dcf98da) the figures were within 0.02 of the tuning ratio, and the bank Q and bit Q were up to 0.55 lower, with 18 real codes at ss_passive_bcs. The figures of merit at the crossings are, fom_var and fom_par, 59.80 and 67.74 at ss_cold, 56.62 and 71.97 at ff_hot_low, 51.91 and 64.18 at ss_passive_bcs and 74.86 and 88.99 at ff_passive_wcs (59.64 and 66.37, 56.48 and 70.33, 51.79 and 62.80, 74.59 and 86.90 before).
 
 Every row holds at the crossings, but the tuning ratio at ff_passive_wcs fell from 4.19 on commit 5d3f2c0 to 3.38, the lowest figure of the bench, 13 % above the tuning_ratio row and below the sizing's margin of 3.6. It is the same effect as at ff: the highest codes of the Cpar range are no longer real there. This is listed as a miss of the revision.
 
@@ -289,16 +353,16 @@ The ranked codes hold the greatest terminal peak and the least P-1dB at every co
 
 ### Corner crossings
 
-From the crossings record of 2026-12-24 (`doc/crossings.csv`, Corner crossings below):
+From the crossings record of 2026-12-24 on the revised layout (`doc/crossings.csv`, Corner crossings below):
 
 | crossing | driven codes | p1db_dbm | greatest compression at 20 dBm | stress_v (V) | greatest shift of X (mV) |
 |---|---|---|---|---|---|
-| ss_cold | 0/5, 1/3 | 20 (lower bound) | 0.012 dB | 1.0913 | -2.99 |
-| ff_hot_low | 1/5, 1/6 | 20 (lower bound) | 0.126 dB | 1.0888 | -4.83 |
-| ss_passive_bcs | 1/5, 1/6 | 20 (lower bound) | 0.012 dB | 1.0895 | -3.73 |
-| ff_passive_wcs | 1/3, 1/4 | 20 (lower bound) | 0.011 dB | 1.3257 | -2.93 |
+| ss_cold | 0/5, 1/3 | 20 (lower bound) | 0.014 dB | 1.0915 | -3.12 |
+| ff_hot_low | 1/5, 1/6 | 20 (lower bound) | 0.131 dB | 1.0889 | -4.87 |
+| ss_passive_bcs | 1/5, 1/6 | 20 (lower bound) | 0.012 dB | 1.0896 | -3.94 |
+| ff_passive_wcs | 1/3, 1/4 | 20 (lower bound) | 0.013 dB | 1.3259 | -3.06 |
 
-The ff crossing at 85 C and 1.08 V, the case of the first review that Cbias was added for, compresses most (0.126 dB at 20 dBm on code 1/5) and is still far from 1 dB.
+The ff crossing at 85 C and 1.08 V, the case of the first review that Cbias was added for, compresses most (0.131 dB at 20 dBm on code 1/5) and is still far from 1 dB.
 
 ### Faults
 
@@ -356,14 +420,14 @@ The slower code is 7/7 at every corner. Its Cvar gates charge through Rbias from
 
 ### Corner crossings
 
-From the crossings record of 2026-12-24 (`doc/crossings.csv`, Corner crossings below):
+From the crossings record of 2026-12-24 on the revised layout (`doc/crossings.csv`, Corner crossings below):
 
 | crossing | codes | wake_ns | 7/7 | other code |
 |---|---|---|---|---|
-| ss_cold, 1.08 V, -40 C | 7/7, 0/6 | 22.64 | 22.64 | 8.86 |
-| ff_hot_low, 1.08 V, 85 C | 7/7, 1/6 | 12.78 | 12.78 | 6.64 |
-| ss_passive_bcs, 1.08 V, 85 C | 7/7, 0/6 | 17.36 | 17.36 | 7.59 |
-| ff_passive_wcs, 1.32 V, -40 C | 7/7, 1/6 | 12.50 | 12.50 | 7.18 |
+| ss_cold, 1.08 V, -40 C | 7/7, 0/6 | 22.62 | 22.62 | 8.85 |
+| ff_hot_low, 1.08 V, 85 C | 7/7, 1/6 | 12.73 | 12.73 | 6.63 |
+| ss_passive_bcs, 1.08 V, 85 C | 7/7, 0/6 | 17.29 | 17.29 | 7.59 |
+| ff_passive_wcs, 1.32 V, -40 C | 7/7, 1/6 | 12.46 | 12.46 | 7.13 |
 
 None is slower than ss.
 
@@ -388,14 +452,14 @@ At ff and 27 C the twelve drivers take 28.1 nA of the 41.3 nA (Primitives), agai
 
 ### Corner crossings
 
-From the crossings record of 2026-12-24 (`doc/crossings.csv`, Corner crossings below), at the crossing's own temperature and at 27 C (`--temp 27`):
+From the crossings record of 2026-12-24 on the revised layout (`doc/crossings.csv`, Corner crossings below), at the crossing's own temperature and at 27 C (`--temp 27`):
 
 | crossing | at its temperature (nA) | at 27 C (nA) |
 |---|---|---|
 | ss_cold, 1.08 V | 1.40 at -40 C | 2.11 |
 | ff_hot_low, 1.08 V | 246.3 at 85 C | 27.5 |
 | ss_passive_bcs, 1.08 V | 11.65 at 85 C | 2.11 |
-| ff_passive_wcs, 1.32 V | 11.94 at -40 C | 41.33 |
+| ff_passive_wcs, 1.32 V | 11.95 at -40 C | 41.33 |
 
 At 27 C no crossing draws more than ff. At ff_hot_low, 85 C and 1.08 V, where the bias bench had drawn 475 nA with LD high and the eight-finger drivers, the bank draws 246 nA asleep, well over the 100 nA that the sleep rows give at 27 C. Subthreshold conduction of the off pmos of the drivers' output stages sets it. One output finger leaks 4.06 nA there against 0.37 nA at ff and 27 C, and its nmos gate current falls from 0.28 to 0.11 nA, and the twelve drivers draw 178 nA of the 246 nA (`python3 doc/studies/sleep_leakage.py ff_hot_low FOLDER`, 2026-12-23). The latch draws most of the rest (62 nA in the latch6 bench at ff_hot_low, 2026-12-22). A transmitter that sleeps hot at the fast corner therefore draws about 2.5 times the sleep row, which no row of the specification covers.
 
@@ -403,21 +467,21 @@ At 27 C no crossing draws more than ff. At ff_hot_low, 85 C and 1.08 V, where th
 
 Before the corners count as closed, every bench of the bank runs once outside CI at the four crossings of the corner ranges: ss transistors at -40 C (ss_cold), ff transistors at 85 C and 1.08 V (ff_hot_low), ss transistors with res and cap bcs (ss_passive_bcs), and ff transistors with res and cap wcs (ff_passive_wcs). `python3 -m cahtune.crossings` (`cahtune/crossings.py`) runs the sparam, compress, wake, sleep and bias benches there, and the sleep bench at 27 C as well, one ngspice process a run, and writes every figure that they print into `doc/crossings.csv` with its command, date, netlist and layout key. The layout key is a hash of the drawing scripts of every cell, the schematics and the plan, with the checkout's own path taken out. The datasheet generator fails unless the record carries the key of the build that it documents, so a change of the layout, a schematic or the plan needs a new record. The command exits non-zero and writes nothing when a run fails or prints a line that is not a figure.
 
-The record of 2026-12-24 was made with `python3 -m cahtune.crossings --netlist build/extracted/tunebank.spice --dir build/crossings --out doc/crossings.csv --jobs 4` on a netlist extracted that day from the layout of commit b2ed54f, whose drawing scripts this change leaves unchanged (every `build/tcl/*.draw.tcl` byte for byte). Its 24 runs took 154 s on four workers, and a second run on the same netlist printed the same figures. The worst crossing of every binding row:
+The record of 2026-12-24 was made with `python3 -m cahtune.crossings --netlist build/extracted/tunebank.spice --dir build/crossings --out doc/crossings.csv --jobs 4` on a netlist extracted that day from the revised layout, with the Cbias units over the resistors and the compress bench of three power steps. Its 24 runs took 133 s on four workers. The worst crossing of every binding row:
 
 | row | limit | worst crossing |
 |---|---|---|
 | real_codes | at least 4 | 10 at ff_passive_wcs |
 | tuning_ratio | at least 3 | 3.38 at ff_passive_wcs |
-| bank_q_var | at least 15 | 24.34 at ss_cold |
-| bank_q_par | at least 15 | 25.68 at ss_cold |
-| bit_q | at least 15 | 20.65 at ss_cold |
-| cap_dnl | at most 0.5 LSB | 0.0034 at ff_hot_low |
+| bank_q_var | at least 15 | 24.52 at ss_cold |
+| bank_q_par | at least 15 | 26.09 at ss_cold |
+| bit_q | at least 15 | 20.73 at ss_cold |
+| cap_dnl | at most 0.5 LSB | 0.0033 at ff_hot_low |
 | p1db | at least 10 dBm | 20 (lower bound) at every crossing |
 | compress_stress (the project's) | at most 1.5 V | 1.326 at ff_passive_wcs |
-| wake | at most 200 ns | 22.64 at ss_cold |
+| wake | at most 200 ns | 22.62 at ss_cold |
 | sleep, at 27 C | at most 100 nA | 41.33 at ff_passive_wcs |
-| insertion_loss (stretch) | at most 3 dB | 2.98 at ss_passive_bcs |
+| insertion_loss (stretch) | at most 3 dB | 2.97 at ss_passive_bcs |
 
 No binding row misses at a crossing, so none needed mending. The 1:5 stretch row is missed at every crossing, as at every corner. Two figures are listed as weaknesses rather than rows, and the datasheet gives both: the tuning ratio of 3.38 at ff_passive_wcs, 13 % above its row and under the sizing's margin of 3.6 (Small-signal figures), and the sleep current at ff_hot_low's own temperature, 246 nA against the 100 nA that the sleep rows give at 27 C (Sleep current).
 

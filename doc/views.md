@@ -21,15 +21,15 @@ The RF pins RFP and RFV are on the left, the digital inputs D0 to D5, LD and EN 
 
 ## LEF
 
-The abstract is a CLASS BLOCK of 454.04 by 188.8 um, the size of the layout. Each pin is the metal of its label, and every other shape of each layer, from GatPoly to TopMetal2, is covered by obstructions.
+The abstract is a CLASS BLOCK of 390.44 by 188.8 um, the size of the layout. Each pin is the metal of its label, and every other shape of each layer, from GatPoly to TopMetal2, is covered by obstructions.
 
 | pin | layer | place |
 |---|---|---|
-| RFP | TopMetal2 | top edge, x 418.54 to 446.54 um, 14.47 um deep |
-| RFV | TopMetal2 | top edge, x 176.58 to 229.96 um, 28 um deep |
-| D0 to D5 | Metal3 | bottom edge, 0.3 um wide at x 287.45 to 331.75 um on an 8.8 um pitch, 35.83 um deep |
-| LD, EN | Metal3 | bottom edge, 0.3 um wide at x 283.45 and 285.85 um |
-| VDD | Metal2 | bottom edge, 0.6 um wide at x 273.0 um, 39.95 um deep |
+| RFP | TopMetal2 | top edge, x 354.94 to 382.94 um, 14.47 um deep |
+| RFV | TopMetal2 | top edge, x 151.14 to 191.8 um, 28 um deep |
+| D0 to D5 | Metal3 | bottom edge, 0.3 um wide at x 249.29 to 293.59 um on an 8.8 um pitch, 35.83 um deep |
+| LD, EN | Metal3 | bottom edge, 0.3 um wide at x 245.29 and 247.69 um |
+| VDD | Metal2 | bottom edge, 0.6 um wide at x 234.84 um, 39.95 um deep |
 | VSS | TopMetal2 | the whole bottom edge, 3.5 um deep |
 
 `make layout` writes build/lef/tunebank.lef with the GDS, so a layout change without a new committed LEF fails the [[rebuilt]] check of CI.
