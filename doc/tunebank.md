@@ -99,6 +99,8 @@ The drivers sized for their loads (commit c3f5f04) took out 58 nmos and 58 pmos,
 
 The revision halved the device count and cut the resistors by a fifth (commit 5d3f2c0 had 2,685 nmos of 5 um fingers, 21,202 resistors and 6,617 fF of wiring capacitance). The 1,425 nmos are single 10 um fingers of the switches and their dummies, and the logic's transistors.
 
+With the Cbias units over the resistors, the `.ci/run` on a clean clone of commit c2984bf with 6 cores (`taskset -c 2-7`, 2026-12-24) gave an area of 73,715 um2, 5,834 fF and 16,308 resistors of wiring in tunebank, DRC, LVS and pex of all cells in 44, 27 and 70 s, and 66 nmos regions inside closed p+ rings. Its extracted netlist holds the same 1,782 devices (1,367 sg13_lv_nmos, 107 sg13_lv_pmos, 210 cap_cmim, 98 rppd), 16,406 resistors and 4,016 capacitors, against 16,328 and 3,928 on commit dcf98da. `python3 doc/studies/netlist_cost.py` on the two netlists, pinned to one core on the same day, gave 8,638 and 8,602 circuit equations, an operating point of code 7/7 of 1.51 and 1.50 s, and a transient of 10 ns at 2 GHz of 25.5 and 27.2 s (the least of three runs each, which spread by up to 8 s while a `.ci/run` held two other cores).
+
 Magic's extraction of one GDS is not the same from run to run. Eleven extractions of the first layout's tunebank, each a different file, held the same 23,861 wiring resistors and the same 6.011 pF in all, but 4,058 to 4,099 capacitors, tied to differently numbered nodes of the resistor networks. The sparam bench at ss gave the Cvar MSB a bit Q of 14.998 on nine of them and 15.005 on two. With ASLR off, two extractions in one folder agreed byte for byte, but a second folder or another environment gave a third netlist, so the spread is fixed by memory addresses inside Magic rather than by anything in the layout. On the revised layout the bit Q at ss of the Cvar MSB read 18.241 in CI and 18.241 on an extraction outside it.
 
 ## Bias of X
@@ -512,6 +514,8 @@ With the wake and sleep benches, the `.ci/run` on a clean clone of commit d19a83
 With the model bench (one run at tt) and the model_tables_exchanged fault, the `.ci/run` on a clean clone of commit 3d480a1 held to 2 cores took 2,916 s (48.6 minutes) on 2026-12-24: pytest 119 s, `signoff run` 2,737 s, of which the spec group 2,433 s and the faults 303 s. At ss a sparam run took 10.7 s, a compress run 42.8 s, a wake run 28.6 s and a sleep run 10.2 s, and the model run at tt 12.3 s.
 
 With the datasheet in `make test` and the cbias_shorted_codes fault, the `.ci/run` on a clean clone of commit a011826 held to 2 cores, alone on the machine, took 3,407 s (56.8 minutes) on 2026-12-24: pytest 171 s, `signoff run` 3,152 s, of which the spec group 2,765 s and the faults 387 s. At ss a sparam run took 14.2 s, a compress run 54.7 s, a wake run 33.4 s and a sleep run 9.1 s, and the model run at tt 13.1 s. Over the 43 runs of each bench, compress took 2,252 s (43 to 65 s a run, 52 s the median, against the 45 s of its share), wake 1,465 s, sparam 651 s and sleep 456 s. A compress run at ss alone on one core took 40.7 s on the same day, so the two parallel runs of signoff slow each other by about a quarter. The margin to the 60 minutes is 3.2 minutes, and the second revision's cheaper netlist must widen it.
+
+With the Cbias units over the resistors and the compress bench of three power steps, the `.ci/run` on a clean clone of commit c2984bf held to 2 cores took 3,127 s (52.1 minutes) on 2026-12-24, while a second `.ci/run` of the same commit and a one-core study ran on the other cores: pytest 188 s, `signoff run` 2,849 s, of which the spec group 2,481 s and the faults 368 s. At ss a sparam run took 13.6 s, a compress run 34.6 s, a wake run 36.2 s and a sleep run 9.9 s, and the model run at tt 14.8 s. Over the 43 runs of each bench, compress took 1,598 s (31 to 46 s a run, 37 s the median, against 2,252 s on commit a011826), wake 1,585 s, sparam 645 s and sleep 447 s. The margin to the 60 minutes is 7.9 minutes.
 
 ## Guard rings
 
