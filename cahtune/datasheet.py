@@ -210,12 +210,10 @@ def read_text(path):
 
 
 def read_touchstone(path):
-    if not Path(path).is_file():
-        raise DatasheetError(f"no Touchstone file {path}")
     try:
-        return skrf.Network(str(path))
-    except Exception as error:   # scikit-rf raises many kinds on a damaged file
-        raise DatasheetError(f"Touchstone file {path} cannot be read: {error}") from None
+        return sparam.read_network(path)
+    except spice.SimulationError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def bank_y(run, corner):

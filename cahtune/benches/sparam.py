@@ -155,20 +155,22 @@ def write_touchstone(folder, freq, y, network):
             port.write_touchstone(f"zin_{var}_{par}", dir=place)
 
 
+def read_network(path):
+    """One Touchstone file as a scikit-rf Network; a missing or damaged file raises, naming it."""
+    if not Path(path).is_file():
+        raise spice.SimulationError(f"no Touchstone file {path}")
+    try:
+        return skrf.Network(str(path))
+    except Exception as error:   # scikit-rf raises many kinds on a damaged file
+        raise spice.SimulationError(f"Touchstone file {path} cannot be read: {error}") from None
+
+
 def read_touchstone(place):
     """(freq, Y of the eight codes k/k) from the bank files that write_touchstone put in place.
 
     A missing or damaged file raises, naming it.
     """
-    networks = []
-    for code in CODES:
-        path = Path(place) / f"bank_{code}_{code}.s2p"
-        if not path.is_file():
-            raise spice.SimulationError(f"no Touchstone file {path}")
-        try:
-            networks.append(skrf.Network(str(path)))
-        except Exception as error:   # scikit-rf raises many kinds on a damaged file
-            raise spice.SimulationError(f"Touchstone file {path} cannot be read: {error}") from None
+    networks = [read_network(Path(place) / f"bank_{code}_{code}.s2p") for code in CODES]
     freq = networks[0].f
     if any(network.f.shape != freq.shape or not np.allclose(network.f, freq) for network in networks):
         raise spice.SimulationError(f"the bank files in {place} are not at the same frequencies")

@@ -24,15 +24,6 @@ class Device:
     y2: float
 
 
-def flat(layout, top, pair):
-    index = layout.find_layer(*pair)
-    if index is None:
-        return db.Region()
-    shapes = top.begin_shapes_rec(index)
-    shapes.shape_flags = gds.SHAPES
-    return db.Region(shapes)
-
-
 def holes(region):
     inner = db.Region()
     for polygon in region.each_merged():
@@ -80,8 +71,8 @@ def check(layout):
         raise gds.GdsError("no top cell")
     count, outside = 0, []
     for top in tops:
-        active, poly = flat(layout, top, ACTIV), flat(layout, top, GATPOLY)
-        psd, nwell = flat(layout, top, PSD), flat(layout, top, NWELL)
+        active, poly = gds.flat(layout, top, ACTIV), gds.flat(layout, top, GATPOLY)
+        psd, nwell = gds.flat(layout, top, PSD), gds.flat(layout, top, NWELL)
 
         # the tap stops under poly, because active under a gate gets no p+ implant, and sides that meet
         # only at a corner point leave the ring open

@@ -29,12 +29,6 @@ class Cover:
         return self.mim / self.area
 
 
-def flat(layout, top, index):
-    shapes = top.begin_shapes_rec(index)
-    shapes.shape_flags = gds.SHAPES
-    return db.Region(shapes)
-
-
 def measure(layout, name):
     """Bounding box and merged MIM area of the flattened cell, in um and um2. Labels do not count."""
     top = layout.cell(name)
@@ -43,14 +37,14 @@ def measure(layout, name):
     if not top.is_top():
         raise gds.GdsError(f"cell {name} is not a top cell")
 
-    index = layout.find_layer(*MIM)
-    mim = db.Region() if index is None else flat(layout, top, index).merged()
+    mim = gds.flat(layout, top, MIM).merged()
     if mim.is_empty():
         raise gds.GdsError(f"no MIM ({MIM[0]}/{MIM[1]}) shape in cell {name}")
 
     box = db.Box()
-    for layer in layout.layer_indexes():
-        box += flat(layout, top, layer).bbox()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        box += gds.flat(layout, top, (info.layer, info.datatype)).bbox()
 
     scale = layout.dbu
     return Cover(box.width() * scale, box.height() * scale, box.width() * box.height() * scale * scale,

@@ -32,6 +32,16 @@ def read(path):
     return layout
 
 
+def flat(layout, top, pair):
+    """Every box, polygon and path of (layer, datatype) pair under the cell top, flattened; empty when absent."""
+    index = layout.find_layer(*pair)
+    if index is None:
+        return db.Region()
+    shapes = top.begin_shapes_rec(index)
+    shapes.shape_flags = SHAPES
+    return db.Region(shapes)
+
+
 def layers(path):
     """Set of (layer, datatype) of every box, polygon and path in any cell; labels do not count."""
     layout = read(path)

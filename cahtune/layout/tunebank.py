@@ -291,7 +291,8 @@ def build(name, var, par, drivers, latch):
     # Cbias units down to the bottom edge; TM2 wider than 30 um would need slits
     var_main, var_cbias = anchor(var, "main_units"), anchor(var, "cbias_units")
     rf_at = min(unit.x1 for unit in var_main) + 4.4
-    vss_at = min(unit.x1 for unit in var_cbias) - 1.0
+    cbias_start = min(unit.x1 for unit in var_cbias)
+    vss_at = cbias_start - 1.0
     # the Cbias strip keeps to the RF strip, so that it also covers the left VSS bar of the branch
     cbias_at = max(vss_at, rf_at - TM2_SPACE - STRIP)
     header = magic.Rect(0.0, edge - HEADER, columns[3] + width_v, edge)
@@ -307,7 +308,8 @@ def build(name, var, par, drivers, latch):
 
     par_main, par_cbias = anchor(par, "main_units"), anchor(par, "cbias_units")
     par_rf_at = min(unit.x1 for unit in par_main) + 4.4
-    par_vss_at = min(unit.x1 for unit in par_cbias) - 1.0
+    par_cbias_start = min(unit.x1 for unit in par_cbias)
+    par_vss_at = par_cbias_start - 1.0
     lowest = min(y for _, y in par_places.values())
     rf_par = magic.Rect(par_x + par_rf_at, lowest + 3.7, par_x + par_rf_at + STRIP, edge)
     # the Cpar strip starts as near the Cvar header as TM2.bR allows, so that it also covers a TopMetal1
@@ -315,7 +317,7 @@ def build(name, var, par, drivers, latch):
     par_left = min(par_x + par_vss_at, header.x2 + TM2_SPACE)
     par_vss = magic.Rect(par_left, 0.0, par_left + STRIP, top - 2.0)
     par_tm1 = magic.Rect(columns[3] + width_v, FOOTER_LOW,
-                         par_x + min(unit.x1 for unit in par_cbias) - TM1_SPACE, top - 2.0)
+                         par_x + par_cbias_start - TM1_SPACE, top - 2.0)
     cell.paint("metal6", par_tm1.x1, par_tm1.y1, par_tm1.x2, par_tm1.y2)
     vias += top_vias(magic.Rect(par_vss.x1, par_tm1.y1 + 0.5, par_tm1.x2, par_tm1.y2), [par_vss])
     rf_regions.append(rf_par)
@@ -324,7 +326,6 @@ def build(name, var, par, drivers, latch):
     # the Cbias strips cover the resistors too, so between two columns a narrower VSS strip on TopMetal2
     # over one on TopMetal1 takes the right bars of the column on its left from the rails and the channel
     main_end = max(unit.x2 for unit in var_main)
-    cbias_start = min(unit.x1 for unit in var_cbias)
     for index, x in enumerate(columns):
         left = columns[index - 1] + rf_at + STRIP + TM2_SPACE if index else 0.0
         side_strip = magic.Rect(left, 0.0, x + cbias_at - TM2_SPACE, header.y1 - 2.0)
