@@ -55,3 +55,17 @@ def test_a_garbled_touchstone_file_fails(tmp_path):
 def test_no_run_fails():
     with pytest.raises(SystemExit):
         study.main([])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_sweep_takes_the_least_ratio_and_codes_and_the_worst_loss_over_the_runs(monkeypatch, order):
+    class Found:
+        def __init__(self, ratio, loss, codes):
+            self.tuning_ratio, self.il_db, self.real_codes = ratio, loss, codes
+
+    runs = [Found(4.6, 2.90, 15), Found(4.1, 2.95, 11)]
+    banks = [(index, None) for index in order]
+    monkeypatch.setattr(study.figures, "figures", lambda freq, y, network: runs[freq])
+    network = study.figures.Network.of(study.sizing.read_plan())
+    (point,) = study.sweep(banks, network, grid=[430e-12])
+    assert (point.tuning_ratio, point.loss_db, point.real_codes) == (4.1, 2.95, 11)
