@@ -31,3 +31,5 @@ def test_names_of_the_netlist_map_to_magic():
     assert study.magic_name("VSS__label67xt12") == "label67x.t12"
     assert study.magic_name("xv2_3_x__a_39484_8847t81") == "a_39484_8847.t81"
     assert study.magic_name("VSS") is None
+    assert study.magic_name("VSS__a_n120_4n3") == "a_n120_4.n3"
+    assert study.magic_name("VSS__a_1_2zz") is None

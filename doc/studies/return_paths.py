@@ -23,6 +23,8 @@ ROOT = Path(__file__).resolve().parents[2]
 FOLDER = ROOT / "build" / "signoff" / "cahtune.extract" / "cells" / "tunebank" / "rc"
 NETLIST = ROOT / "build" / "extracted" / "tunebank.spice"
 UNIT = 0.005   # um, of the coordinates in flat.res.ext
+# a node of Magic's network: a label or an area at its lower left corner (n for a negative coordinate), and its piece
+PIECE = re.compile(r"(label\d+x|a_n?\d+_n?\d+)([nt]\d+)?")
 
 
 def network(folder):
@@ -40,10 +42,11 @@ def network(folder):
 
 
 def magic_name(node):
-    """The name in flat.res.ext of a node of the netlist: VSS__label67xt12 is label67x.t12."""
+    """The name in flat.res.ext of a node of the netlist: VSS__label67xt12 is label67x.t12, and
+    VSS__a_n120_4n3 is a_n120_4.n3; None for a node that Magic did not name."""
     if "__" not in node:
         return None
-    found = re.match(r"(label\d+x|a_\d+_\d+)(\w*)", node.split("__", 1)[1])
+    found = PIECE.fullmatch(node.split("__", 1)[1])
     if not found:
         return None
     return found.group(1) + ("." + found.group(2) if found.group(2) else "")

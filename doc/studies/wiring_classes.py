@@ -36,6 +36,9 @@ from pathlib import Path
 from cahtune import spice
 from cahtune.layout import tunebank
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from return_paths import UNIT, magic_name  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build" / "extracted" / "tunebank.spice"
 MAGIC = ROOT / "build" / "signoff" / "cahtune.extract" / "cells" / "tunebank" / "rc"
@@ -50,10 +53,8 @@ CAPACITOR = "cap_cmim"
 # the extracted netlist holds no wire resistor under 1 mohm, so the copies that take Magic's own
 # network floor it there too, and reproduce the netlist's figures with nothing shorted
 FLOOR = 1e-3
-UNIT = 0.005   # um, of the coordinates in flat.res.ext
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", re.I)
-PIECE = re.compile(r"(label\d+x|a_n?\d+_n?\d+)([nt]\d+)?")
 
 
 class StudyError(RuntimeError):
@@ -272,16 +273,6 @@ def read_magic(folder):
     if not places or not resistors:
         raise StudyError(f"no {'node places' if not places else 'resistor'} in Magic's files in {folder}")
     return places, resistors
-
-
-def magic_name(node):
-    """label67x.t12 for VSS__label67xt12, label67x for VSS; None for a node that Magic did not name."""
-    if "__" not in node:
-        return None
-    found = PIECE.fullmatch(node.split("__", 1)[1])
-    if not found:
-        return None
-    return found.group(1) + ("." + found.group(2) if found.group(2) else "")
 
 
 def netlist_name(node, nets):
